@@ -1,0 +1,69 @@
+driver and clock buffer power-down bench
+
+* CLOCK RUNS, DATA TOGGLES, PD RISES AT 21 NS, CLOCK STOPS LOW AT 24 NS
+vpd pdin 0 pwl(0 0 21n 0 21.05n {vdd})
+vclk clksrc 0 pwl(0 0 1n 0 1.05n {vddd} 3.5n {vddd} 3.55n 0 6n 0 6.05n {vddd} 8.5n {vddd} 8.55n 0 11n 0 11.05n {vddd} 13.5n {vddd} 13.55n 0 16n 0 16.05n {vddd} 18.5n {vddd} 18.55n 0 21n 0 21.05n {vddd} 23.5n {vddd} 23.55n 0)
+vdat datsrc 0 pwl(0 0 1.2n 0 1.25n {vddd} 11.2n {vddd} 11.25n 0 21.2n 0 21.25n {vddd})
+
+* COPY WITH VDDD = {vddd}
+vddde vddde 0 {vddd}
+vcke vcke 0 {vdd}
+vd64e vd64e 0 {vdd}
+vd05e vd05e 0 {vdd}
+xbclke clke clksrc vddde 0 sg13g2_buf_1
+xbdate date datsrc vddde 0 sg13g2_buf_1
+xcke clke pdin cke ckbe vcke vddde 0 rivane_clkbuf
+xd64e date cke ckbe pdin gp64e gn64e vd64e vddde 0 rivane_driver units=64
+xd05e date cke ckbe pdin gp05e gn05e vd05e vddde 0 rivane_driver units=0.5
+xg64e 0 gp64e 0 0 sg13_lv_nmos w=44.8u l=0.5u ng=64 as=15.2p ad=15.2p ps=133u pd=133u
+xh64e 0 gn64e 0 0 sg13_lv_nmos w=44.8u l=0.5u ng=64 as=15.2p ad=15.2p ps=133u pd=133u
+
+* COPY WITH VDDD = 1.08
+vdddl vdddl 0 1.08
+vckl vckl 0 {vdd}
+vd64l vd64l 0 {vdd}
+vd05l vd05l 0 {vdd}
+xbclkl clkl clksrc vdddl 0 sg13g2_buf_1
+xbdatl datl datsrc vdddl 0 sg13g2_buf_1
+xckl clkl pdin ckl ckbl vckl vdddl 0 rivane_clkbuf
+xd64l datl ckl ckbl pdin gp64l gn64l vd64l vdddl 0 rivane_driver units=64
+xd05l datl ckl ckbl pdin gp05l gn05l vd05l vdddl 0 rivane_driver units=0.5
+xg64l 0 gp64l 0 0 sg13_lv_nmos w=44.8u l=0.5u ng=64 as=15.2p ad=15.2p ps=133u pd=133u
+xh64l 0 gn64l 0 0 sg13_lv_nmos w=44.8u l=0.5u ng=64 as=15.2p ad=15.2p ps=133u pd=133u
+
+
+.option method=gear
+.control
+set num_threads=1
+save i(vcke) i(vd64e) i(vd05e) i(vckl) i(vd64l) i(vd05l) v(gp64e) v(gn64e) v(gp64l) v(gn64l) v(cke) v(ckbe)
+tran 50p 3u 0 5n
+let worstd = 0
+let worstc = 0
+foreach tag e l
+  meas tran q64 integ i(vd64$tag) from=2u to=3u
+  meas tran q64a integ i(vd64$tag) from=1u to=2u
+  meas tran q05 integ i(vd05$tag) from=2u to=3u
+  meas tran qck integ i(vck$tag) from=2u to=3u
+  meas tran gmax max v(gp64$tag) from=2u to=3u
+  let i64 = -q64/1u*1e9
+  let i64a = -q64a/1u*1e9
+  let i05 = -q05/1u*1e9
+  let ick = -qck/1u*1e9
+  echo "ipd 64 LSB driver, vddd $tag: $&i64 nA (previous microsecond $&i64a nA), 0.5 LSB: $&i05 nA, clkbuf $&ick nA, gp max $&gmax V"
+  if i64 > worstd
+    let worstd = i64
+  end
+  if i05 > worstd
+    let worstd = i05
+  end
+  if ick > worstc
+    let worstc = ick
+  end
+end
+meas tran ql integ i(vd64l) from=2u to=3u
+let il = -ql/1u*1e9
+echo "ipd_driver_low_vddd_na = $&il"
+echo "ipd_driver_na = $&worstd"
+echo "ipd_clkbuf_na = $&worstc"
+.endc
+.end

@@ -1,0 +1,15 @@
+rivane offset_inl bench: offset DAC with bias, drivers and loads, through every state the decode can set
+.model stimulus d_source(input_file="$ROOT/build/stim/offset.txt")
+.model offset_codes d_source(input_file="$ROOT/build/stim/offset_controls.txt")
+.include offset_bench.spice
+
+.option method=gear
+.control
+set num_threads=1
+set numdgt=12
+save outp outn
+tran 100p 193.0n
+let vdiff = v(outp) - v(outn)
+wrdata offset.dat vdiff
+.endc
+.end

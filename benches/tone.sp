@@ -1,0 +1,20 @@
+rivane tone bench: FTW 56, 128 samples at 200 MS/s
+.model stimulus d_source(input_file="$ROOT/build/stim/tone.txt")
+.include macro_bench.spice
+.include ../spice/rivane_decode_rtl.spice
+
+.option method=gear
+.control
+set num_threads=1
+set numdgt=12
+save outp outn i(vdda) i(vddd)
+tran 100p 703.0n
+let vdiff = v(outp) - v(outn)
+wrdata tone.dat vdiff
+meas tran ivdda_avg avg i(vdda) from=60n to=703.0n
+meas tran ivddd_avg avg i(vddd) from=60n to=703.0n
+let ivdda_ma = -ivdda_avg * 1000
+echo "ivdda_ma = $&ivdda_ma"
+echo "ivdda_ma = $&ivdda_ma" > supply.txt
+.endc
+.end

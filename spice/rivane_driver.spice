@@ -1,0 +1,64 @@
+.subckt rivane_driver d ck ckb pd gp gn vdda vddd vss units=1
+* output devices scale with units plus a fixed share that covers the fixed gate trim and wire
+.param u0=6
+.param kup=0.08e-6
+.param kdn=0.0206e-6
+.param khd=0.8e-6
+.param fdm=0.65
+.param wsp=0.5e-6
+.param wsw=1.0e-6
+.param sc={units+u0}
+.param wup={max(0.15e-6, kup*sc)}
+.param wdn={max(0.15e-6, kdn*sc)}
+.param ldn=0.3e-6
+.param whd={max(1e-6, khd*sc)}
+.param wdm={fdm*(kup+kdn*ldn/0.13e-6)*(64+u0-sc)+0.15e-6}
+
+* DATA COMPLEMENT ON VDDD
+xdp db d vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xdn db d vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* SUPPLY HEADER
+xhdr vint pd vdda vdda sg13_lv_pmos w={whd} l=0.13u ng=1 as={whd*0.34e-6} ad={whd*0.34e-6} ps={2*whd+0.68e-6} pd={2*whd+0.68e-6}
+
+* MASTER, TRANSPARENT WHILE CK HIGH
+* data enters only through nmos gates, so a vddd high below vdda draws nothing
+xmp1 m mb vint vint sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn1 m mb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmp2 mb m vint vint sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn2 mb m vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmw1 m db cm vss sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
+xmw2 mb d cm vss sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
+xmck cm ck vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
+
+* SLAVE, TRANSPARENT WHILE CKB HIGH
+xsp1 s sb vint vint sg13_lv_pmos w={wsp} l=0.13u ng=1 as={wsp*0.34e-6} ad={wsp*0.34e-6} ps={2*wsp+0.68e-6} pd={2*wsp+0.68e-6}
+xsn1 s sb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsp2 sb s vint vint sg13_lv_pmos w={wsp} l=0.13u ng=1 as={wsp*0.34e-6} ad={wsp*0.34e-6} ps={2*wsp+0.68e-6} pd={2*wsp+0.68e-6}
+xsn2 sb s vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsw1 s m cs vss sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.34e-6} ad={wsw*0.34e-6} ps={2*wsw+0.68e-6} pd={2*wsw+0.68e-6}
+xsw2 sb mb cs vss sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.34e-6} ad={wsw*0.34e-6} ps={2*wsw+0.68e-6} pd={2*wsw+0.68e-6}
+xsck cs ckb vss vss sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.34e-6} ad={wsw*0.34e-6} ps={2*wsw+0.68e-6} pd={2*wsw+0.68e-6}
+
+* OUTPUT STAGE
+xup gp s vint vint sg13_lv_pmos w={wup} l=0.13u ng=1 as={wup*0.34e-6} ad={wup*0.34e-6} ps={2*wup+0.68e-6} pd={2*wup+0.68e-6}
+xun gn sb vint vint sg13_lv_pmos w={wup} l=0.13u ng=1 as={wup*0.34e-6} ad={wup*0.34e-6} ps={2*wup+0.68e-6} pd={2*wup+0.68e-6}
+xdnp vss sb gp vint sg13_lv_pmos w={wdn} l={ldn} ng=1 as={wdn*0.34e-6} ad={wdn*0.34e-6} ps={2*wdn+0.68e-6} pd={2*wdn+0.68e-6}
+xdnn vss s gn vint sg13_lv_pmos w={wdn} l={ldn} ng=1 as={wdn*0.34e-6} ad={wdn*0.34e-6} ps={2*wdn+0.68e-6} pd={2*wdn+0.68e-6}
+
+* LOAD TRIM
+* the slave nodes see the same gate load for every weight, so their edges do not move with units
+xtsp vint s vint vint sg13_lv_pmos w={wdm} l=0.13u ng=1 as={wdm*0.34e-6} ad={wdm*0.34e-6} ps={2*wdm+0.68e-6} pd={2*wdm+0.68e-6}
+xtsn vint sb vint vint sg13_lv_pmos w={wdm} l=0.13u ng=1 as={wdm*0.34e-6} ad={wdm*0.34e-6} ps={2*wdm+0.68e-6} pd={2*wdm+0.68e-6}
+* fixed gate load on each output, so that small weights keep the edge ratio of the large ones
+xtgp vss gp vss vss sg13_lv_nmos w=1.4u l=0.5u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xtgn vss gn vss vss sg13_lv_nmos w=1.4u l=0.5u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+
+* POWER-DOWN CLAMPS
+xcp gp pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcn gn pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* WIRE LOAD
+xwp gp vss cparasitic c={2e-15+0.1e-15*units}
+xwn gn vss cparasitic c={2e-15+0.1e-15*units}
+.ends rivane_driver

@@ -1,0 +1,112 @@
+"""Figures of the macro's benches from the waveforms their decks write in the run folder."""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import rivane_table  # noqa: E402
+import stimulus  # noqa: E402
+
+LSB_VOLTS = 2e-3 / 1023 * 100 * 2  # one code step of the differential output on 100 ohm loads
+
+
+def levels_at(t, v, times):
+    """The waveform at each sampling instant, by linear interpolation between time points."""
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise ValueError("sampling instants fall outside the record")
+    return np.interp(times, t, v)
+
+
+def expected_levels(mode):
+    """OUTP current in LSB that the decode's table sets for each judged clock."""
+    table = rivane_table.build_table()
+    return np.array([rivane_table.outp_level(stimulus.phase_at(c, mode), table)
+                     for c in stimulus.judged_cycles(mode)])
+
+
+def tone(folder):
+    t, v = measure.read_wrdata(folder / "tone.dat")[0]
+    cycles = stimulus.judged_cycles("tone")
+    start = stimulus.output_time(cycles[0]) - stimulus.PERIOD
+    sfdr, amplitude = measure.sfdr(t, v, start, stimulus.PERIOD, stimulus.TONE_SAMPLES,
+                                   stimulus.FTW * stimulus.TONE_SAMPLES // 1024)
+    samples = levels_at(t, v, np.array([stimulus.output_time(c) for c in cycles]))
+    error, _ = measure.sample_error(samples, expected_levels("tone"))
+    print(f"sfdr_dbc = {sfdr:.3f}")
+    print(f"vpp_diff = {2 * amplitude:.5f}")
+    print(f"sample_error_lsb = {error:.4f}")
+
+
+def dcsweep(folder):
+    t, v = measure.read_wrdata(folder / "sweep.dat")[0]
+    cycles = stimulus.judged_cycles("sweep")
+    samples = levels_at(t, v, np.array([stimulus.output_time(c) for c in cycles]))
+    phases = np.array([stimulus.phase_at(c, "sweep") for c in cycles])
+    # the second and fourth quadrants set the same control words as the first and third, mirrored
+    every = np.concatenate([phases, np.where(phases < 256, 511 - phases, 1535 - phases)])
+    worst, phase = measure.deviation(every, np.concatenate([samples, samples]))
+    print(f"deviation_lsb = {worst:.4f}")
+    print(f"deviation_phase = {phase}")
+
+
+def offset_inl(folder, full=False):
+    t, v = measure.read_wrdata(folder / ("offset_full.dat" if full else "offset.dat"))[0]
+    codes = stimulus.offset_states(full)
+    samples = levels_at(t, v, np.array([stimulus.offset_output_time(i) for i in range(len(codes))]))
+    worst, code = measure.inl_endpoint(np.array(codes), samples)
+    print(f"inl_lsb = {worst:.4f}")
+    print(f"inl_code = {code}")
+
+
+def wakeup(folder):
+    t, v = measure.read_wrdata(folder / "wake.dat")[0]
+    release = stimulus.WAKE_PD_CYCLES * stimulus.PERIOD
+    settle = measure.settling_time(t, v, release, LSB_VOLTS)
+    print(f"t_wake_us = {settle * 1e6:.4f}")
+
+
+def figure(text, name, source):
+    """The one value printed as 'name = number' in text."""
+    values = [line.split("=", 1)[1].strip() for line in text.splitlines() if line.startswith(f"{name} = ")]
+    if len(values) != 1:
+        raise ValueError(f"{source}: expected one {name}, found {len(values)}")
+    return float(values[0])
+
+
+def power(folder):
+    """VDDA power of the tone from the transistors plus the decode's power from OpenSTA with the tone's activity."""
+    ivdda_ma = figure((folder / "supply.txt").read_text(), "ivdda_ma", "supply.txt")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    run = subprocess.run(["make", "-s", "decode-power"], capture_output=True, text=True)
+    if run.returncode:
+        raise ValueError(f"make decode-power failed: {run.stdout[-400:]}{run.stderr[-400:]}")
+    decode_mw = figure(run.stdout, "decode_power_mw", "make decode-power")
+    if ivdda_ma <= 0 or decode_mw <= 0:
+        raise ValueError(f"implausible supply figures: {ivdda_ma} mA, {decode_mw} mW")
+    print(f"p_vdda_mw = {ivdda_ma * vdd:.4f}")
+    print(f"p_decode_mw = {decode_mw:.4f}")
+    print(f"p_total_mw = {ivdda_ma * vdd + decode_mw:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["tone", "dcsweep", "offset_inl", "offset_inl_full", "wakeup", "power"])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        {"tone": tone, "dcsweep": dcsweep, "offset_inl": offset_inl,
+         "offset_inl_full": lambda folder: offset_inl(folder, full=True), "wakeup": wakeup, "power": power}[args.bench](Path(args.folder))
+    except (OSError, ValueError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,83 @@
+"""SPICE view of the synthesised decode, with each kit cell's pins in its SPICE subcircuit's order."""
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rivane_table import CONTROL_NAMES  # noqa: E402
+
+
+def subcircuit_pins(spice):
+    pins = {}
+    for line in Path(spice).read_text().splitlines():
+        match = re.match(r"\.subckt\s+(\S+)\s+(.*)", line, re.I)
+        if match:
+            pins[match[1]] = match[2].split()
+    return pins
+
+
+def port_names(module):
+    """Net number to the view's port name: clk, rst_n, phase9..phase0 and the control names."""
+    names = {}
+    for port, entry in module["ports"].items():
+        bits = entry["bits"]
+        for index, bit in enumerate(bits):
+            if port == "phase":
+                names[bit] = f"phase{index}"
+            elif port == "controls":
+                names[bit] = f"d_{CONTROL_NAMES[len(bits) - 1 - index]}"
+            else:
+                names[bit] = port
+    return names
+
+
+def convert(netlist, spice):
+    design = json.loads(Path(netlist).read_text())
+    module = design["modules"]["rivane_decode"]
+    pins = subcircuit_pins(spice)
+    ports = port_names(module)
+    if len(ports) != 12 + len(CONTROL_NAMES):
+        raise ValueError(f"expected {12 + len(CONTROL_NAMES)} port bits, found {len(ports)}")
+
+    def net(bit):
+        if bit in ("0", "1", "x", "z"):
+            raise ValueError(f"constant {bit} left on a cell pin: map it to a tie cell")
+        return ports.get(bit, f"n{bit}")
+
+    view = ["rivane_decode_view clk rst_n " + " ".join(f"phase{b}" for b in range(9, -1, -1))
+            + " " + " ".join(f"d_{n}" for n in CONTROL_NAMES) + " vddd vss"]
+    lines = [f".subckt {view[0]}"]
+    for number, (name, cell) in enumerate(sorted(module["cells"].items())):
+        kind = cell["type"]
+        if kind not in pins:
+            raise ValueError(f"cell {kind} has no SPICE subcircuit")
+        nodes = []
+        for pin in pins[kind]:
+            if pin == "VDD":
+                nodes.append("vddd")
+            elif pin == "VSS":
+                nodes.append("vss")
+            elif pin in cell["connections"]:
+                nodes.append(net(cell["connections"][pin][0]))
+            else:
+                raise ValueError(f"{name}: pin {pin} of {kind} is not connected")
+        lines.append(f"x{number} {' '.join(nodes)} {kind}")
+    lines.append(".ends rivane_decode_view")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", help="Yosys JSON of the mapped decode")
+    parser.add_argument("spice", help="the kit's standard-cell SPICE library")
+    parser.add_argument("output")
+    args = parser.parse_args(argv)
+    Path(args.output).write_text(convert(args.netlist, args.spice))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
