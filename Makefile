@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/rivane.toml
 CORNER ?= tt
 
-.PHONY: all table table-update rtl stim gates logic test signoff tone sim clean
+.PHONY: all table table-update rtl stim gates logic test signoff tone sim offset-inl-full plots clean
 
 all: table rtl stim gates
 
@@ -40,6 +40,16 @@ tone: all
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# RECORDED SWEEPS AND PLOTS
+# The full sweep is a recorded run, not a sign-off row, so its bench lives in a scratch configuration.
+offset-inl-full: all
+	cp $(CONFIG) signoff/work_records.toml
+	printf '\n[[bench]]\nname = "offset_inl_full"\ndeck = "benches/offset_inl_full.sp"\npost = "python3 tools/bench_post.py offset_inl_full"\n' >> signoff/work_records.toml
+	signoff sim signoff/work_records.toml offset_inl_full --corner $(CORNER) --samples 0
+
+plots:
+	$(PYTHON) tools/plots.py $(BUILD)/signoff/rivane/spec --corner $(CORNER) --out docs
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -34,76 +34,94 @@ xcop outp 0 cparasitic c=1p
 xcon outn 0 cparasitic c=1p
 
 * CELL OF 0.5 LSB
-xd05 dat ck ckb pdin gp05 gn05 vdda vddd 0 rivane_driver units=0.5
+xd05 dat ck ckb pdin dp05 dn05 vdda vddd 0 rivane_driver units=0.5
 xs05a s05 vbn m05 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
 xs05b m05 vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
 xcs05 s05 0 cparasitic c=15f
 xc05 s05 vbc gp05 gn05 op05 on05 0 rivane_cell units=0.5
 vop05 outp op05 0
+vgp05 dp05 gp05 0
+vgn05 dn05 gn05 0
 von05 outn on05 0
 
 * CELL OF 1 LSB
-xd1 dat ck ckb pdin gp1 gn1 vdda vddd 0 rivane_driver units=1
+xd1 dat ck ckb pdin dp1 dn1 vdda vddd 0 rivane_driver units=1
 xs1 s1 vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
 xcs1 s1 0 cparasitic c=15f
 xc1 s1 vbc gp1 gn1 op1 on1 0 rivane_cell units=1
 vop1 outp op1 0
+vgp1 dp1 gp1 0
+vgn1 dn1 gn1 0
 von1 outn on1 0
 
 * CELL OF 2 LSB
-xd2 dat ck ckb pdin gp2 gn2 vdda vddd 0 rivane_driver units=2
+xd2 dat ck ckb pdin dp2 dn2 vdda vddd 0 rivane_driver units=2
 xs2 s2 vbn 0 0 sg13_lv_nmos w=2.2u l=10u ng=2 as=0.583p ad=0.583p ps=4.44u pd=4.44u
 xcs2 s2 0 cparasitic c=15f
 xc2 s2 vbc gp2 gn2 op2 on2 0 rivane_cell units=2
 vop2 outp op2 0
+vgp2 dp2 gp2 0
+vgn2 dn2 gn2 0
 von2 outn on2 0
 
 * CELL OF 4 LSB
-xd4 dat ck ckb pdin gp4 gn4 vdda vddd 0 rivane_driver units=4
+xd4 dat ck ckb pdin dp4 dn4 vdda vddd 0 rivane_driver units=4
 xs4 s4 vbn 0 0 sg13_lv_nmos w=4.4u l=10u ng=4 as=1.001p ad=1.001p ps=7.4u pd=7.4u
 xcs4 s4 0 cparasitic c=15f
 xc4 s4 vbc gp4 gn4 op4 on4 0 rivane_cell units=4
 vop4 outp op4 0
+vgp4 dp4 gp4 0
+vgn4 dn4 gn4 0
 von4 outn on4 0
 
 * CELL OF 6 LSB
-xd6 dat ck ckb pdin gp6 gn6 vdda vddd 0 rivane_driver units=6
+xd6 dat ck ckb pdin dp6 dn6 vdda vddd 0 rivane_driver units=6
 xs6 s6 vbn 0 0 sg13_lv_nmos w=6.6u l=10u ng=6 as=1.419p ad=1.419p ps=10.36u pd=10.36u
 xcs6 s6 0 cparasitic c=15f
 xc6 s6 vbc gp6 gn6 op6 on6 0 rivane_cell units=6
 vop6 outp op6 0
+vgp6 dp6 gp6 0
+vgn6 dn6 gn6 0
 von6 outn on6 0
 
 * CELL OF 8 LSB
-xd8 dat ck ckb pdin gp8 gn8 vdda vddd 0 rivane_driver units=8
+xd8 dat ck ckb pdin dp8 dn8 vdda vddd 0 rivane_driver units=8
 xs8 s8 vbn 0 0 sg13_lv_nmos w=8.8u l=10u ng=8 as=1.837p ad=1.837p ps=13.32u pd=13.32u
 xcs8 s8 0 cparasitic c=15f
 xc8 s8 vbc gp8 gn8 op8 on8 0 rivane_cell units=8
 vop8 outp op8 0
+vgp8 dp8 gp8 0
+vgn8 dn8 gn8 0
 von8 outn on8 0
 
 * CELL OF 16 LSB
-xd16 dat ck ckb pdin gp16 gn16 vdda vddd 0 rivane_driver units=16
+xd16 dat ck ckb pdin dp16 dn16 vdda vddd 0 rivane_driver units=16
 xs16 s16 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=3.509p ad=3.509p ps=25.16u pd=25.16u
 xcs16 s16 0 cparasitic c=25f
 xc16 s16 vbc gp16 gn16 op16 on16 0 rivane_cell units=16
 vop16 outp op16 0
+vgp16 dp16 gp16 0
+vgn16 dn16 gn16 0
 von16 outn on16 0
 
 * CELL OF 32 LSB
-xd32 dat ck ckb pdin gp32 gn32 vdda vddd 0 rivane_driver units=32
+xd32 dat ck ckb pdin dp32 dn32 vdda vddd 0 rivane_driver units=32
 xs32 s32 vbn 0 0 sg13_lv_nmos w=35.2u l=10u ng=32 as=6.853p ad=6.853p ps=48.84u pd=48.84u
 xcs32 s32 0 cparasitic c=40f
 xc32 s32 vbc gp32 gn32 op32 on32 0 rivane_cell units=32
 vop32 outp op32 0
+vgp32 dp32 gp32 0
+vgn32 dn32 gn32 0
 von32 outn on32 0
 
 * CELL OF 64 LSB
-xd64 dat ck ckb pdin gp64 gn64 vdda64 vddd 0 rivane_driver units=64
+xd64 dat ck ckb pdin dp64 dn64 vdda64 vddd 0 rivane_driver units=64
 xs64 s64 vbn 0 0 sg13_lv_nmos w=70.4u l=10u ng=64 as=13.541p ad=13.541p ps=96.2u pd=96.2u
 xcs64 s64 0 cparasitic c=60f
 xc64 s64 vbc gp64 gn64 op64 on64 0 rivane_cell units=64
 vop64 outp op64 0
+vgp64 dp64 gp64 0
+vgn64 dn64 gn64 0
 von64 outn on64 0
 
 * THE OTHER 30 DRIVERS ON THE CLOCK, DATA HELD LOW
@@ -143,7 +161,7 @@ xi29 0 ck ckb pdin gpi29 gni29 vddai vddd 0 rivane_driver units=0.5
 set num_threads=1
 save v(clk) v(vddd) i(vd64) i(vck) i(vckw) i(vidl)
 foreach s 05 1 2 4 6 8 16 32 64
-  save v(gp$s) v(gn$s) v(s$s) v(xc{$s}.tail) i(vop$s) i(von$s) @n.xc{$s}.xcas.nsg13_lv_nmos[vdss]
+  save v(gp$s) v(gn$s) v(xc{$s}.tail) i(vop$s) i(von$s) i(vgp$s) i(vgn$s) v(s$s) @n.xc{$s}.xcas.nsg13_lv_nmos[vdss]
 end
 tran 10p 44n
 let hv = v(vddd)[0]/2
@@ -151,7 +169,7 @@ let dipmax = 0
 let spreadmax = 0
 let lvl = 10
 let qmax = 0
-let mgmin = 10
+let mgmin = 1e9
 foreach edge 23n 33n
   let tlo = 1e9
   let thi = -1e9
@@ -163,8 +181,8 @@ foreach edge 23n 33n
     meas tran vx find v(gp$s) at=$&tx
     meas tran base find v(xc{$s}.tail) at=$&tref
     meas tran vlow min v(xc{$s}.tail) from=$&tref to=$&tend
-    * charge into the outputs above or below the steady current, over the transition
-    let isum = i(vop$s) + i(von$s)
+    * charge through the tail: output currents less what the switch gates push into the cell
+    let isum = i(vop$s) + i(von$s) + i(vgp$s) + i(vgn$s)
     meas tran i0 avg isum from=$&tpre to=$&tref
     let iex = isum - i0
     let iexp = (abs(iex) + iex)/2

@@ -37,3 +37,8 @@ cloadn outn 0 1p
 .include ../spice/rivane_top.spice
 .include ../spice/rivane_offset_dac.spice
 .include ../spice/rivane_vernier.spice
+
+* OPERATING POINT
+* Nodes that float in power-down (driver supplies) stop the operating point without a 1 Tohm shunt, and
+* ngspice's fallback transient operating point leaves the digital stimulus dead.
+.option rshunt=1e12

@@ -54,3 +54,8 @@ xload vdda outp outn 0 rivane_load
 cloadp outp 0 1p
 cloadn outn 0 1p
 .include ../spice/rivane_offset_dac.spice
+
+* OPERATING POINT
+* Nodes that float in power-down (driver supplies) stop the operating point without a 1 Tohm shunt, and
+* ngspice's fallback transient operating point leaves the digital stimulus dead.
+.option rshunt=1e12

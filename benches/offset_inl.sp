@@ -6,6 +6,7 @@ rivane offset_inl bench: offset DAC with bias, drivers and loads, through every 
 .option method=gear
 .control
 set num_threads=1
+set xtrtol=7
 set numdgt=12
 save outp outn
 tran 100p 193.0n

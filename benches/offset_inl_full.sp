@@ -6,6 +6,7 @@ rivane offset_inl_full bench: offset DAC with bias, drivers and loads, every cod
 .option method=gear
 .control
 set num_threads=1
+set xtrtol=7
 set numdgt=12
 save outp outn
 tran 100p 4833.0n

@@ -1,14 +1,17 @@
 rivane pd bench: power-down entered through reset and clocks, clock stopped low and high, decode as kit gates
 
 * BENCH SUPPLIES
-vbench_a bench_a 0 {vdd}
-vbench_d bench_d 0 {vddd}
+* The supplies ramp up from zero with reset held, and the run starts without an operating point: with VDDD
+* under VDDA the operating point fails, and ngspice's fallback leaves the digital stimulus dead.
+.param ramp=20n
+vbench_a bench_a 0 pwl(0 0 {ramp} {vdd})
+vbench_d bench_d 0 pwl(0 0 {ramp} {vddd})
 .model to_vddd dac_bridge(out_low=0 out_high={vddd} t_rise=50p t_fall=50p)
 .model to_vdda dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
 * CLOCK STOPPED LOW
-vdda_low vdda_low 0 {vdd}
-vddd_low vddd_low 0 {vddd}
+vdda_low vdda_low 0 pwl(0 0 {ramp} {vdd})
+vddd_low vddd_low 0 pwl(0 0 {ramp} {vddd})
 iref_low 0 iref_low 50u
 rref_low iref_low 0 1meg
 cref_low iref_low 0 1p
@@ -34,8 +37,8 @@ cloadp_low outp_low 0 1p
 cloadn_low outn_low 0 1p
 
 * CLOCK STOPPED HIGH
-vdda_high vdda_high 0 {vdd}
-vddd_high vddd_high 0 {vddd}
+vdda_high vdda_high 0 pwl(0 0 {ramp} {vdd})
+vddd_high vddd_high 0 pwl(0 0 {ramp} {vddd})
 iref_high 0 iref_high 50u
 rref_high iref_high 0 1meg
 cref_high iref_high 0 1p
@@ -68,8 +71,9 @@ cloadn_high outn_high 0 1p
 .option method=gear
 .control
 set num_threads=1
+set xtrtol=7
 save v(vddd_low) i(vdda_low) i(vdda_high) i(vddd_low) i(vddd_high) v(xdut_low.d_u1) v(xdut_low.d_u2) v(xdut_low.d_u3) v(xdut_low.d_u4) v(xdut_low.d_u5) v(xdut_low.d_u6) v(xdut_low.d_u7) v(xdut_low.d_u8) v(xdut_low.d_u9) v(xdut_low.d_u10) v(xdut_low.d_u11) v(xdut_low.d_u12) v(xdut_low.d_u13) v(xdut_low.d_u14) v(xdut_low.d_b5) v(xdut_low.d_b4) v(xdut_low.d_b3) v(xdut_low.d_b2) v(xdut_low.d_b1) v(xdut_low.d_b0) v(xdut_low.d_v0_3) v(xdut_low.d_v1_2) v(xdut_low.d_v1_3) v(xdut_low.d_v2_1) v(xdut_low.d_v2_2) v(xdut_low.d_v2_3) v(xdut_low.d_v3_0) v(xdut_low.d_v3_1) v(xdut_low.d_v3_2) v(xdut_low.d_v3_3) v(xdut_low.d_v4_0) v(xdut_low.d_v4_1) v(xdut_low.d_v4_2) v(xdut_low.d_v4_3) v(xdut_low.d_v5_0) v(xdut_low.d_v5_1) v(xdut_low.d_v5_2) v(xdut_low.d_v5_3) v(xdut_low.d_anc) v(xdut_high.d_u1) v(xdut_high.d_u2) v(xdut_high.d_u3) v(xdut_high.d_u4) v(xdut_high.d_u5) v(xdut_high.d_u6) v(xdut_high.d_u7) v(xdut_high.d_u8) v(xdut_high.d_u9) v(xdut_high.d_u10) v(xdut_high.d_u11) v(xdut_high.d_u12) v(xdut_high.d_u13) v(xdut_high.d_u14) v(xdut_high.d_b5) v(xdut_high.d_b4) v(xdut_high.d_b3) v(xdut_high.d_b2) v(xdut_high.d_b1) v(xdut_high.d_b0) v(xdut_high.d_v0_3) v(xdut_high.d_v1_2) v(xdut_high.d_v1_3) v(xdut_high.d_v2_1) v(xdut_high.d_v2_2) v(xdut_high.d_v2_3) v(xdut_high.d_v3_0) v(xdut_high.d_v3_1) v(xdut_high.d_v3_2) v(xdut_high.d_v3_3) v(xdut_high.d_v4_0) v(xdut_high.d_v4_1) v(xdut_high.d_v4_2) v(xdut_high.d_v4_3) v(xdut_high.d_v5_0) v(xdut_high.d_v5_1) v(xdut_high.d_v5_2) v(xdut_high.d_v5_3) v(xdut_high.d_anc)
-tran 20p 1.2u
+tran 100p 1.2u 0 5n uic
 
 * SUPPLY CURRENTS, averaged once the leakage has settled
 meas tran ia_low avg i(vdda_low) from=1.0u to=1.2u

@@ -6,6 +6,7 @@ rivane tone bench: FTW 56, 128 samples at 200 MS/s
 .option method=gear
 .control
 set num_threads=1
+set xtrtol=7
 set numdgt=12
 save outp outn i(vdda) i(vddd)
 tran 100p 703.0n

@@ -6,9 +6,10 @@ rivane wakeup bench: peak code, PD released with CLK running
 .option method=gear
 .control
 set num_threads=1
+set xtrtol=7
 set numdgt=12
 save outp outn
-tran 100p 1.530u
+tran 100p 1.030u
 let vdiff = v(outp) - v(outn)
 wrdata wake.dat vdiff
 .endc

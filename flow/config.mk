@@ -1,12 +1,13 @@
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT := $(abspath $(FLOW_DIR)/..)
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 export DESIGN_NAME = rivane_decode
 export PLATFORM = ihp-sg13g2
 
 # SOURCES
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/rivane_decode.sv
-export VERILOG_INCLUDE_DIRS = $(FLOW_DIR)/../rtl
+export VERILOG_FILES = $(PROJECT)/rtl/rivane_decode.sv
+export VERILOG_INCLUDE_DIRS = $(PROJECT)/rtl
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/rivane_decode.sdc
 
@@ -36,5 +37,5 @@ export TNS_END_PERCENT = 100
 
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
-# Decap cells after detailed routing leave violations, so fill only.
+# Fill goes in after detailed routing, where the decap cells' Metal1 could meet routed wires.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

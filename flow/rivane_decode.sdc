@@ -1,3 +1,4 @@
+# port budgets from the tree's mean clock arrival
 source /opt/signoff/sdc.tcl
 
 # CLOCK
@@ -25,8 +26,8 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 2.0 $inputs
 # at least one clock-to-output of its register
 set_input_delay {*}$outside -min 0.1 $inputs
-# The drivers sample on the falling edge, so the controls must settle within half a period:
-# 2.5 ns to the falling edge plus the drivers' 0.3 ns setup, against the next rising edge.
+# The drivers sample on the falling edge, so the controls must settle within half a period.
+# The budget is 2.5 ns to that edge plus the drivers' 0.3 ns setup, against the next rising edge.
 set_output_delay {*}$outside -max 2.8 $outputs
 # Hold is checked at the rising edge itself, which the falling-edge capture clears by half a period.
 set_output_delay {*}$outside -min 0.0 $outputs

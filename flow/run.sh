@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Decode logic through the kit's stock OpenROAD flow to the routed database, then its slacks and routing violations.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -15,11 +14,13 @@ fail() {
   exit 1
 }
 
-# one number from the last line of a file that matches a pattern with one group
+# the number that ends the last line of a file to match a pattern
 last_number() {
-  local value
-  value=$(sed -n -E "s/$2/\\1/p" "$1" | tail -n 1)
-  [[ $value =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || fail "no number for '$2' in $1"
+  local line value
+  line=$(grep -E "$2" "$1" | tail -n 1) || fail "no line '$2' in $1"
+  value=${line##* }
+  value=${value%.}
+  [[ $value =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || fail "no number at the end of '$line' in $1"
   echo "$value"
 }
 
@@ -42,7 +43,7 @@ make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$w
 [[ -s $work/5_route.spef ]] || fail "missing $work/5_route.spef"
 
 # TIMING
-# One corner a session: setup at slow, hold at fast; the derates are in the SDC.
+# one corner loaded in each openroad run, setup at slow and hold at fast, with the SDC's derates
 slack() {
   (
     cd "$work"
@@ -50,17 +51,18 @@ slack() {
       ROUTED_ODB=$results/5_route.odb ROUTED_SPEF=$work/5_route.spef \
       openroad -no_init -no_splash -exit "$root/flow/timing.tcl"
   ) > "$work/timing_$1.log" 2>&1 || fail "timing at $1 failed, see build/flow/timing_$1.log"
-  last_number "$work/timing_$1.log" '^worst_slack_ns (-?[0-9.]+)$'
+  last_number "$work/timing_$1.log" '^worst_slack_ns '
 }
 setup=$(slack slow sg13g2_stdcell_slow_1p08V_125C.lib max)
 hold=$(slack fast sg13g2_stdcell_fast_1p32V_m40C.lib min)
 
 # ROUTING VIOLATIONS
-# The router's report lists each violation left after its last pass; its log gives the count.
+# The router's report lists what its last pass left, and its log gives the count.
 [[ -f $reports/5_route_drc.rpt ]] || fail "missing $reports/5_route_drc.rpt"
 [[ -f $logs/5_2_route.log ]] || fail "missing $logs/5_2_route.log"
 listed=$(grep -c '^violation type' "$reports/5_route_drc.rpt" || true)
-counted=$(last_number "$logs/5_2_route.log" '^\[INFO DRT-0199\] +Number of violations = ([0-9]+)\.$')
+counted=$(last_number "$logs/5_2_route.log" '^\[INFO DRT-0199\] +Number of violations = ')
+[[ $counted =~ ^[0-9]+$ ]] || fail "violation count '$counted' is not a whole number"
 [[ $listed == "$counted" ]] || fail "route report lists $listed violations, router log counts $counted"
 
 echo "setup_slack_ns = $setup"

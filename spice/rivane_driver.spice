@@ -1,17 +1,18 @@
 .subckt rivane_driver d ck ckb pd gp gn vdda vddd vss units=1
 * output devices scale with units plus a fixed share that covers the fixed gate trim and wire
-.param u0=6
-.param kup=0.08e-6
-.param kdn=0.0206e-6
-.param khd=0.8e-6
-.param fdm=0.65
-.param wsp=0.5e-6
-.param wsw=1.0e-6
+.param u0=6 $ fixed share for the gate trim and wire on every output
+.param kup=0.08e-6 $ pull-up per unit: fast rise of the switch gate
+.param kdn=0.0206e-6 $ weak pmos pull-down per unit: slow fall, so the gates cross high
+.param khd=0.8e-6 $ header per unit: carries the gate-edge peaks with little sag
+.param fdm=0.65 $ slave-node trim share, from a sweep of the crossing spread
+.param wsp=0.5e-6 $ slave latch pmos
+.param wsw=1.0e-6 $ slave entry nmos, strong enough to flip the slave at ss_cold
 .param sc={units+u0}
 .param wup={max(0.15e-6, kup*sc)}
 .param wdn={max(0.15e-6, kdn*sc)}
-.param ldn=0.3e-6
+.param ldn=0.3e-6 $ pull-down length: weak without a gate area that couples into small switches
 .param whd={max(1e-6, khd*sc)}
+* slave-node trim tops every driver up to the 64-LSB slave load
 .param wdm={fdm*(kup+kdn*ldn/0.13e-6)*(64+u0-sc)+0.15e-6}
 
 * DATA COMPLEMENT ON VDDD
@@ -51,8 +52,9 @@ xdnn vss s gn vint sg13_lv_pmos w={wdn} l={ldn} ng=1 as={wdn*0.34e-6} ad={wdn*0.
 xtsp vint s vint vint sg13_lv_pmos w={wdm} l=0.13u ng=1 as={wdm*0.34e-6} ad={wdm*0.34e-6} ps={2*wdm+0.68e-6} pd={2*wdm+0.68e-6}
 xtsn vint sb vint vint sg13_lv_pmos w={wdm} l=0.13u ng=1 as={wdm*0.34e-6} ad={wdm*0.34e-6} ps={2*wdm+0.68e-6} pd={2*wdm+0.68e-6}
 * fixed gate load on each output, so that small weights keep the edge ratio of the large ones
-xtgp vss gp vss vss sg13_lv_nmos w=1.4u l=0.5u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-xtgn vss gn vss vss sg13_lv_nmos w=1.4u l=0.5u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+* sized for the 0.6/0.2 um per LSB switch; its flat C(V) against the switch's sets how small it must stay
+xtgp vss gp vss vss sg13_lv_nmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xtgn vss gn vss vss sg13_lv_nmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * POWER-DOWN CLAMPS
 xcp gp pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -95,23 +95,39 @@ def test_stimulus_file_rows_are_ordered_and_complete(tmp_path):
     assert all(len(row) == 14 for row in rows)
 
 
-def gate_netlist(extra_cell=None):
+def gate_netlist(extra_cell=None, split=False):
     bits = {"clk": [2], "rst_n": [3], "phase": list(range(4, 14)), "controls": list(range(20, 59))}
-    ports = {name: {"direction": "input" if name != "controls" else "output", "bits": b} for name, b in bits.items()}
+    if split:
+        bits = {"clk": [2], "rst_n": [3]} | {f"phase[{i}]": [4 + i] for i in range(10)} | {
+            f"controls[{i}]": [20 + i] for i in range(39)}
+    ports = {name: {"direction": "output" if name.startswith("controls") else "input", "bits": b}
+             for name, b in bits.items()}
     cells = {"u1": {"type": "sg13g2_inv_1", "connections": {"A": [4], "Y": [20]}}}
     if extra_cell:
         cells["u2"] = extra_cell
     return {"modules": {"rivane_decode": {"ports": ports, "cells": cells}}}
 
 
-def test_gate_netlist_pins_follow_the_spice_order(tmp_path):
+@pytest.mark.parametrize("split", [False, True])
+def test_gate_netlist_pins_follow_the_spice_order(tmp_path, split):
     path = tmp_path / "netlist.json"
-    path.write_text(json.dumps(gate_netlist()))
+    path.write_text(json.dumps(gate_netlist(split=split)))
     spice = tmp_path / "cells.spice"
     spice.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
     text = gates_spice.convert(path, spice)
     assert "x0 d_anc phase0 vddd vss sg13g2_inv_1" in text
     assert text.splitlines()[0].startswith(".subckt rivane_decode_view clk rst_n phase9")
+
+
+def test_gate_netlist_refuses_a_missing_port(tmp_path):
+    design = gate_netlist(split=True)
+    del design["modules"]["rivane_decode"]["ports"]["phase[3]"]
+    path = tmp_path / "netlist.json"
+    path.write_text(json.dumps(design))
+    spice = tmp_path / "cells.spice"
+    spice.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+    with pytest.raises(ValueError):
+        gates_spice.convert(path, spice)
 
 
 @pytest.mark.parametrize("cell", [

@@ -14,6 +14,16 @@ import rivane_table  # noqa: E402
 import stimulus  # noqa: E402
 
 LSB_VOLTS = 2e-3 / 1023 * 100 * 2  # one code step of the differential output on 100 ohm loads
+WAKE_OFF_VOLTS = 0.02  # differential output in power-down, both sides near VDDA
+WAKE_PEAK_VOLTS = 0.15  # the peak code is about 0.2 V differential
+
+
+def operating_point_converged(folder):
+    """A failed operating point falls back to a transient one, which leaves the XSPICE stimulus dead."""
+    log = (folder / "run.log").read_text(errors="replace")
+    if "Transient op started" in log:
+        raise ValueError("the operating point failed and ngspice fell back to a transient one: "
+                         "the digital stimulus did not run")
 
 
 def levels_at(t, v, times):
@@ -43,18 +53,6 @@ def tone(folder):
     print(f"sample_error_lsb = {error:.4f}")
 
 
-def dcsweep(folder):
-    t, v = measure.read_wrdata(folder / "sweep.dat")[0]
-    cycles = stimulus.judged_cycles("sweep")
-    samples = levels_at(t, v, np.array([stimulus.output_time(c) for c in cycles]))
-    phases = np.array([stimulus.phase_at(c, "sweep") for c in cycles])
-    # the second and fourth quadrants set the same control words as the first and third, mirrored
-    every = np.concatenate([phases, np.where(phases < 256, 511 - phases, 1535 - phases)])
-    worst, phase = measure.deviation(every, np.concatenate([samples, samples]))
-    print(f"deviation_lsb = {worst:.4f}")
-    print(f"deviation_phase = {phase}")
-
-
 def offset_inl(folder, full=False):
     t, v = measure.read_wrdata(folder / ("offset_full.dat" if full else "offset.dat"))[0]
     codes = stimulus.offset_states(full)
@@ -67,7 +65,13 @@ def offset_inl(folder, full=False):
 def wakeup(folder):
     t, v = measure.read_wrdata(folder / "wake.dat")[0]
     release = stimulus.WAKE_PD_CYCLES * stimulus.PERIOD
+    # the record must start powered down and end at the peak code, or there was no wake-up to time
+    before = float(np.interp(release, t, v))
+    after = float(v[-1])
+    if abs(before) > WAKE_OFF_VOLTS or abs(after) < WAKE_PEAK_VOLTS:
+        raise ValueError(f"no wake-up seen: {before:.4f} V at release, {after:.4f} V at the end")
     settle = measure.settling_time(t, v, release, LSB_VOLTS)
+    print(f"wake_swing_v = {after - before:.4f}")
     print(f"t_wake_us = {settle * 1e6:.4f}")
 
 
@@ -96,12 +100,14 @@ def power(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["tone", "dcsweep", "offset_inl", "offset_inl_full", "wakeup", "power"])
+    parser.add_argument("bench", choices=["tone", "offset_inl", "offset_inl_full", "wakeup", "power", "pd"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        {"tone": tone, "dcsweep": dcsweep, "offset_inl": offset_inl,
-         "offset_inl_full": lambda folder: offset_inl(folder, full=True), "wakeup": wakeup, "power": power}[args.bench](Path(args.folder))
+        operating_point_converged(Path(args.folder))
+        {"tone": tone, "offset_inl": offset_inl,
+         "offset_inl_full": lambda folder: offset_inl(folder, full=True), "wakeup": wakeup, "power": power,
+         "pd": lambda folder: None}[args.bench](Path(args.folder))
     except (OSError, ValueError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -19,18 +19,30 @@ def subcircuit_pins(spice):
     return pins
 
 
+def view_name(port, index):
+    """The view's name for bit index of a port of the decode."""
+    if port == "phase":
+        return f"phase{index}"
+    if port == "controls":
+        return f"d_{CONTROL_NAMES[len(CONTROL_NAMES) - 1 - index]}"
+    if port in ("clk", "rst_n") and index == 0:
+        return port
+    raise ValueError(f"unexpected port bit {port}[{index}]")
+
+
 def port_names(module):
-    """Net number to the view's port name: clk, rst_n, phase9..phase0 and the control names."""
+    """Net number to the view's port name, for whole vector ports and for ports split into bits (phase[3])."""
     names = {}
     for port, entry in module["ports"].items():
-        bits = entry["bits"]
-        for index, bit in enumerate(bits):
-            if port == "phase":
-                names[bit] = f"phase{index}"
-            elif port == "controls":
-                names[bit] = f"d_{CONTROL_NAMES[len(bits) - 1 - index]}"
-            else:
-                names[bit] = port
+        split = re.fullmatch(r"(\w+)\[(\d+)\]", port)
+        for index, bit in enumerate(entry["bits"]):
+            name = view_name(split[1], int(split[2])) if split else view_name(port, index)
+            if bit in names:
+                raise ValueError(f"ports {names[bit]} and {name} share one net")
+            names[bit] = name
+    expected = {"clk", "rst_n"} | {f"phase{b}" for b in range(10)} | {f"d_{n}" for n in CONTROL_NAMES}
+    if set(names.values()) != expected:
+        raise ValueError(f"port bits differ from the view's: {sorted(set(names.values()) ^ expected)[:6]}")
     return names
 
 
@@ -39,8 +51,6 @@ def convert(netlist, spice):
     module = design["modules"]["rivane_decode"]
     pins = subcircuit_pins(spice)
     ports = port_names(module)
-    if len(ports) != 12 + len(CONTROL_NAMES):
-        raise ValueError(f"expected {12 + len(CONTROL_NAMES)} port bits, found {len(ports)}")
 
     def net(bit):
         if bit in ("0", "1", "x", "z"):

@@ -16,8 +16,9 @@ TONE_SAMPLES = 128
 SWEEP_CODES = 512
 PEAK_PHASE = 255  # top of the sine: every cell on OUTP
 WAKE_PD_CYCLES = 6  # clocks in power-down before release
-WAKE_RUN_US = 1.5
+WAKE_RUN_US = 1.0
 PD_RUN_CYCLES = 10
+PD_RESET_CYCLES = 8  # reset held while the pd bench's supplies ramp up
 OFFSET_LEAD_CYCLES = 6
 OFFSET_SKEW = 0.5e-9  # control words change this long after the rising edge, like the decode's flops
 
@@ -25,8 +26,8 @@ OFFSET_SKEW = 0.5e-9  # control words change this long after the rising edge, li
 COLUMNS = ["clk", "rst_n", "pd"] + [f"phase{b}" for b in range(9, -1, -1)]
 
 
-def phase_at(cycle, mode):
-    """Phase word sampled at the rising edge of this clock."""
+def phase_at(cycle, mode, first=0):
+    """Phase word sampled at the rising edge of this clock; a sweep may start at its first-th word."""
     step = cycle - FIRST_PHASE_CYCLE
     if step < 0:
         return 0
@@ -34,7 +35,7 @@ def phase_at(cycle, mode):
         return (FTW * step) % 1024
     if mode == "sweep":
         # first and third quadrants, from phase 0 at the first judged clock: every control word the decode sets, once
-        index = (step - SETTLE_CYCLES) % 512
+        index = (step - SETTLE_CYCLES + first) % 512
         return index if index < 256 else index + 256
     return PEAK_PHASE
 
@@ -48,61 +49,67 @@ def output_time(cycle):
     return (cycle + 2.5) * PERIOD
 
 
-def judged_cycles(mode):
+def judged_cycles(mode, count=None):
     first = FIRST_PHASE_CYCLE + SETTLE_CYCLES
-    count = TONE_SAMPLES if mode == "tone" else SWEEP_CODES
+    if count is None:
+        count = TONE_SAMPLES if mode == "tone" else SWEEP_CODES
     return list(range(first, first + count))
 
 
-def rows(mode, clock_stop=None):
+def rows(mode, clock_stop=None, first=0, count=None):
     """(time, clk, rst_n, pd, phase) at every half period."""
     if mode in ("tone", "sweep"):
-        cycles = judged_cycles(mode)[-1] + 3
+        cycles = judged_cycles(mode, count)[-1] + 3
     elif mode == "wake":
         cycles = WAKE_PD_CYCLES + int(WAKE_RUN_US * 1e-6 / PERIOD)
     elif mode == "pd":
-        cycles = RESET_CYCLES + PD_RUN_CYCLES + 4
+        cycles = PD_RESET_CYCLES + PD_RUN_CYCLES + 4
     else:
         raise ValueError(f"unknown stimulus {mode}")
     out = []
     for cycle in range(cycles):
-        reset = 0 if cycle < RESET_CYCLES else 1
-        phase = phase_at(cycle, mode) if mode != "pd" else phase_at(cycle, "tone")
+        reset = 0 if cycle < reset_cycles(mode) else 1
+        phase = phase_at(cycle, mode, first) if mode != "pd" else phase_at(cycle, "tone")
         if mode == "wake":
             pd = 1 if cycle < WAKE_PD_CYCLES else 0
         elif mode == "pd":
-            pd = 1 if cycle >= RESET_CYCLES + PD_RUN_CYCLES else 0
+            pd = 1 if cycle >= PD_RESET_CYCLES + PD_RUN_CYCLES else 0
         else:
             pd = 0
-        stopped = mode == "pd" and cycle >= RESET_CYCLES + PD_RUN_CYCLES + 2
+        stopped = mode == "pd" and cycle >= PD_RESET_CYCLES + PD_RUN_CYCLES + 2
         high = 1 if not stopped else int(clock_stop == "high")
         low = 0 if not stopped else int(clock_stop == "high")
         # inputs change half a period ahead of the rising edge that samples them
         out.append((cycle * PERIOD, high, reset, pd, phase))
-        out.append((cycle * PERIOD + PERIOD / 2, low, reset_after(cycle, mode), pd_after(cycle, mode), next_phase(cycle, mode)))
+        out.append((cycle * PERIOD + PERIOD / 2, low, reset_after(cycle, mode), pd_after(cycle, mode),
+                    next_phase(cycle, mode, first)))
     return out
 
 
+def reset_cycles(mode):
+    return PD_RESET_CYCLES if mode == "pd" else RESET_CYCLES
+
+
 def reset_after(cycle, mode):
-    return 0 if cycle + 1 < RESET_CYCLES else 1
+    return 0 if cycle + 1 < reset_cycles(mode) else 1
 
 
 def pd_after(cycle, mode):
     if mode == "wake":
         return 1 if cycle + 1 < WAKE_PD_CYCLES else 0
     if mode == "pd":
-        return 1 if cycle + 1 >= RESET_CYCLES + PD_RUN_CYCLES else 0
+        return 1 if cycle + 1 >= PD_RESET_CYCLES + PD_RUN_CYCLES else 0
     return 0
 
 
-def next_phase(cycle, mode):
-    return phase_at(cycle + 1, "tone" if mode == "pd" else mode)
+def next_phase(cycle, mode, first=0):
+    return phase_at(cycle + 1, "tone" if mode == "pd" else mode, first)
 
 
-def write(mode, path, clock_stop=None):
+def write(mode, path, clock_stop=None, first=0, count=None):
     lines = [f"* {' '.join(COLUMNS)}"]
     previous = None
-    for time, clk, reset, pd, phase in rows(mode, clock_stop):
+    for time, clk, reset, pd, phase in rows(mode, clock_stop, first, count):
         bits = [clk, reset, pd] + [(phase >> b) & 1 for b in range(9, -1, -1)]
         state = " ".join(f"{bit}s" for bit in bits)
         if state != previous:

@@ -27,9 +27,65 @@ PHASE[9:0] -> [decode, SystemVerilog: fold, table, thermometer, partial products
                         [rppd load, 100 ohm per side, to VDDA]
 ```
 
+## Blocks
+
+| block | file | design |
+|---|---|---|
+| unit array | `spice/rivane_unit_array.spice` | every current source of both DACs from identical sg13_lv_nmos fingers, W = 1.1 um, L = 10 um, 1.955 uA each; a 0.5-LSB source is two fingers in series |
+| cell | `spice/rivane_cell.spice` | cascode 1.0 um per LSB at L = 0.5 um, switch pair 0.6 um per LSB at L = 0.2 um, width passed to the kit devices |
+| bias | `spice/rivane_bias.spice` | 50 uA from IREF mirrored into a 0.4 mA VBN master of 205 array fingers and a 52 uA VBC diode of 7 fingers; PD shunts IREF and pulls VBN and VBC low |
+| driver | `spice/rivane_driver.spice` | VDDD-side inverter and NMOS-gate data entry, master-slave on CLK falling, PMOS output stage with a fast pull-up and a weak pull-down (gates cross high, low level near VTP), scaled with its cell; PD header and gate clamps; 27 transistors |
+| clock buffer | `spice/rivane_clkbuf.spice` | level-shifted CLK into non-overlapping ck and ckb for the 39 drivers, PD header and clamps |
+| load | `spice/rivane_load.spice` | rppd, W = 4 um, L = 1.275 um, 100 ohm per side at typical |
+| levels above | `spice/rivane_offset_dac.spice`, `spice/rivane_vernier.spice`, `spice/rivane_top.spice` | 20 and 19 driver-cell pairs, the macro |
+| decode | `rtl/rivane_decode.sv` | phase register, fold, segment table, thermometer, partial products, sign complement, output register |
+
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (every block as kit transistors, estimated wire loads, decode in
+the loop); nothing is drawn or extracted yet, and the real-number model is not built. "Whole run" is
+`signoff run signoff/rivane.toml` of 2026-12-22; "sim" is `signoff sim signoff/rivane.toml BENCH
+--corner CORNER` of the same day. The full list of open items is `signoff/pending`.
+
+| row | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| SFDR at 10.94 MHz (tone) | >= 50 dBc | 66.5 | 64.1 | 67.9 | whole run; ss_cold: sim |
+| worst settled sample against the table (tone) | <= 2 LSB at tt | 0.036 | 0.057 | 0.035 | whole run; ss_cold: sim |
+| differential amplitude (tone) | 0.34 to 0.46 V | 0.413 | 0.410 | 0.405 | whole run; ss_cold: sim |
+| deviation over 1024 codes (dcsweep) | <= 1.5 LSB | see CI | see CI | see CI | CI; the table alone gives 0.857 |
+| offset-DAC INL, 20 seeds (offset_inl) | <= 0.5 LSB | 0.237 | | | whole run |
+| wake-up to 1 LSB (wakeup) | <= 2 us | 0.36 | see CI | 0.41 | whole run |
+| power-down current, VDDA (pd) | <= 5 uA at ff_hot | | | 2.03; 2.03 with VDDD 1.08 V | sim |
+| decode current in power-down, VDDD (pd) | reported | | | 386 uA; under investigation (see below) | sim |
+| power at 200 MS/s (power) | <= 6 mW at tt | 4.08 | | | whole run: VDDA 3.36 mW, decode 0.714 mW (OpenSTA) |
+| model SFDR to 40 MHz, model agreement | >= 55 dBc, <= 3 dB | | | | not built |
+| decode bench, reset test (logic) | 0 failures, 0 unknown | 0, 0 | | | whole run |
+| routed decode (flow) | slack >= 0, 0 violations | setup 1.339 ns, hold 0.078 ns, 0 | | | whole run |
+
+The decode's VDDD current in power-down is far above the cells' leakage (OpenSTA gives 39.5 nW at
+typical), so a static path in the gate-level decode or the drivers' VDDD inputs is suspected; it is listed
+in `signoff/pending` until found.
+
+The project's own rows on the block benches:
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| headroom, least vds - vdsat | >= 50 mV | 119.6 | 55.9 | 60.1 |
+| VBC under VDDA - 0.15 V | >= 0 | 214 | 127 | 282 |
+| vernier-to-unit ratio | 0.99 to 1.01 | 1.0021 | 1.0036 | 1.0012 |
+| bias current | <= 550 uA | 498 | 464 | 526 |
+| bias wake-up, VBN line x1.3 | <= 1 us | 0.46 | 0.43 | 0.52 |
+| tail dip at a transition | <= 50 mV | 22.9 | 26.4 | |
+| extra tail charge per transition | <= 1 fC at tt | 4.3 (not met) | | |
+| switch crossing spread, 0.5 to 64 LSB | <= 10 ps at tt | 11.9 (not met) | 22.9 | |
+| shift of the crossing with data arrival | <= 2 ps | 0.25 | 0.22 | 0.27 |
+| 64-LSB driver current | <= 15 uA at tt | 10.1 | | |
+| clock buffer current | <= 83.3 uA at tt | 82.6 | | |
+
+![Tone spectrum at typical](docs/tone_spectrum_tt.png)
+
+The spectrum is the exact Fourier series of the simulated differential output over the 128 samples (whole
+run, tt), drawn by `tools/plots.py`.
 
 ## Use
 

@@ -1,0 +1,91 @@
+# Design notes
+
+Each entry is a design failure met on the way: what failed, where it showed, its cause and the fix.
+Figures are from the schematic at the corner named.
+
+## Integration
+
+- Co-simulation, tt: ngspice hung at the first clock once the decode's 39 controls left Icarus as one
+  39-bit port. The Icarus bridge carries at most 32 bits a port. The wrapper now has two output ports,
+  20 offset controls and 19 vernier controls, which d_cosim lists as one output vector.
+- Co-simulation, tt: with the two output ports written as two bracketed lists, d_cosim took the second
+  list for inout ports and warned of mismatched counts. Every output bit goes in one list, in port order.
+- Co-simulation: a bench-side phase accumulator in Verilog could not run beside the decode, because
+  ngspice loads one Icarus simulation a process ("This VVP simulation has already run"). The benches'
+  clock, reset, PD and phase words now come from d_source vector files that `tools/stimulus.py` writes.
+- tone, tt: the first whole-macro run did not finish in 30 minutes. Three causes added up. `tran 10p`
+  capped the time step at 10 ps; `reltol=1e-4` doubled the Newton work; and ngspice lowers the
+  truncation tolerance from 7 to 1 whenever XSPICE devices are present, which tripled the time points at
+  every edge. The decks now use `tran 100p` (steps up to 100 ps between edges), the default reltol and
+  `set xtrtol=7`. On a 20 ns slice this cut the work 5 times and moved the settled levels by under
+  0.002 LSB.
+- tone, ss_cold and tt at VDDA 1.32 V: two runs stopped with 'timestep too small' (a step of 1.25e-22 s,
+  no node named) at 541 ns and 251 ns. A step that small is one rounding unit of the time itself: the
+  decode's input bridges, with a 1 ps delay, posted events a hair after analog time points, and the solver
+  could not take the one-unit step to them. A larger `itl4` did not help. With the bridge delay at 20 ps
+  (and 230 ps in the co-simulation, keeping the 250 ps clock-to-output time) the same case runs through.
+- wakeup, ss_cold: the output never moved, and the first wake-up figure read 0 us. With PD asserted at the
+  operating point the drivers' local supplies float, the operating point failed, and ngspice's fallback
+  transient operating point left the XSPICE stimulus dead for the whole run. A 1 Tohm shunt on every node
+  (`rshunt`, a few nA in all) lets source stepping converge. The wake-up figure now also refuses a record
+  that does not start powered down and end at the peak code.
+- dcsweep: stepping all 1024 phase words costs about an hour of CPU a corner. The second and fourth
+  quadrants set exactly the control words of the first and third (the fold is a one's complement), so
+  the bench steps the 512 words of the first and third quadrants and the deviation is taken over all
+  1024 codes from them. A test checks that the mirrored words are equal in the table model.
+- Synthesis: several control outputs are driven by one merged register (for example the thermometer
+  bits that are always on in the positive half), so the gate netlist had port aliases that a SPICE
+  subcircuit cannot express. Yosys now inserts a kit buffer for each aliased port.
+
+## Bias, unit array, cell and load
+
+- headroom, ff_hot (device characterisation): with the drivers' switch, L = 0.5 um, the switch kept only 21 mV of
+  vds - vdsat with the output 0.2 V down. Its margin is roughly its VT less the output drop, and the VT at L = 0.5 um
+  is too low when hot and fast. We moved to L = 0.2 um (higher VT from the halo), which costs 70 mV of tail at ss_cold.
+- headroom, ss_cold: the first cut (switch 0.5 um per LSB) left 51 mV on the 0.5-LSB cells' top finger and cascode.
+  The tail at 0.53 V was the limit. We widened the switch to 0.6 um per LSB for 12 mV more tail, and raised VBC by
+  10 mV (VBC branch 50 to 52 uA). The result is 56 mV at ss_cold and 60 mV on the switch at ff_hot.
+- headroom, ss_cold: doubling the cascode to 2 um per LSB gained only 9 mV between source and cascode, and cost
+  twice the VBC gate area and tail capacitance. We kept 1 um per LSB.
+- headroom, ff_hot: the bias drew 551 uA from VDDA against 550 uA. The L = 1 um PMOS mirror gains several percent
+  at 1.32 V through its output conductance. We halved the reference branch to 25 uA and mirror it x16 to the master.
+  Now 526 uA at ff_hot and 498 uA at tt.
+- headroom, every corner: the peak-code figures were lost after the zero-code op, because each op makes a new plot.
+  We carry them across in `set` variables.
+- finger_match, tt and ss_cold (20 samples): the kit's Monte Carlo gives 0.81 % at tt and 0.92 % at ss_cold per
+  finger, against 0.8 % and 0.9 %. VT and mobility alone give 0.73 % and 0.84 %. The rest is the kit's 4 nm width
+  term on a 1.1 um finger. Not fixed: a 1.3 x 10 um finger (13 um2) measures 0.79 % and 0.89 %, and 1.0 x 11 um would
+  cost about 20 mV of source headroom at ss_cold.
+
+## Drivers and clock buffer
+
+- driver_cell, tt: the first header (0.06 um per scale unit) let the local supply of the 64-LSB driver sag
+  170 mV on each rising gate, and the gate held high sagged with it. The tail dipped 145 to 230 mV.
+  We widened the header to 0.8 um per unit (64 LSB: 56 um); the dip of the 64-LSB cell fell to 14 mV.
+- driver_cell, tt: small weights used a long-channel pull-down (L up to 2.4 um) to stay weak. Its gate area
+  coupled the slave node's fall into the 0.5-LSB gate, which dropped 0.25 V before the crossing
+  (crossing at 0.95 V, dip 135 mV). We now use L = 0.3 um for every weight, a fixed 1.4/0.5 um gate trim on
+  each output and a fixed share of 6 units in the scaling, so the smallest devices are not clamped.
+- driver_cell, tt: the trim on the slave nodes matched only the pull-up gates. The 64-LSB driver, whose
+  pull-down gates are large, crossed 55 ps after the others. The trim now counts both gates, scaled by 0.65,
+  a value taken from a three-point sweep (spread 48, 29 and 20 ps at 1.0, 0.5 and 0.75).
+- driver_cell, tt: the first clock buffer (shifter nmos 0.8 um, last inverter 4/2 um) raised ckb 850 ps after
+  CLK fell. We doubled the shifter and the first inverters and took the last stage to 6/3 um.
+- driver_cell, tt: a 2 ps maximum step made the 39-driver bench take 11.5 CPU minutes for 44 ns; a 10 ps
+  step with the default truncation control gives the same crossings.
+- driver_cell, tt (open): the crossing spread over 0.5 to 64 LSB is 16 ps against a 10 ps target, with the
+  16-LSB driver earliest and the 0.5-LSB driver latest; at ss_cold it grows to 29 ps. The fixed gate trim
+  (an nmos with source and drain at VSS) has a flatter C(V) than the switch it stands in for, so the fixed
+  share does not track over the swing. A trim biased like the switch, or a per-weight share, is the next step.
+- driver_cell, tt: on the real cell (switch 0.6/0.2 um per LSB, a third of the stand-in's gate area) the
+  fixed 1.4/0.5 um gate trim outweighed the small switches: the 0.5-LSB crossing came 30 ps after the
+  32-LSB one, at 1.08 V against 1.13 V (spread 34.6 ps). Without the trim the order reversed (43 ps, small
+  weights early). We took the trim to 0.6/0.5 um: 11.9 ps at tt (0.5 um gave 13.2 ps, 0.65 um 11.3 ps).
+- driver_cell, tt and ss_cold (open): with the weights from 0.5 to 32 LSB inside 4 ps, the 64-LSB crossing
+  stays 10 ps late at tt and 30 ps late at ss_cold. A 10% wider pull-up at 64 LSB made it later (21 ps
+  at tt): the wider gate loads the slave node, whose trim is already at its minimum at 64 LSB, so the
+  slave edge is the late part. A slave trim that counts the pull-up's Miller charge is the next step.
+- driver_cell, tt: the extra charge counted as output current above or below the steady one took in the
+  switch gates' feedthrough (21 fC at 64 LSB). The bench now subtracts the gate currents, which leaves the
+  charge drawn through the tail: 4.3 fC at 64 LSB, 0.07 fC at 0.5 LSB, about 0.07 fC per LSB with a
+  10 mV dip, so R1's 1 fC holds only up to 8 LSB. It scales with the cell, not with the driver.
