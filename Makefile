@@ -1,6 +1,6 @@
 PYTHON ?= python3
 BUILD := build
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml signoff/work_%.toml,$(wildcard signoff/*.toml))
 CONFIG := signoff/rivane.toml
 CORNER ?= tt
 
