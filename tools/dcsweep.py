@@ -17,16 +17,20 @@ ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-def deck(folder, part):
-    """One quarter's deck: the sign-off's header and cells, the shared bench body, the decode in Icarus."""
+def view(folder):
+    """The decode's view for the run folder, shared by the four parts."""
     # ngspice lowers the case of a path in sim_args, so the decode is linked into the run folder
     link = folder / "decode.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(ROOT / "build" / "rtl" / "rivane_decode.vvp")
-    view = (ROOT / "spice" / "rivane_decode_rtl.spice").read_text().replace("$ROOT/build/rtl/rivane_decode.vvp", "./decode.vvp")
-    if "./decode.vvp" not in view:
+    text = (ROOT / "spice" / "rivane_decode_rtl.spice").read_text().replace("$ROOT/build/rtl/rivane_decode.vvp", "./decode.vvp")
+    if "./decode.vvp" not in text:
         raise ValueError("the decode view names no rivane_decode.vvp")
-    (folder / "rivane_decode_rtl.spice").write_text(view)
+    (folder / "rivane_decode_rtl.spice").write_text(text)
+
+
+def deck(folder, part):
+    """One quarter's deck: the sign-off's header and cells, the shared bench body, the decode in Icarus."""
     end = stimulus.output_time(stimulus.judged_cycles("sweep", CODES)[-1]) + 0.5e-9
     return f"""rivane dcsweep bench, part {part + 1} of {PARTS}
 .include "{os.environ['SIGNOFF_HEADER']}"
@@ -66,14 +70,17 @@ def levels(folder, part):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        view(folder)
+        for part in range(PARTS):
+            stimulus.write("sweep", folder / f"sweep{part}.txt", first=part * CODES, count=CODES)
+            (folder / f"sweep{part}.sp").write_text(deck(folder, part))
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    # every part's files are written before the first run starts
     runs = []
     for part in range(PARTS):
-        stimulus.write("sweep", folder / f"sweep{part}.txt", first=part * CODES, count=CODES)
-        try:
-            (folder / f"sweep{part}.sp").write_text(deck(folder, part))
-        except (OSError, ValueError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
         log = open(folder / f"sweep{part}.log", "w")
         runs.append(subprocess.Popen(["ngspice", "-b", f"sweep{part}.sp"], cwd=folder, stdout=log, stderr=log))
     if any(run.wait() for run in runs):

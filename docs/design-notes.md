@@ -29,10 +29,21 @@ Figures are from the schematic at the corner named.
   transient operating point left the XSPICE stimulus dead for the whole run. A 1 Tohm shunt on every node
   (`rshunt`, a few nA in all) lets source stepping converge. The wake-up figure now also refuses a record
   that does not start powered down and end at the peak code.
+- pd, ff_hot with VDDD 1.08 V: the power-down current read 2.7 mA, the whole DAC still on. The operating
+  point failed at this supply pair even with the shunt, and the fallback left the stimulus dead, so PD never
+  arrived. The pd bench now starts without an operating point: the supplies ramp up over 20 ns with reset held
+  for eight clocks, then the bench runs its clocks, PD and clock stop as before. Every bench's figures now
+  fail when the log shows the fallback.
+- pd, ff_hot: the first gate-level decode drew about 1 mA from VDDD with all 78 outputs half-way. Yosys had
+  split the vector ports into bit names (phase[3]), which the converter did not map, so the decode's inputs
+  were left open. The converter now takes both forms and refuses a netlist whose port bits are not exactly
+  the view's.
 - dcsweep: stepping all 1024 phase words costs about an hour of CPU a corner. The second and fourth
   quadrants set exactly the control words of the first and third (the fold is a one's complement), so
   the bench steps the 512 words of the first and third quadrants and the deviation is taken over all
-  1024 codes from them. A test checks that the mirrored words are equal in the table model.
+  1024 codes from them. A test checks that the mirrored words are equal in the table model. Even so, one
+  sweep took about 75 CPU minutes at a corner, which set the length of the whole sign-off; the bench now
+  runs four quarter sweeps side by side, each with its own settling clocks.
 - Synthesis: several control outputs are driven by one merged register (for example the thermometer
   bits that are always on in the positive half), so the gate netlist had port aliases that a SPICE
   subcircuit cannot express. Yosys now inserts a kit buffer for each aliased port.
