@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/work_%.toml,$(wildcard signoff/*.t
 CONFIG := signoff/rivane.toml
 CORNER ?= tt
 
-.PHONY: all table table-update rtl stim gates logic test signoff tone sim offset-inl-full plots clean
+.PHONY: deps all table table-update rtl stim gates logic test signoff tone sim offset-inl-full plots clean
 
 all: table rtl stim gates
 
@@ -31,11 +31,15 @@ stim: $(BUILD)/stim/tone.txt
 $(BUILD)/stim/tone.txt: tools/stimulus.py
 	$(PYTHON) tools/stimulus.py $(BUILD)/stim
 
-test: all
+# PYTHON PACKAGES
+deps:
+	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
+
+test: deps all
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB: the whole-macro tone bench at one corner
-tone: all
+tone: deps all
 	signoff sim $(CONFIG) tone --corner $(CORNER)
 
 sim: all
