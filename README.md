@@ -44,7 +44,7 @@ PHASE[9:0] -> [decode, SystemVerilog: fold, table, thermometer, partial products
 
 All figures are from the schematic (every block as kit transistors, estimated wire loads, decode in
 the loop); nothing is drawn or extracted yet, and the real-number model is not built. "Whole run" is
-`signoff run signoff/rivane.toml` of 2026-12-22; "sim" is `signoff sim signoff/rivane.toml BENCH
+`signoff run signoff/rivane.toml` of 2026-12-22, "CI run" the `.ci/run` of the same day on a clean clone; "sim" is `signoff sim signoff/rivane.toml BENCH
 --corner CORNER` of the same day. The full list of open items is `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run |
@@ -52,7 +52,7 @@ the loop); nothing is drawn or extracted yet, and the real-number model is not b
 | SFDR at 10.94 MHz (tone) | >= 50 dBc | 66.5 | 64.1 | 67.9 | whole run; ss_cold: sim |
 | worst settled sample against the table (tone) | <= 2 LSB at tt | 0.036 | 0.057 | 0.035 | whole run; ss_cold: sim |
 | differential amplitude (tone) | 0.34 to 0.46 V | 0.413 | 0.410 | 0.405 | whole run; ss_cold: sim |
-| deviation over 1024 codes (dcsweep) | <= 1.5 LSB | see CI | see CI | see CI | CI; the table alone gives 0.857 |
+| deviation over 1024 codes (dcsweep) | <= 1.5 LSB | 0.854 | 0.849 | 0.855 | CI run; the table alone gives 0.857 |
 | offset-DAC INL, 20 seeds (offset_inl) | <= 0.5 LSB | 0.237 | | | whole run |
 | wake-up to 1 LSB (wakeup) | <= 2 us | 0.36 | see CI | 0.41 | whole run |
 | power-down current, VDDA (pd) | <= 5 uA at ff_hot | | | 2.03; 2.03 with VDDD 1.08 V | sim |
@@ -84,8 +84,11 @@ The project's own rows on the block benches:
 
 ![Tone spectrum at typical](docs/tone_spectrum_tt.png)
 
+![Deviation at typical](docs/deviation_tt.png)
+
 The spectrum is the exact Fourier series of the simulated differential output over the 128 samples (whole
-run, tt), drawn by `tools/plots.py`.
+run, tt); the deviation is each code's settled level against the ideal sine after the gain and offset fit
+(CI run, tt). Both are drawn by `tools/plots.py` from the run folders.
 
 ## Use
 

@@ -13,7 +13,7 @@ run that made each is named as `signoff sim signoff/rivane.toml BENCH --corner C
 | R2 | one driver for switch loads 128:1 apart | `driver_cell`: row `crossing_spread` (<= 10 ps at tt) | not met: 11.9 ps at tt, 22.9 ps at ss_cold. Weights 0.5 to 32 LSB cross within 4.3 ps; the 64-LSB driver is late. Pending. The delays are not yet fed to a model (the model is not built). |
 | R3 | hand-off from the decode not retimed | `driver_arrival`: data from -300 ps to +2 ns around CLK rising, row `arrival_shift` (<= 2 ps) | met: 0.25 ps at tt. The tone with random 0 to 300 ps per-bit delays is not run yet (pending). |
 | R4 | SFDR read by resampling aliases glitch energy | `tests/test_measure.py`: held sine with a 20 ps glitch at every transition against the closed-form spur, at eight time-grid offsets | met: within 1e-11 dB of the analytic figure at all eight offsets, where point resampling misses by 12 to 228 dB. The tone bench uses this routine. |
-| R5 | the array could not hold the cells; vernier sources of another geometry | one array of identical 1.1 um x 10 um fingers for both DACs; `headroom`: row `vernier_ratio` (0.99 to 1.01) at every corner; dcsweep at three corners | ratio met: 1.0021 at tt, 1.0036 at ss_cold, 1.0012 at ff_hot. Deviation: see the results in the README. LVS device count waits for the drawn array (pending). |
+| R5 | the array could not hold the cells; vernier sources of another geometry | one array of identical 1.1 um x 10 um fingers for both DACs; `headroom`: row `vernier_ratio` (0.99 to 1.01) at every corner; dcsweep at three corners | ratio met: 1.0021 at tt, 1.0036 at ss_cold, 1.0012 at ff_hot. Deviation over 1024 codes 0.854, 0.849 and 0.855 LSB at tt, ss_cold and ff_hot (CI run). LVS device count waits for the drawn array (pending). |
 | R6 | the stack does not fit at ss_cold | `headroom` at the peak and zero codes: rows `headroom_margin` (>= 50 mV) and `vbc_margin` (>= 0) | met: 55.9 mV at ss_cold, VBC 127 mV under VDDA - 0.15 V. The transient cascode margin of the 0.5-LSB cell in `driver_cell` falls to 34 mV at ss_cold during a transition. |
 | R7 | wake-up from IREF alone misses 2 us | PD-gated 0.4 mA VBN master; `bias_wake` with the VBN line at 1.3 times its estimate: row `bias_wake` (<= 1 us); whole-macro `wakeup` | bias met: 0.46 us at tt, 0.43 us at ss_cold, 0.52 us at ff_hot. Whole macro: see `wakeup` in the README. |
 | R8 | pd bench starting from an unresolved operating point | `pd`: entered through reset, 10 clocks, PD, clock stopped low and high; decode as synthesised kit gates; row `pd_latches` (no decode output more than 10% from a rail) | met: 0 unresolved decode outputs at ff_hot, with the clock stopped low and high (whole run). The deliberate run from the bare operating point, to show the guard trips, is not made yet (pending). |
