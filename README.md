@@ -49,12 +49,12 @@ the loop); nothing is drawn or extracted yet, and the real-number model is not b
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| SFDR at 10.94 MHz (tone) | >= 50 dBc | 66.5 | 64.1 | 67.9 | whole run; ss_cold: sim |
-| worst settled sample against the table (tone) | <= 2 LSB at tt | 0.036 | 0.057 | 0.035 | whole run; ss_cold: sim |
-| differential amplitude (tone) | 0.34 to 0.46 V | 0.413 | 0.410 | 0.405 | whole run; ss_cold: sim |
+| SFDR at 10.94 MHz (tone) | >= 50 dBc | 66.0 | 64.1 | 68.3 | CI run |
+| worst settled sample against the table (tone) | <= 2 LSB at tt | 0.036 | 0.057 | 0.035 | CI run |
+| differential amplitude (tone) | 0.34 to 0.46 V | 0.413 | 0.410 | 0.405 | CI run |
 | deviation over 1024 codes (dcsweep) | <= 1.5 LSB | 0.854 | 0.849 | 0.855 | CI run; the table alone gives 0.857 |
 | offset-DAC INL, 20 seeds (offset_inl) | <= 0.5 LSB | 0.237 | | | whole run |
-| wake-up to 1 LSB (wakeup) | <= 2 us | 0.36 | see CI | 0.41 | whole run |
+| wake-up to 1 LSB (wakeup) | <= 2 us | 0.36 | 0.33 | 0.41 | tt, ss_cold: CI run; ff_hot: whole run |
 | power-down current, VDDA (pd) | <= 5 uA at ff_hot | | | 2.03; 2.03 with VDDD 1.08 V | sim |
 | decode current in power-down, VDDD (pd) | reported | | | 386 uA; under investigation (see below) | sim |
 | power at 200 MS/s (power) | <= 6 mW at tt | 4.08 | | | whole run: VDDA 3.36 mW, decode 0.714 mW (OpenSTA) |
