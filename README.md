@@ -54,10 +54,10 @@ the loop); nothing is drawn or extracted yet, and the real-number model is not b
 | differential amplitude (tone) | 0.34 to 0.46 V | 0.413 | 0.410 | 0.405 | CI run |
 | deviation over 1024 codes (dcsweep) | <= 1.5 LSB | 0.854 | 0.849 | 0.855 | CI run; the table alone gives 0.857 |
 | offset-DAC INL, 20 seeds (offset_inl) | <= 0.5 LSB | 0.237 | | | whole run |
-| wake-up to 1 LSB (wakeup) | <= 2 us | 0.36 | 0.33 | 0.41 | tt, ss_cold: CI run; ff_hot: whole run |
+| wake-up to 1 LSB (wakeup) | <= 2 us | 0.36 | 0.33 | 0.41 | CI run |
 | power-down current, VDDA (pd) | <= 5 uA at ff_hot | | | 2.03; 2.03 with VDDD 1.08 V | sim |
 | decode current in power-down, VDDD (pd) | reported | | | 386 uA; under investigation (see below) | sim |
-| power at 200 MS/s (power) | <= 6 mW at tt | 4.08 | | | whole run: VDDA 3.36 mW, decode 0.714 mW (OpenSTA) |
+| power at 200 MS/s (power) | <= 6 mW at tt | 4.07 | | | CI run: VDDA 3.36 mW, decode 0.714 mW (OpenSTA) |
 | model SFDR to 40 MHz, model agreement | >= 55 dBc, <= 3 dB | | | | not built |
 | decode bench, reset test (logic) | 0 failures, 0 unknown | 0, 0 | | | whole run |
 | routed decode (flow) | slack >= 0, 0 violations | setup 1.339 ns, hold 0.078 ns, 0 | | | whole run |
