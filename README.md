@@ -53,7 +53,7 @@ the loop); nothing is drawn or extracted yet, and the real-number model is not b
 | worst settled sample against the table (tone) | <= 2 LSB at tt | 0.036 | 0.057 | 0.035 | CI run |
 | differential amplitude (tone) | 0.34 to 0.46 V | 0.413 | 0.410 | 0.405 | CI run |
 | deviation over 1024 codes (dcsweep) | <= 1.5 LSB | 0.854 | 0.849 | 0.855 | CI run; the table alone gives 0.857 |
-| offset-DAC INL, 20 seeds (offset_inl) | <= 0.5 LSB | 0.237 | | | whole run |
+| offset-DAC INL, 20 seeds (offset_inl) | <= 0.5 LSB | 0.236 (17 of 20 seeds; 3 stop in ngspice, pending) | | | CI run |
 | wake-up to 1 LSB (wakeup) | <= 2 us | 0.36 | 0.33 | 0.41 | CI run |
 | power-down current, VDDA (pd) | <= 5 uA at ff_hot | | | 2.03; 2.03 with VDDD 1.08 V | sim |
 | decode current in power-down, VDDD (pd) | reported | | | 386 uA; under investigation (see below) | sim |
