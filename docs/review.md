@@ -19,6 +19,6 @@ run that made each is named as `signoff sim signoff/rivane.toml BENCH --corner C
 | R8 | pd bench starting from an unresolved operating point | `pd`: entered through reset, 10 clocks, PD, clock stopped low and high; decode as synthesised kit gates; row `pd_latches` (no decode output more than 10% from a rail) | met: 0 unresolved decode outputs at ff_hot, with the clock stopped low and high (whole run). The deliberate run from the bare operating point, to show the guard trips, is not made yet (pending). |
 | R9 | VDDD below VDDA leaves driver inputs half on | level-tolerant driver and clock inputs (NMOS-gate entry, VDDD-side inverter); `pd` at ff_hot with VDDD 1.08 V: row `pd_current_low_vddd`; `driver_arrival` at ss, -20 C, VDDA 1.32 V, VDDD 1.08 V; tone at that crossing: rows `function_vdda_high`, `sfdr_vdda_high` | power-down current 2.03 uA at ff_hot with VDDD 1.08 V and VDDA 1.32 V, the same as with equal supplies. Driver at the crossing: arrival shift 0.18 ps, tail dip 44 mV. The tone at ss_cold with VDDA 1.08 V and VDDD 1.32 V is to be run with the corners (pending). |
 | R10 | mismatch sized with no margin for 20 seeds | finger 11 um2; `finger_match` (20 samples x 100 fingers); `offset_inl` with 20 fixed seeds | finger sigma 0.81% at tt and 0.92% at ss_cold, just over the 0.8% and 0.9% budget (the kit's width term on a 1.1 um finger). Offset INL: worst 0.236 LSB at tt over the 17 of 20 seeds that ran through (limit 0.5); seeds 7, 11 and 20 stop in ngspice with 'timestep too small' (pending). The 200-seed yield run is not made yet (pending). |
-| R11 | CI time | widths passed to kit devices; INL from the decode's states with the full sweep as `make offset-inl-full`; `xtrtol`, step and tolerance settings (design notes) | the sweep runs as four quarter sweeps side by side; the first CI run's time is in its log (`sign-off took N s`) |
+| R11 | CI time | widths passed to kit devices; INL from the decode's states with the full sweep as `make offset-inl-full`; `xtrtol`, step and tolerance settings (design notes) | the sweep runs as four quarter sweeps side by side; the CI run of 2026-12-22 took 4601 s in the sign-off (77 minutes), over the 30-minute aim: the four quarter sweeps at three corners, the wake-up runs and the 20 INL seeds dominate. Not met; the bench times are in build/signoff/rivane/report.json of each run |
 | R12 | power-down current does not close | PD header on drivers and clock buffer, gates held low, IREF shunted: `driver_pd`, `bias_wake`, `pd` at ff_hot | driver 15.7 nA (worst weight), clock buffer 39.6 nA, bias 0.13 uA; whole macro 2.03 uA at ff_hot, clock stopped low and high (limit 5 uA). |
 | R13 | the power table did not add up | `driver_cell` (64-LSB driver, clock buffer), `headroom` (bias), `power` (tone VDDA plus the decode from OpenSTA) | driver 10.1 uA, clock buffer 82.6 uA (0.099 mW), bias 498 uA, decode 0.714 mW; total 4.08 mW at tt (VDDA 3.36 mW from the tone's transistors, decode 0.714 mW) (limit 6 mW). |
