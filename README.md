@@ -44,7 +44,7 @@ PHASE[9:0] -> [decode, SystemVerilog: fold, table, thermometer, partial products
 
 All figures are from the schematic (every block as kit transistors, estimated wire loads, decode in
 the loop); nothing is drawn or extracted yet, and the real-number model is not built. "Whole run" is
-`signoff run signoff/rivane.toml` of 2026-12-22, "CI run" the `.ci/run` of the same day on a clean clone; "sim" is `signoff sim signoff/rivane.toml BENCH
+`signoff run signoff/rivane.toml` of 2026-12-22, stopped after its tone benches, "CI run" the `.ci/run` of the same day on a clean clone; "sim" is `signoff sim signoff/rivane.toml BENCH
 --corner CORNER` of the same day. The full list of open items is `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run |
@@ -59,8 +59,8 @@ the loop); nothing is drawn or extracted yet, and the real-number model is not b
 | decode current in power-down, VDDD (pd) | reported | | | 386 uA; under investigation (see below) | sim |
 | power at 200 MS/s (power) | <= 6 mW at tt | 4.07 | | | CI run: VDDA 3.36 mW, decode 0.714 mW (OpenSTA) |
 | model SFDR to 40 MHz, model agreement | >= 55 dBc, <= 3 dB | | | | not built |
-| decode bench, reset test (logic) | 0 failures, 0 unknown | 0, 0 | | | whole run |
-| routed decode (flow) | slack >= 0, 0 violations | setup 1.339 ns, hold 0.078 ns, 0 | | | whole run |
+| decode bench, reset test (logic) | 0 failures, 0 unknown | 0, 0 | | | CI run |
+| routed decode (flow) | slack >= 0, 0 violations | setup 1.339 ns, hold 0.078 ns, 0 | | | `make flow` of the same day; met again in the CI run |
 
 The decode's VDDD current in power-down is far above the cells' leakage (OpenSTA gives 39.5 nW at
 typical), so a static path in the gate-level decode or the drivers' VDDD inputs is suspected; it is listed
