@@ -66,7 +66,7 @@ The decode's VDDD current in power-down is far above the cells' leakage (OpenSTA
 typical), so a static path in the gate-level decode or the drivers' VDDD inputs is suspected; it is listed
 in `signoff/pending` until found.
 
-The project's own rows on the block benches:
+The project's own rows on the block benches, from sims of each bench at each corner on 2026-12-22 (the CI run met the same rows, except the two marked not met):
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
