@@ -53,7 +53,7 @@ offset-inl-full: all
 	signoff sim signoff/work_records.toml offset_inl_full --corner $(CORNER) --samples 0
 
 plots:
-	$(PYTHON) tools/plots.py $(BUILD)/signoff/rivane/spec --corner $(CORNER) --out docs
+	$(PYTHON) tools/plots.py $(BUILD)/signoff/rivane/spec --corner $(CORNER) --out doc
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -26,10 +26,15 @@ xb iref pdin vbn vbc vdda 0 rivane_bias
 xcvbn vbn 0 cparasitic c=1p
 
 * LOADS
-* the rest of the array at mid-scale, 0.87 mA a side, puts the outputs 0.1 V under VDDA
+* the rest of the array at mid-scale, 445 LSB a side (0.87 mA), puts the outputs 0.1 V under VDDA
+* as two held cells of the real cell and fingers, gates at the driver's rails
 xl vdda outp outn 0 rivane_load
-irp outp 0 0.87m
-irn outn 0 0.87m
+xsrp srp vbn 0 0 sg13_lv_nmos w=489.5u l=10u ng=445 as=94.2p ad=94.2p ps=669u pd=669u
+xcsrp srp 0 cparasitic c=200f
+xcrp srp vbc vdda 0 outp outn 0 rivane_cell units=445
+xsrn srn vbn 0 0 sg13_lv_nmos w=489.5u l=10u ng=445 as=94.2p ad=94.2p ps=669u pd=669u
+xcsrn srn 0 cparasitic c=200f
+xcrn srn vbc 0 vdda outp outn 0 rivane_cell units=445
 xcop outp 0 cparasitic c=1p
 xcon outn 0 cparasitic c=1p
 

@@ -1,36 +1,117 @@
-Design review: second round
-===========================
+Design review
+=============
 
-A second round of review worked two more cases through the plan and the specification by
-reading. The first round's findings, R1 to R13, and their runs are in ``docs/review.md``.
+Every finding of the design reviews, with the test or run that covers it and its result now. R1 to R13
+are from the review of the plan, S1 and S2 from its second reading, R14 to R23 from the review of the
+first whole circuit. Figures are from the schematic unless marked otherwise; a run is named as
+``BENCH @ CORNER`` for ``signoff sim signoff/rivane.toml BENCH --corner CORNER``, or as the CI run of
+``signoff run``. What is open stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 35 25
+   :widths: 6 24 35 35
 
-   * - Failing case
-     - Severity
-     - Fix, or reason for none
+   * - 
+     - Failing case
      - Test or run
-   * - S1. No deviation or INL run sees the drawn array or its ground-wire drop. Deviation is held
-       on the extracted core, but dcsweep and offset_inl run the schematic array, and Magic's
-       default extraction has no wire resistance. A 1.2 mV VSS difference between two 64-LSB cells
-       (0.6 ohm at 2 mA) moves one cell by 0.5 LSB, and common-centroid placement cancels a
-       gradient but not a centre-to-edge bowl.
-     - High
-     - Not built yet. The unit array is still a schematic. When it is drawn, dcsweep and
-       offset_inl must run with the extracted array in place of the schematic one, with the VSS
-       source lines' resistance extracted or added per site, and be held to the same limits.
-     - Listed in ``signoff/pending`` (``drawn_array_in_dcsweep``); dcsweep and offset_inl on the
-       extracted array.
-   * - S2. The drivers never switch with VDDD low and VDDA high. Every locked corner has
-       VDDD = VDDA, and the planned crossings run this pair only in the pd bench, which judges
-       static current. A level shifter or clock input that flips too late for the falling edge at
-       VDDA 1.32 V, VDDD 1.08 V, ss, -20 C would pass every row.
-     - High
-     - The tone bench now runs at that crossing on every sign-off, with the sample error and SFDR
-       held to the same limits as at the corners. Still open: at that crossing ngspice stops with
-       'timestep too small' 1.06 ns after a rising clock edge (76 ns), as the drivers' master latches
-       take the new words, so neither row is measured yet and both stand in ``signoff/pending``.
-     - Rows ``function_vdda_high`` and ``sfdr_vdda_high`` (tone at ss_cold with VDDA 1.32 V);
-       the driver's own arrival bench was run there too (``docs/review.md``, R9).
+     - Result now
+   * - R1
+     - NMOS switches both off at a low crossing
+     - ``driver_cell`` with the real cell, bias and load, every weight 0.5 to 64 LSB: rows ``tail_dip`` (<= 50 mV) and ``tail_charge`` (<= 1 fC)
+     - tail dip met: 22.9 mV at tt, 26.4 mV at ss_cold. Extra charge per transition not met: 4.3 fC at tt on the 64-LSB cell, growing about 0.07 fC per LSB, from the cell's tail capacitance rather than the driver (the dip on the 64-LSB cell is under 10 mV). Pending.
+   * - R2
+     - one driver for switch loads 128:1 apart
+     - ``driver_cell``: row ``crossing_spread`` (<= 10 ps at tt)
+     - not met: 11.9 ps at tt, 22.9 ps at ss_cold. Weights 0.5 to 32 LSB cross within 4.3 ps; the 64-LSB driver is late. Pending. The delays are not yet fed to a model (the model is not built).
+   * - R3
+     - hand-off from the decode not retimed
+     - ``driver_arrival``: data from -300 ps to +2 ns around CLK rising, row ``arrival_shift`` (<= 2 ps)
+     - met: 0.25 ps at tt. The tone with random 0 to 300 ps per-bit delays is not run yet (pending).
+   * - R4
+     - SFDR read by resampling aliases glitch energy
+     - ``tests/test_measure.py``: held sine with a 20 ps glitch at every transition against the closed-form spur, at eight time-grid offsets
+     - met: within 1e-11 dB of the analytic figure at all eight offsets, where point resampling misses by 12 to 228 dB. The tone bench uses this routine.
+   * - R5
+     - the array could not hold the cells; vernier sources of another geometry
+     - one array of identical 1.1 um x 10 um fingers for both DACs; ``headroom``: row ``vernier_ratio`` (0.99 to 1.01) at every corner; dcsweep at three corners
+     - ratio met: 1.0021 at tt, 1.0036 at ss_cold, 1.0012 at ff_hot. Deviation over 1024 codes 0.854, 0.849 and 0.855 LSB at tt, ss_cold and ff_hot (CI run). LVS device count waits for the drawn array (pending).
+   * - R6
+     - the stack does not fit at ss_cold
+     - ``headroom`` at the peak and zero codes: rows ``headroom_margin`` (>= 50 mV) and ``vbc_margin`` (>= 0)
+     - met: 55.9 mV at ss_cold, VBC 127 mV under VDDA - 0.15 V. The transient cascode margin of the 0.5-LSB cell in ``driver_cell`` falls to 34 mV at ss_cold during a transition.
+   * - R7
+     - wake-up from IREF alone misses 2 us
+     - PD-gated 0.4 mA VBN master; ``bias_wake`` with the VBN line at 1.3 times its estimate: row ``bias_wake`` (<= 1 us); whole-macro ``wakeup``
+     - bias met: 0.46 us at tt, 0.43 us at ss_cold, 0.52 us at ff_hot. Whole macro: see ``wakeup`` in the README.
+   * - R8
+     - pd bench starting from an unresolved operating point
+     - ``pd``: entered through reset, 10 clocks, PD, clock stopped low and high; decode as synthesised kit gates; row ``pd_latches`` (no decode output more than 10% from a rail)
+     - met: 0 unresolved decode outputs at ff_hot, with the clock stopped low and high (whole run). The deliberate run from the bare operating point, to show the guard trips, is not made yet (pending).
+   * - R9
+     - VDDD below VDDA leaves driver inputs half on
+     - level-tolerant driver and clock inputs (NMOS-gate entry, VDDD-side inverter); ``pd`` at ff_hot with VDDD 1.08 V: row ``pd_current_low_vddd``; ``driver_arrival`` at ss, -20 C, VDDA 1.32 V, VDDD 1.08 V; tone at that crossing: rows ``function_vdda_high``, ``sfdr_vdda_high``
+     - power-down current 2.03 uA at ff_hot with VDDD 1.08 V and VDDA 1.32 V, the same as with equal supplies. Driver at the crossing: arrival shift 0.18 ps, tail dip 44 mV. The tone at ss_cold with VDDA 1.08 V and VDDD 1.32 V is to be run with the corners (pending).
+   * - R10
+     - mismatch sized with no margin for 20 seeds
+     - finger 11 um2; ``finger_match`` (20 samples x 100 fingers); ``offset_inl`` with 20 fixed seeds
+     - finger sigma 0.81% at tt and 0.92% at ss_cold, just over the 0.8% and 0.9% budget (the kit's width term on a 1.1 um finger). Offset INL: worst 0.2365 LSB over all 20 seeds at tt (``offset_inl @ tt`` with 20 samples, 2026-12-22, gear with reltol 1e-4; limit 0.5). The 200-seed yield run is not made yet (pending). The 200-seed yield run is not made yet (pending).
+   * - R11
+     - CI time
+     - widths passed to kit devices; INL from the decode's states with the full sweep as ``make offset-inl-full``; ``xtrtol``, step and tolerance settings (design notes)
+     - the sweep runs as four quarter sweeps side by side; the CI run of 2026-12-22 took 4601 s in the sign-off (77 minutes), over the 30-minute aim. Not met; see R17
+   * - R12
+     - power-down current does not close
+     - PD header on drivers and clock buffer, gates held low, IREF shunted: ``driver_pd``, ``bias_wake``, ``pd`` at ff_hot
+     - driver 15.7 nA (worst weight), clock buffer 39.6 nA, bias 0.13 uA; whole macro 2.03 uA at ff_hot, clock stopped low and high (limit 5 uA).
+   * - R13
+     - the power table did not add up
+     - ``driver_cell`` (64-LSB driver, clock buffer), ``headroom`` (bias), ``power`` (tone VDDA plus the decode from OpenSTA)
+     - driver 10.1 uA, clock buffer 82.6 uA (0.099 mW), bias 498 uA, decode 0.714 mW; total 4.08 mW at tt (VDDA 3.36 mW from the tone's transistors, decode 0.714 mW) (limit 6 mW).
+   * - S1
+     - No deviation or INL run sees the drawn array or its ground-wire drop: a 1.2 mV VSS difference between two 64-LSB cells (0.6 ohm at 2 mA) moves one cell by 0.5 LSB, and common-centroid placement does not cancel a centre-to-edge bowl.
+     - dcsweep and offset_inl on the extracted array with the VSS source lines' resistance, same limits.
+     - Not built: the array is not drawn yet (``drawn_array``, ``drawn_array_in_dcsweep`` in ``signoff/pending``).
+   * - S2
+     - The drivers never switch with VDDD low and VDDA high; a level shifter too slow at VDDA 1.32 V, VDDD 1.08 V, ss, -20 C would pass every corner row.
+     - Rows ``function_vdda_high`` and ``sfdr_vdda_high``: the tone at ss_cold with VDDA 1.32 V.
+     - Not measured: the tone stops there with 'timestep too small' at 76 ns with the default tolerance. The remedy found for the same stop in offset_inl (gear with reltol 1e-4, R18) is not yet applied to the tone deck. Pending.
+   * - R14
+     - The cascodes leave saturation when hot at low supply in every process: -63 mV at ss, 85 C, 1.08 V (VBC from a long diode rises with temperature, the tail does not).
+     - ``headroom`` rows with temp -20, 27, 85 C and VDDA 1.08, 1.32 V at every corner; the tone at ss, 85 C, 1.08 V.
+     - Not fixed: the VBC generator is not redesigned yet, and the rows do not yet carry those temperatures and supplies. Pending (``vbc_replica``).
+   * - R15
+     - The full-scale current follows VDDA (26 %/V, 1.90 to 2.22 mA), so with wcs rppd at ff, 85 C, 1.32 V the amplitude reaches 0.479 V.
+     - A DC row on the full-scale current within 3 % over supply and temperature; the rppd crossings through ``rsh_rppd``.
+     - Not fixed: the mirrors are not VDS-matched or cascoded yet. ``rsh_rppd`` is a plain parameter of the kit's resistor corner file (234, 260, 286 ohm/sq), so it can be set in ``at``; not run yet. Pending (``full_scale_hold``, ``rppd_crossings``).
+   * - R16
+     - No row fails for a dead small cell (a dead 0.5-LSB cell gives 1.22 LSB of deviation, every row passes).
+     - ``tone.sample_error_lsb`` <= 0.25 LSB at every corner, the dcsweep's worst level against the table's, a ratio row on a series 0.5-LSB pair, and a planted dead 0.5-LSB cell.
+     - Not built yet. Pending (``dead_cell_rows``).
+   * - R17
+     - CI is 2.6 times its aim (77 minutes on 8 cores) before half the parts exist.
+     - A table of each bench's CPU and wall time from the final CI run; CI under 60 minutes.
+     - Not met: the last CI run took 77 minutes of sign-off; the power bench still reruns the whole tone. Pending (``ci_budget``).
+   * - R18
+     - The transient stops with 'timestep too small' at ordinary conditions: tones at VDDA 1.32 V, a 39 MHz tone at ss_cold, offset_inl seeds 7, 11 and 20, the VDDA-high crossing.
+     - All 20 offset_inl seeds; the crossing rows; ``make tones`` at several increments up to 40 MHz.
+     - offset_inl: with gear and reltol 1e-4 (default 1e-3) all 20 seeds run (``offset_inl @ tt``, 20 samples, worst 0.2365 LSB; seeds 7, 11 and 20 stopped before). The tone deck still runs at the default tolerance, and ``make tones`` is not built. Pending (``tones_record``, crossing rows).
+   * - R19
+     - The decode draws 386 uA from VDDD in power-down against 39.5 nW of cell leakage.
+     - ``pd.ivddd_ua`` at ff_hot within ten times the cells' leakage, with the path named.
+     - Path found and removed: Yosys's ``insbuf`` ran after the last ``opt_clean`` and left seven ``sg13g2_buf_1`` on an alias net that nothing drove, floating at half VDDD. The script now cleans before and after ``insbuf``, and ``tools/gates_spice.py`` refuses a cell input that nothing drives (``tests/test_table.py``). See the design notes for the figure.
+   * - R20
+     - The array is netlisted one device a cell, so a 64-LSB cell has about 10 % less sigma than its drawn four sites.
+     - LVS of the drawn array against a netlist with one device per cell per site; offset_inl 20 seeds on it.
+     - Not built: comes with the drawn array. Pending (``drawn_array``).
+   * - R21
+     - Block benches load the driver with stale parts (a 44.8/0.5 um switch, an ideal mirror, ideal mid-scale sinks).
+     - driver_cell, driver_arrival and driver_pd on the real cell, bias, fingers and load; the same rows rerun.
+     - driver_cell: the ideal mid-scale sinks are now two held real cells on real fingers; rows unchanged (tt: dip 23.1 mV, charge 4.30 fC, spread 11.88 ps; ss_cold: dip 27.1 mV; ff_hot: dip 19.2 mV). driver_arrival and driver_pd still use the stale parts. Pending (``driver_benches_real_loads``).
+   * - R22
+     - The switching charge the model needs includes the gate feedthrough (21 fC at 64 LSB) that driver_cell subtracts.
+     - The model's characterisation per weight as seen at the output; model against transistors within 3 dB.
+     - Not built: comes with the model. Pending (``model``).
+   * - R23
+     - Two documentation folders with two review tables.
+     - None needed.
+     - Done: one folder, ``doc/``, and this one table.

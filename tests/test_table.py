@@ -130,8 +130,17 @@ def test_gate_netlist_refuses_a_missing_port(tmp_path):
         gates_spice.convert(path, spice)
 
 
+def test_gate_netlist_takes_a_cell_driven_by_another(tmp_path):
+    path = tmp_path / "netlist.json"
+    path.write_text(json.dumps(gate_netlist({"type": "sg13g2_inv_1", "connections": {"A": [20], "Y": [21]}})))
+    spice = tmp_path / "cells.spice"
+    spice.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+    assert "x1 d_v5_3 d_anc vddd vss sg13g2_inv_1" in gates_spice.convert(path, spice)
+
+
 @pytest.mark.parametrize("cell", [
     {"type": "sg13g2_nand2_1", "connections": {"A": [4], "Y": [21]}},
+    {"type": "sg13g2_inv_1", "connections": {"A": [181], "Y": [21]}},
     {"type": "sg13g2_inv_1", "connections": {"A": ["1"], "Y": [21]}},
     {"type": "sg13g2_inv_1", "connections": {"Y": [21]}},
 ])

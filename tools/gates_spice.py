@@ -46,11 +46,30 @@ def port_names(module):
     return names
 
 
+# output pins of the kit's standard cells
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "L_HI", "L_LO", "GCLK"}
+
+
+def undriven_inputs(module):
+    """Cell input nets that neither a decode input nor a cell output drives."""
+    driven = {bit for entry in module["ports"].values() if entry["direction"] == "input" for bit in entry["bits"]}
+    for cell in module["cells"].values():
+        for pin, bits in cell["connections"].items():
+            if pin in OUTPUT_PINS:
+                driven.update(bits)
+    return sorted({f"{name}.{pin}" for name, cell in module["cells"].items()
+                   for pin, bits in cell["connections"].items()
+                   if pin not in OUTPUT_PINS for bit in bits if bit not in driven and bit not in ("0", "1")})
+
+
 def convert(netlist, spice):
     design = json.loads(Path(netlist).read_text())
     module = design["modules"]["rivane_decode"]
     pins = subcircuit_pins(spice)
     ports = port_names(module)
+    floating = undriven_inputs(module)
+    if floating:
+        raise ValueError(f"cell inputs on a net that nothing drives: {floating[:6]}")
 
     def net(bit):
         if bit in ("0", "1", "x", "z"):

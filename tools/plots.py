@@ -68,7 +68,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", help="the spec folder of a sign-off run, e.g. build/signoff/rivane/spec")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out", default="docs")
+    parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     runs, out = Path(args.runs), Path(args.out)
     label = f"schematic, {args.corner}"

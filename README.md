@@ -53,18 +53,16 @@ the loop); nothing is drawn or extracted yet, and the real-number model is not b
 | worst settled sample against the table (tone) | <= 2 LSB at tt | 0.036 | 0.057 | 0.035 | CI run |
 | differential amplitude (tone) | 0.34 to 0.46 V | 0.413 | 0.410 | 0.405 | CI run |
 | deviation over 1024 codes (dcsweep) | <= 1.5 LSB | 0.854 | 0.849 | 0.855 | CI run; the table alone gives 0.857 |
-| offset-DAC INL, 20 seeds (offset_inl) | <= 0.5 LSB | 0.236 (17 of 20 seeds; 3 stop in ngspice, pending) | | | CI run |
+| offset-DAC INL, 20 seeds (offset_inl) | <= 0.5 LSB | 0.2365 (all 20 seeds) | | | sim, 20 samples |
 | wake-up to 1 LSB (wakeup) | <= 2 us | 0.36 | 0.33 | 0.41 | CI run |
 | power-down current, VDDA (pd) | <= 5 uA at ff_hot | | | 2.03; 2.03 with VDDD 1.08 V | sim |
-| decode current in power-down, VDDD (pd) | reported | | | 386 uA; under investigation (see below) | sim |
+| decode current in power-down, VDDD (pd) | reported | | | 1.79 | sim |
 | power at 200 MS/s (power) | <= 6 mW at tt | 4.07 | | | CI run: VDDA 3.36 mW, decode 0.714 mW (OpenSTA) |
 | model SFDR to 40 MHz, model agreement | >= 55 dBc, <= 3 dB | | | | not built |
 | decode bench, reset test (logic) | 0 failures, 0 unknown | 0, 0 | | | CI run |
 | routed decode (flow) | slack >= 0, 0 violations | setup 1.339 ns, hold 0.078 ns, 0 | | | `make flow` of the same day; met again in the CI run |
 
-The decode's VDDD current in power-down is far above the cells' leakage (OpenSTA gives 39.5 nW at
-typical), so a static path in the gate-level decode or the drivers' VDDD inputs is suspected; it is listed
-in `signoff/pending` until found.
+The decode's VDDD current in power-down was 386 uA until a floating net left by synthesis was found (see `doc/design-notes.md`); it is now 1.79 uA at ff_hot (sim of 2026-12-22). That figure is not yet compared with the fast, hot Liberty's leakage.
 
 The project's own rows on the block benches, from sims of each bench at each corner on 2026-12-22 (the CI run met the same rows, except the two marked not met):
 
@@ -82,9 +80,9 @@ The project's own rows on the block benches, from sims of each bench at each cor
 | 64-LSB driver current | <= 15 uA at tt | 10.1 | | |
 | clock buffer current | <= 83.3 uA at tt | 82.6 | | |
 
-![Tone spectrum at typical](docs/tone_spectrum_tt.png)
+![Tone spectrum at typical](doc/tone_spectrum_tt.png)
 
-![Deviation at typical](docs/deviation_tt.png)
+![Deviation at typical](doc/deviation_tt.png)
 
 The spectrum is the exact Fourier series of the simulated differential output over the 128 samples (whole
 run, tt); the deviation is each code's settled level against the ideal sine after the gain and offset fit
@@ -128,5 +126,5 @@ builds, runs the tests and signs off every configuration in `signoff/`.
 | `benches/` | ngspice decks run by `signoff` |
 | `tools/` | table generator, stimulus, measurement code, gate-netlist converter |
 | `signoff/` | the locked limits, the project's configuration and `pending` |
-| `docs/` | review table, design notes |
+| `doc/` | review table, design notes, plots |
 | `tests/` | pytest suites, `cases/` for inputs the project writes, `faults/` for planted bugs |

@@ -44,6 +44,19 @@ Figures are from the schematic at the corner named.
   1024 codes from them. A test checks that the mirrored words are equal in the table model. Even so, one
   sweep took about 75 CPU minutes at a corner, which set the length of the whole sign-off; the bench now
   runs four quarter sweeps side by side, each with its own settling clocks.
+- offset_inl, tt, seeds 7, 11 and 20: each stopped with 'timestep too small' about 0.8 ns after a rising
+  clock edge, with several drivers' master latches half-way through flipping. The node ngspice names (iref,
+  xbclk.net1) is only the first free node in matrix order, not the cause. A larger itl4 changed nothing;
+  trap integration and gmin only moved the stop later. Gear with reltol 1e-4 (default 1e-3) resolves the
+  regenerating latches in smaller Newton steps, and the offset deck now runs with it: all 20 seeds run,
+  worst INL 0.2365 LSB. A tighter tolerance costs time but eases no check. The tone deck, which stops the
+  same way at VDDA 1.32 V, does not carry it yet.
+- pd, ff_hot: the gate-level decode drew 386 uA from VDDD in power-down, against 39.5 nW of cell leakage
+  in OpenSTA. Yosys's `insbuf` ran after the last `opt_clean`, and seven of the buffers it added for
+  aliased control ports took their input from a merged alias net that nothing drove, which floated at half
+  VDDD. The script now cleans after splitting the ports and again after `insbuf`, so the buffers hang on the
+  driven control bit, and the SPICE converter refuses any cell input that nothing drives. VDDD in
+  power-down is now 1.79 uA at ff_hot.
 - Synthesis: several control outputs are driven by one merged register (for example the thermometer
   bits that are always on in the positive half), so the gate netlist had port aliases that a SPICE
   subcircuit cannot express. Yosys now inserts a kit buffer for each aliased port.
