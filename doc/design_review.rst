@@ -74,7 +74,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - S2
      - The drivers never switch with VDDD low and VDDA high; a level shifter too slow at VDDA 1.32 V, VDDD 1.08 V, ss, -20 C would pass every corner row.
      - Rows ``function_vdda_high`` and ``sfdr_vdda_high``: the tone at ss_cold with VDDA 1.32 V.
-     - Not measured: the tone stops there with 'timestep too small' at 76 ns with the default tolerance. The remedy found for the same stop in offset_inl (gear with reltol 1e-4, R18) is not yet applied to the tone deck. Pending.
+     - Not measured: the tone stops there with 'timestep too small' at 76 ns with the default tolerance. A trial of the tone deck with gear and reltol 1e-4 ran through at that crossing: 0.0343 LSB, 67.3 dBc, 0.445 V (schematic, sim of 2026-12-22). The committed deck does not carry it yet, because its cost at every corner is not yet measured against the CI budget. Pending.
    * - R14
      - The cascodes leave saturation when hot at low supply in every process: -63 mV at ss, 85 C, 1.08 V (VBC from a long diode rises with temperature, the tail does not).
      - ``headroom`` rows with temp -20, 27, 85 C and VDDA 1.08, 1.32 V at every corner; the tone at ss, 85 C, 1.08 V.

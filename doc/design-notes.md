@@ -49,8 +49,9 @@ Figures are from the schematic at the corner named.
   xbclk.net1) is only the first free node in matrix order, not the cause. A larger itl4 changed nothing;
   trap integration and gmin only moved the stop later. Gear with reltol 1e-4 (default 1e-3) resolves the
   regenerating latches in smaller Newton steps, and the offset deck now runs with it: all 20 seeds run,
-  worst INL 0.2365 LSB. A tighter tolerance costs time but eases no check. The tone deck, which stops the
-  same way at VDDA 1.32 V, does not carry it yet.
+  worst INL 0.2365 LSB. A tighter tolerance costs time but eases no check. The tone deck stops the same way at
+  ss_cold with VDDA 1.32 V; a trial of it with the same setting ran through (0.0343 LSB, 67.3 dBc, in
+  26 minutes), but the committed tone deck does not carry it yet.
 - pd, ff_hot: the gate-level decode drew 386 uA from VDDD in power-down, against 39.5 nW of cell leakage
   in OpenSTA. Yosys's `insbuf` ran after the last `opt_clean`, and seven of the buffers it added for
   aliased control ports took their input from a merged alias net that nothing drove, which floated at half
