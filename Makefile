@@ -4,9 +4,9 @@ CONFIGS := $(filter-out %.limits.toml signoff/work_%.toml,$(wildcard signoff/*.t
 CONFIG := signoff/rivane.toml
 CORNER ?= tt
 
-.PHONY: deps all table table-update rtl stim gates logic test signoff tone sim offset-inl-full plots clean
+.PHONY: deps all table table-update rtl stim gates logic test signoff tone tones sim offset-inl-full plots clean
 
-all: table rtl stim gates
+all: table rtl stim gates layout
 
 # DECODE TABLE
 # A fresh table in build/ for the sign-off's rebuilt check; table-update rewrites the committed include.
@@ -38,9 +38,10 @@ deps:
 test: deps all
 	$(PYTHON) -m pytest -q tests
 
-# MAIN JOB: the whole-macro tone bench at one corner
+# MAIN JOB: the whole-macro tone bench at one corner, then at tt with VDDA 1.32 V over VDDD 1.2 V
 tone: deps all
-	signoff sim $(CONFIG) tone --corner $(CORNER)
+	signoff sim $(CONFIG) tone --corner $(CORNER) -j 1
+	signoff sim $(CONFIG) tone --corner tt --at vdd=1.32 -j 1 --out $(BUILD)/signoff/rivane_vdda132
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -51,6 +52,13 @@ offset-inl-full: all
 	cp $(CONFIG) signoff/work_records.toml
 	printf '\n[[bench]]\nname = "offset_inl_full"\ndeck = "benches/offset_inl_full.sp"\npost = "python3 tools/bench_post.py offset_inl_full"\n' >> signoff/work_records.toml
 	signoff sim signoff/work_records.toml offset_inl_full --corner $(CORNER) --samples 0
+
+# The tone at further increments up to 39 MHz, at tt with VDDA 1.2 and 1.32 V and at ss_cold, three runs at a
+# time; every run, failures too, goes into doc/tones.md. Benches and configuration are generated in build/tones.
+TONES_JOBS ?= 3
+
+tones: deps all
+	$(PYTHON) tools/tones.py --jobs $(TONES_JOBS)
 
 plots:
 	$(PYTHON) tools/plots.py $(BUILD)/signoff/rivane/spec --corner $(CORNER) --out doc
@@ -108,3 +116,18 @@ decode-power: gates
 .PHONY: flow
 flow:
 	flow/run.sh
+
+# DRAWN UNIT ARRAY
+# Magic draws the array from its site table; the GDS stays in build/ and signoff/rivane_unit_array.toml judges it.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-png
+layout: $(BUILD)/layout/rivane_unit_array.gds
+
+$(BUILD)/layout/rivane_unit_array.gds: layout/rivane_unit_array.tcl
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rivane_unit_array.tcl > $(BUILD)/layout/magic.log 2>&1 || { cat $(BUILD)/layout/magic.log; exit 1; }
+	test -s $@
+
+layout-png: layout
+	$(PYTHON_EXE) layout/gds_png.py $(BUILD)/layout/rivane_unit_array.gds doc/unit_array_layout.png

@@ -5,6 +5,15 @@ vpd pdin 0 pwl(0 0 21n 0 21.05n {vdd})
 vclk clksrc 0 pwl(0 0 1n 0 1.05n {vddd} 3.5n {vddd} 3.55n 0 6n 0 6.05n {vddd} 8.5n {vddd} 8.55n 0 11n 0 11.05n {vddd} 13.5n {vddd} 13.55n 0 16n 0 16.05n {vddd} 18.5n {vddd} 18.55n 0 21n 0 21.05n {vddd} 23.5n {vddd} 23.55n 0)
 vdat datsrc 0 pwl(0 0 1.2n 0 1.25n {vddd} 11.2n {vddd} 11.25n 0 21.2n 0 21.25n {vddd})
 
+* BIAS, POWERED DOWN WITH THE DRIVERS
+* 50 uA pushed into IREF from the reference's own supply, with its output impedance
+vdda vdda 0 {vdd}
+iref 0 iref 50u
+rref iref 0 1meg
+cref iref 0 1p
+xb iref pdin vbn vbc vdda 0 rivane_bias
+xcvbn vbn 0 cparasitic c=1p
+
 * COPY WITH VDDD = {vddd}
 vddde vddde 0 {vddd}
 vcke vcke 0 {vdd}
@@ -15,8 +24,20 @@ xbdate date datsrc vddde 0 sg13g2_buf_1
 xcke clke pdin cke ckbe vcke vddde 0 rivane_clkbuf
 xd64e date cke ckbe pdin gp64e gn64e vd64e vddde 0 rivane_driver units=64
 xd05e date cke ckbe pdin gp05e gn05e vd05e vddde 0 rivane_driver units=0.5
-xg64e 0 gp64e 0 0 sg13_lv_nmos w=44.8u l=0.5u ng=64 as=15.2p ad=15.2p ps=133u pd=133u
-xh64e 0 gn64e 0 0 sg13_lv_nmos w=44.8u l=0.5u ng=64 as=15.2p ad=15.2p ps=133u pd=133u
+xle vdda ope one 0 rivane_load
+xcope ope 0 cparasitic c=1p
+xcone one 0 cparasitic c=1p
+* each driver loaded with the real cell of its weight on real array fingers (a device a site of 16)
+xs64e_a s64e vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xs64e_b s64e vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xs64e_c s64e vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xs64e_d s64e vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xcs64e s64e 0 cparasitic c=60f
+xc64e s64e vbc gp64e gn64e ope one 0 rivane_cell units=64
+xs05ea s05e vbn m05e 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
+xs05eb m05e vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
+xcs05e s05e 0 cparasitic c=15f
+xc05e s05e vbc gp05e gn05e ope one 0 rivane_cell units=0.5
 
 * COPY WITH VDDD = 1.08
 vdddl vdddl 0 1.08
@@ -28,8 +49,20 @@ xbdatl datl datsrc vdddl 0 sg13g2_buf_1
 xckl clkl pdin ckl ckbl vckl vdddl 0 rivane_clkbuf
 xd64l datl ckl ckbl pdin gp64l gn64l vd64l vdddl 0 rivane_driver units=64
 xd05l datl ckl ckbl pdin gp05l gn05l vd05l vdddl 0 rivane_driver units=0.5
-xg64l 0 gp64l 0 0 sg13_lv_nmos w=44.8u l=0.5u ng=64 as=15.2p ad=15.2p ps=133u pd=133u
-xh64l 0 gn64l 0 0 sg13_lv_nmos w=44.8u l=0.5u ng=64 as=15.2p ad=15.2p ps=133u pd=133u
+xll vdda opl onl 0 rivane_load
+xcopl opl 0 cparasitic c=1p
+xconl onl 0 cparasitic c=1p
+* each driver loaded with the real cell of its weight on real array fingers (a device a site of 16)
+xs64l_a s64l vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xs64l_b s64l vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xs64l_c s64l vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xs64l_d s64l vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xcs64l s64l 0 cparasitic c=60f
+xc64l s64l vbc gp64l gn64l opl onl 0 rivane_cell units=64
+xs05la s05l vbn m05l 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
+xs05lb m05l vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
+xcs05l s05l 0 cparasitic c=15f
+xc05l s05l vbc gp05l gn05l opl onl 0 rivane_cell units=0.5
 
 
 .option method=gear

@@ -1,109 +1,109 @@
 finger_match: spread of 100 array fingers around one VBN master
 vdda vdda 0 {vdd}
 ibias vdda vbn 400u
-xmaster vbn vbn 0 0 sg13_lv_nmos w=225.5u l=10u ng=205 as=43.01p ad=43.01p ps=304.9u pd=304.9u
+xmaster vbn vbn 0 0 sg13_lv_nmos w=307.5u l=10u ng=205 as=58.6p ad=58.6p ps=394.9u pd=394.9u
 * drains held where the array's sources sit at ss_cold
 vdrain d 0 0.37
-xf0 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf1 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf2 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf3 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf4 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf5 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf6 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf7 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf8 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf9 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf10 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf11 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf12 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf13 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf14 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf15 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf16 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf17 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf18 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf19 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf20 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf21 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf22 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf23 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf24 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf25 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf26 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf27 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf28 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf29 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf30 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf31 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf32 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf33 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf34 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf35 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf36 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf37 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf38 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf39 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf40 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf41 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf42 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf43 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf44 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf45 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf46 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf47 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf48 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf49 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf50 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf51 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf52 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf53 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf54 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf55 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf56 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf57 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf58 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf59 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf60 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf61 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf62 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf63 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf64 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf65 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf66 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf67 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf68 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf69 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf70 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf71 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf72 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf73 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf74 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf75 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf76 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf77 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf78 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf79 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf80 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf81 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf82 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf83 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf84 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf85 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf86 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf87 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf88 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf89 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf90 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf91 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf92 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf93 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf94 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf95 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf96 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf97 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf98 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
-xf99 d vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.96u pd=2.96u
+xf0 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf1 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf2 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf3 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf4 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf5 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf6 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf7 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf8 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf9 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf10 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf11 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf12 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf13 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf14 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf15 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf16 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf17 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf18 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf19 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf20 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf21 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf22 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf23 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf24 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf25 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf26 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf27 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf28 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf29 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf30 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf31 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf32 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf33 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf34 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf35 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf36 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf37 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf38 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf39 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf40 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf41 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf42 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf43 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf44 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf45 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf46 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf47 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf48 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf49 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf50 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf51 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf52 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf53 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf54 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf55 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf56 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf57 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf58 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf59 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf60 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf61 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf62 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf63 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf64 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf65 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf66 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf67 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf68 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf69 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf70 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf71 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf72 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf73 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf74 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf75 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf76 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf77 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf78 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf79 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf80 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf81 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf82 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf83 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf84 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf85 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf86 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf87 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf88 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf89 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf90 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf91 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf92 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf93 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf94 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf95 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf96 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf97 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf98 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
+xf99 d vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.76u pd=3.76u
 .control
 set num_threads=1
 op

@@ -50,10 +50,14 @@ xcvbn vbn 0 cparasitic c=1p
 xcvbc vbc 0 cparasitic c=0.5p
 xarray vbn 0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b5 b4 b3 b2 b1 b0 vernier_v0_3 vernier_v1_2 vernier_v1_3 vernier_v2_1 vernier_v2_2 vernier_v2_3 vernier_v3_0 vernier_v3_1 vernier_v3_2 vernier_v3_3 vernier_v4_0 vernier_v4_1 vernier_v4_2 vernier_v4_3 vernier_v5_0 vernier_v5_1 vernier_v5_2 vernier_v5_3 vernier_anc rivane_unit_array
 xoffset d_u1 d_u2 d_u3 d_u4 d_u5 d_u6 d_u7 d_u8 d_u9 d_u10 d_u11 d_u12 d_u13 d_u14 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b5 b4 b3 b2 b1 b0 ck ckb pd vbc outp outn vdda vddd 0 rivane_offset_dac
+* VERNIER, HELD: its sources carry their current through their own cells, drivers held at zero, so the VSS
+* line, VBN and VBC see the whole array; the constant it adds to OUTN falls out of the endpoint fit
+xvernier 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vernier_v0_3 vernier_v1_2 vernier_v1_3 vernier_v2_1 vernier_v2_2 vernier_v2_3 vernier_v3_0 vernier_v3_1 vernier_v3_2 vernier_v3_3 vernier_v4_0 vernier_v4_1 vernier_v4_2 vernier_v4_3 vernier_v5_0 vernier_v5_1 vernier_v5_2 vernier_v5_3 vernier_anc ck ckb pd vbc outp outn vdda vddd 0 rivane_vernier
 xload vdda outp outn 0 rivane_load
 cloadp outp 0 1p
 cloadn outn 0 1p
 .include ../spice/rivane_offset_dac.spice
+.include ../spice/rivane_vernier.spice
 
 * OPERATING POINT
 * Nodes that float in power-down (driver supplies) stop the operating point without a 1 Tohm shunt, and

@@ -3,7 +3,11 @@ rivane tone bench: FTW 56, 128 samples at 200 MS/s
 .include macro_bench.spice
 .include ../spice/rivane_decode_rtl.spice
 
-.option method=gear
+* TOLERANCE
+* reltol 1e-4 (default 1e-3): at the default, 50 ps steps reach the drivers' master latches mid-flip (17 of 39
+* at once, 0.3 ns after ck rising, ss_cold with VDDA 1.32 V), Newton fails there and the step falls to the
+* floor ('timestep too small'); at 1e-4 the same flips (full swing 0.36 ns after ck) pass in 8 to 47 ps steps.
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set xtrtol=7

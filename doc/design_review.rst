@@ -78,15 +78,15 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R14
      - The cascodes leave saturation when hot at low supply in every process: -63 mV at ss, 85 C, 1.08 V (VBC from a long diode rises with temperature, the tail does not).
      - ``headroom`` rows with temp -20, 27, 85 C and VDDA 1.08, 1.32 V at every corner; the tone at ss, 85 C, 1.08 V.
-     - Not fixed: the VBC generator is not redesigned yet, and the rows do not yet carry those temperatures and supplies. Pending (``vbc_replica``).
+     - Fixed on the schematic: VBC from a replica of the sources in triode under a short diode, 1.5 um fingers (source vdsat 38 mV lower), wider small cells, switch 0.55 um per LSB (design notes). ``headroom_margin`` and ``vbc_margin`` carry the 18 points; least margin 53.1 mV at ss, 85 C, 1.08 V and 54.7 mV at ff, 85 C, 1.08 V (``headroom`` sims of 2026-12-22, schematic). The tone at ss, 85 C is the rows ``sfdr_ss_hot`` and ``sample_error_ss_hot`` (figures in the README).
    * - R15
      - The full-scale current follows VDDA (26 %/V, 1.90 to 2.22 mA), so with wcs rppd at ff, 85 C, 1.32 V the amplitude reaches 0.479 V.
      - A DC row on the full-scale current within 3 % over supply and temperature; the rppd crossings through ``rsh_rppd``.
-     - Not fixed: the mirrors are not VDS-matched or cascoded yet. ``rsh_rppd`` is a plain parameter of the kit's resistor corner file (234, 260, 286 ohm/sq), so it can be set in ``at``; not run yet. Pending (``full_scale_hold``, ``rppd_crossings``).
+     - Fixed on the schematic: self-cascode reference and PMOS mirrors, the VBN master cascoded at the array's VDS. ``full_scale_hold`` (1.94 to 2.06 mA, 18 points a corner): 1.977 to 2.041 mA. ``rsh_rppd`` set through ``at`` moves the load (headroom prints it: 91.7 ohm at 234 ohm/sq, 108.5 ohm at 286): swing 0.442 V at ff_hot with 286 ohm/sq and 0.364 V at ss_cold with 234 (rows ``rppd_wcs_swing``, ``rppd_bcs_swing``, 0.34 to 0.46 V); the switch keeps 42.1 mV at ff_hot with 286 ohm/sq against 50 (``rppd_wcs_headroom``, pending, one attempt).
    * - R16
      - No row fails for a dead small cell (a dead 0.5-LSB cell gives 1.22 LSB of deviation, every row passes).
      - ``tone.sample_error_lsb`` <= 0.25 LSB at every corner, the dcsweep's worst level against the table's, a ratio row on a series 0.5-LSB pair, and a planted dead 0.5-LSB cell.
-     - Not built yet. Pending (``dead_cell_rows``).
+     - Rows built: ``sample_error_all`` (tone, 0.25 LSB at every corner), ``dcsweep_levels`` (``dcsweep.level_error_lsb`` <= 0.25 LSB), ``half_lsb_ratio`` (headroom, 0.98 to 1.02; 1.0015 to 1.0086 over the 54 points). Figures in the README. The planted dead 0.5-LSB cell comes with the array as drawn (pending ``dead_cell_fault``).
    * - R17
      - CI is 2.6 times its aim (77 minutes on 8 cores) before half the parts exist.
      - A table of each bench's CPU and wall time from the final CI run; CI under 60 minutes.
@@ -98,7 +98,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R19
      - The decode draws 386 uA from VDDD in power-down against 39.5 nW of cell leakage.
      - ``pd.ivddd_ua`` at ff_hot within ten times the cells' leakage, with the path named.
-     - Path found and removed: Yosys's ``insbuf`` ran after the last ``opt_clean`` and left seven ``sg13g2_buf_1`` on an alias net that nothing drove, floating at half VDDD. The script now cleans before and after ``insbuf``, and ``tools/gates_spice.py`` refuses a cell input that nothing drives (``tests/test_table.py``). See the design notes for the figure.
+     - Path found and removed: Yosys's ``insbuf`` ran after the last ``opt_clean`` and left seven ``sg13g2_buf_1`` on an alias net that nothing drove, floating at half VDDD. The script now cleans before and after ``insbuf``, and ``tools/gates_spice.py`` refuses a cell input that nothing drives (``tests/test_table.py``). ``pd`` at ff_hot: VDDD 1.79 uA (2.36 uW). The kit has no fast, hot Liberty; its leakage for this netlist (OpenSTA ``report_power``) is 37.5 nW typical, 81 nW fast at -40 C and 273 nW slow at 1.35 V, 125 C, so the transistors' figure is 8.6 times the hot library's, within the ten times of the test.
    * - R20
      - The array is netlisted one device a cell, so a 64-LSB cell has about 10 % less sigma than its drawn four sites.
      - LVS of the drawn array against a netlist with one device per cell per site; offset_inl 20 seeds on it.

@@ -1,13 +1,16 @@
 .subckt rivane_driver d ck ckb pd gp gn vdda vddd vss units=1
-* output devices scale with units plus a fixed share that covers the fixed gate trim and wire
+* output devices scale with the switch width of the cell (ue, in LSB) plus a fixed share for the gate trim and wire
 .param u0=6 $ fixed share for the gate trim and wire on every output
 .param kup=0.08e-6 $ pull-up per unit: fast rise of the switch gate
 .param kdn=0.0206e-6 $ weak pmos pull-down per unit: slow fall, so the gates cross high
 .param khd=0.8e-6 $ header per unit: carries the gate-edge peaks with little sag
-.param fdm=0.65 $ slave-node trim share, from a sweep of the crossing spread
+.param fdm=0.68 $ slave-node trim share, from a sweep of the crossing spread on the real cells (0.65 to 0.71)
 .param wsp=0.5e-6 $ slave latch pmos
 .param wsw=1.0e-6 $ slave entry nmos, strong enough to flip the slave at ss_cold
-.param sc={units+u0}
+* the output stage scales with the cell's switch width, counted in 0.55 um LSB; rivane_cell widens the switch of
+* cells under 8 LSB by 0.2 um (0.5 LSB) or 0.4 um (1 to 6 LSB) for their narrow-width VT
+.param ue={units+(units < 8 ? (units < 1 ? 0.2/0.55 : 0.4/0.55) : 0)}
+.param sc={ue+u0}
 .param wup={max(0.15e-6, kup*sc)}
 .param wdn={max(0.15e-6, kdn*sc)}
 .param ldn=0.3e-6 $ pull-down length: weak without a gate area that couples into small switches

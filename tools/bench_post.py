@@ -33,21 +33,22 @@ def levels_at(t, v, times):
     return np.interp(times, t, v)
 
 
-def expected_levels(mode):
+def expected_levels(mode, ftw=stimulus.FTW):
     """OUTP current in LSB that the decode's table sets for each judged clock."""
     table = rivane_table.build_table()
-    return np.array([rivane_table.outp_level(stimulus.phase_at(c, mode), table)
+    return np.array([rivane_table.outp_level(stimulus.phase_at(c, mode, ftw=ftw), table)
                      for c in stimulus.judged_cycles(mode)])
 
 
-def tone(folder):
+def tone(folder, ftw=stimulus.FTW):
+    """SFDR, amplitude and sample error of the tone whose phase steps by ftw each clock."""
+    periods = stimulus.tone_cycles(ftw)
     t, v = measure.read_wrdata(folder / "tone.dat")[0]
     cycles = stimulus.judged_cycles("tone")
     start = stimulus.output_time(cycles[0]) - stimulus.PERIOD
-    sfdr, amplitude = measure.sfdr(t, v, start, stimulus.PERIOD, stimulus.TONE_SAMPLES,
-                                   stimulus.FTW * stimulus.TONE_SAMPLES // 1024)
+    sfdr, amplitude = measure.sfdr(t, v, start, stimulus.PERIOD, stimulus.TONE_SAMPLES, periods)
     samples = levels_at(t, v, np.array([stimulus.output_time(c) for c in cycles]))
-    error, _ = measure.sample_error(samples, expected_levels("tone"))
+    error, _ = measure.sample_error(samples, expected_levels("tone", ftw))
     print(f"sfdr_dbc = {sfdr:.3f}")
     print(f"vpp_diff = {2 * amplitude:.5f}")
     print(f"sample_error_lsb = {error:.4f}")
@@ -102,10 +103,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["tone", "offset_inl", "offset_inl_full", "wakeup", "power", "pd"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--ftw", type=int, default=stimulus.FTW, help="the tone's phase increment (tone only)")
     args = parser.parse_args(argv)
+    if args.ftw != stimulus.FTW and args.bench != "tone":
+        parser.error("--ftw is for the tone bench only")
     try:
         operating_point_converged(Path(args.folder))
-        {"tone": tone, "offset_inl": offset_inl,
+        {"tone": lambda folder: tone(folder, args.ftw), "offset_inl": offset_inl,
          "offset_inl_full": lambda folder: offset_inl(folder, full=True), "wakeup": wakeup, "power": power,
          "pd": lambda folder: None}[args.bench](Path(args.folder))
     except (OSError, ValueError, KeyError) as error:

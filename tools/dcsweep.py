@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import rivane_table  # noqa: E402
 import stimulus  # noqa: E402
 
 PARTS = 4
@@ -93,12 +94,18 @@ def main():
         # the second and fourth quadrants set the same control words as the first and third, mirrored
         every = np.concatenate([phases, np.where(phases < 256, 511 - phases, 1535 - phases)])
         worst, phase = measure.deviation(every, np.concatenate([samples, samples]))
+        # each level against the one the decode's table sets, so a dead small cell shows though the sine fits
+        table = rivane_table.build_table()
+        expected = np.array([rivane_table.outp_level(int(p), table) for p in phases])
+        level_error, at = measure.sample_error(samples, expected)
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     np.savetxt(folder / "sweep.dat", np.column_stack((phases, samples)), fmt="%d %.12e")
     print(f"deviation_lsb = {worst:.4f}")
     print(f"deviation_phase = {phase}")
+    print(f"level_error_lsb = {level_error:.4f}")
+    print(f"level_error_phase = {int(phases[at])}")
     return 0
 
 

@@ -26,13 +26,27 @@ OFFSET_SKEW = 0.5e-9  # control words change this long after the rising edge, li
 COLUMNS = ["clk", "rst_n", "pd"] + [f"phase{b}" for b in range(9, -1, -1)]
 
 
-def phase_at(cycle, mode, first=0):
+def tone_cycles(ftw):
+    """Sine periods in the TONE_SAMPLES judged samples of the tone with this phase increment.
+
+    The tone is coherent only for a whole number of periods, and it visits TONE_SAMPLES different phases
+    only if that number is odd; above half the periods the tone folds past half the clock rate.
+    """
+    if int(ftw) != ftw or not 0 < ftw < 512:
+        raise ValueError(f"phase increment must be an integer from 1 to 511, got {ftw}")
+    cycles, rest = divmod(int(ftw) * TONE_SAMPLES, 1024)
+    if rest or cycles % 2 == 0:
+        raise ValueError(f"phase increment {ftw} is not an odd number of periods in {TONE_SAMPLES} samples")
+    return cycles
+
+
+def phase_at(cycle, mode, first=0, ftw=FTW):
     """Phase word sampled at the rising edge of this clock; a sweep may start at its first-th word."""
     step = cycle - FIRST_PHASE_CYCLE
     if step < 0:
         return 0
     if mode == "tone":
-        return (FTW * step) % 1024
+        return (ftw * step) % 1024
     if mode == "sweep":
         # first and third quadrants, from phase 0 at the first judged clock: every control word the decode sets, once
         index = (step - SETTLE_CYCLES + first) % 512
@@ -56,7 +70,7 @@ def judged_cycles(mode, count=None):
     return list(range(first, first + count))
 
 
-def rows(mode, clock_stop=None, first=0, count=None):
+def rows(mode, clock_stop=None, first=0, count=None, ftw=FTW):
     """(time, clk, rst_n, pd, phase) at every half period."""
     if mode in ("tone", "sweep"):
         cycles = judged_cycles(mode, count)[-1] + 3
@@ -69,7 +83,7 @@ def rows(mode, clock_stop=None, first=0, count=None):
     out = []
     for cycle in range(cycles):
         reset = 0 if cycle < reset_cycles(mode) else 1
-        phase = phase_at(cycle, mode, first) if mode != "pd" else phase_at(cycle, "tone")
+        phase = phase_at(cycle, mode, first, ftw) if mode != "pd" else phase_at(cycle, "tone")
         if mode == "wake":
             pd = 1 if cycle < WAKE_PD_CYCLES else 0
         elif mode == "pd":
@@ -82,7 +96,7 @@ def rows(mode, clock_stop=None, first=0, count=None):
         # inputs change half a period ahead of the rising edge that samples them
         out.append((cycle * PERIOD, high, reset, pd, phase))
         out.append((cycle * PERIOD + PERIOD / 2, low, reset_after(cycle, mode), pd_after(cycle, mode),
-                    next_phase(cycle, mode, first)))
+                    next_phase(cycle, mode, first, ftw)))
     return out
 
 
@@ -102,14 +116,14 @@ def pd_after(cycle, mode):
     return 0
 
 
-def next_phase(cycle, mode, first=0):
-    return phase_at(cycle + 1, "tone" if mode == "pd" else mode, first)
+def next_phase(cycle, mode, first=0, ftw=FTW):
+    return phase_at(cycle + 1, "tone" if mode == "pd" else mode, first, ftw if mode == "tone" else FTW)
 
 
-def write(mode, path, clock_stop=None, first=0, count=None):
+def write(mode, path, clock_stop=None, first=0, count=None, ftw=FTW):
     lines = [f"* {' '.join(COLUMNS)}"]
     previous = None
-    for time, clk, reset, pd, phase in rows(mode, clock_stop, first, count):
+    for time, clk, reset, pd, phase in rows(mode, clock_stop, first, count, ftw):
         bits = [clk, reset, pd] + [(phase >> b) & 1 for b in range(9, -1, -1)]
         state = " ".join(f"{bit}s" for bit in bits)
         if state != previous:
@@ -161,8 +175,20 @@ def write_offset(path, controls_path, full=False):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder")
+    parser.add_argument("--ftw", type=int, nargs="+",
+                        help="write only the tone at these phase increments, as tone_ftwN.txt")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
+    if args.ftw:
+        try:
+            for ftw in args.ftw:
+                tone_cycles(ftw)
+        except ValueError as error:
+            parser.error(str(error))
+        folder.mkdir(parents=True, exist_ok=True)
+        for ftw in args.ftw:
+            write("tone", folder / f"tone_ftw{ftw}.txt", ftw=ftw)
+        return 0
     folder.mkdir(parents=True, exist_ok=True)
     for mode in ("tone", "sweep", "wake"):
         write(mode, folder / f"{mode}.txt")

@@ -1,0 +1,22 @@
+rivane power bench: the tone's first 32 judged clocks at 200 MS/s
+* The VDDA current is 2 mA of cells and loads and about 0.48 mA of bias, steady, plus the drivers' and
+* clock buffer's switching, which a quarter of the tone's 128 clocks (1.75 periods of its sine) averages
+* as well as the whole record: the whole tone cost three times the CPU for the same figure.
+.model stimulus d_source(input_file="$ROOT/build/stim/tone.txt")
+.include macro_bench.spice
+.include ../spice/rivane_decode_rtl.spice
+
+* TOLERANCE: the tone bench's, for the same reason (master latches mid-flip)
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set xtrtol=7
+set numdgt=12
+save i(vdda) i(vddd)
+tran 100p 220n
+meas tran ivdda_avg avg i(vdda) from=60n to=220n
+let ivdda_ma = -ivdda_avg * 1000
+echo "ivdda_ma = $&ivdda_ma"
+echo "ivdda_ma = $&ivdda_ma" > supply.txt
+.endc
+.end

@@ -81,6 +81,43 @@ Figures are from the schematic at the corner named.
   finger, against 0.8 % and 0.9 %. VT and mobility alone give 0.73 % and 0.84 %. The rest is the kit's 4 nm width
   term on a 1.1 um finger. Not fixed: a 1.3 x 10 um finger (13 um2) measures 0.79 % and 0.89 %, and 1.0 x 11 um would
   cost about 20 mV of source headroom at ss_cold.
+- headroom at every temperature and supply (R14), first cut: least vds - vdsat -63 mV at ss, 85 C, 1.08 V
+  (cascode), -40 mV at tt and -15 mV at ff there. VBC was the VGS of a long diode, which rises with temperature,
+  while the tail (VDDA less the switch's VGS) does not. The budget of the 64-LSB stack at ss, 85 C, 1.08 V was
+  0.869 V of output less 0.337 + 0.158 + 0.148 V of vdsat (source, cascode, switch): 226 mV of margin. The switch
+  keeps 125 of it, because its margin is its VGS less its vdsat less the load's drop, and its VT at L = 0.2 um is
+  94 mV lower at ff: at ff, 85 C it has only 55 mV. That leaves 99 mV for source and cascode together, short of
+  100 even with a perfect VBC. Three changes close it:
+  1. The finger went from W = 1.1 to 1.5 um at L = 10 um (15 um2). The overdrive falls by 14 % and the source's
+     vdsat by 38 mV hot; the current matching stays (the VT term's area gain equals its overdrive loss, the width
+     term shrinks): finger_match 0.72 to 0.77 % at tt and 0.82 to 0.88 % at ss_cold (2 samples; 20 in the README).
+     The VBN line grows from about 120 to 160 pF.
+  2. VBC now comes from a replica (`rivane_bias`): 31 fingers on VBN fed 0.84 of their saturated current sit in
+     triode near the sources' own vdsat, and a short, dense diode on top (2.4/0.3 um) adds a VT step. Tried: the
+     diode at L = 0.5 um (density 6.4 times the array cascodes') put the sources 66 mV over vdsat at -20 C and
+     94 at 85 C (rising with temperature, the cascode at 41 mV hot); at L = 0.25 um 42 and 43 mV (flat) but the
+     level moved 40 mV for 1 um of width; L = 0.3 um gives 70 to 78 mV from -20 to 85 C at every process.
+     With 0.96 of the saturated current instead of 0.84 the margins were the same, but VBC overshot to 1.2 V at
+     wake-up and fell back at the fingers' 2 uA surplus: bias_wake 1.09 us at ff_hot. At 0.84 it is 0.92 us.
+  3. The small cells' narrow devices had a higher VT: the 0.5-LSB cell's switch VGS was 38 mV over the 64-LSB
+     cell's, which took that much from its cascode (-5 mV hot). Their cascodes and switches get extra width (see
+     `rivane_cell`). Too much (0.7 um on a 0.5-LSB switch) left its switch 43 mV at ff, 85 C; 0.2 um is right.
+     The switch went from 0.6 to 0.55 um per LSB for 3 mV more at ff, 85 C.
+  Now (headroom, all 18 temperature and supply points at each corner, schematic, sims of 2026-12-22): least
+  margin 53.1 mV at ss, 85 C, 1.08 V (cascodes and the anchor's source) and 54.7 mV at ff, 85 C, 1.08 V (switch).
+- full-scale current over supply (R15): the plain mirrors moved it 26 %/V (1.90 to 2.22 mA). A PMOS cascode with
+  its own bias diode did not fit at 1.08 V: the bias diode needed the NMOS reference's output at 0.12 V. Both
+  mirrors are now self-cascode pairs (an upper device 4 to 8 times stronger keeps the lower one at the same VDS on
+  both sides) and the VBN master has a cascode on VBC at the array's density, so its fingers see the array's VDS.
+  With L = 1 um uppers in the reference the current still rose 1.7 % from 1.08 to 1.32 V; at L = 2 um 1.0 %.
+  PMOS uppers of L = 0.5 um starved the VBC branch, which has only 0.25 V: least margin 18 mV. Now 1.977 to
+  2.041 mA over every corner, temperature and supply (full_scale_hold row, 1.94 to 2.06 mA).
+- headroom bench: when the array's device names changed, the old bench printed a source margin of 0 for every
+  corner and the rows went on. It now reads the array at its ports only, writes every margin to a file, and
+  `tools/headroom_post.py` refuses a missing, repeated or empty one.
+- rppd crossing, ff_hot with rsh_rppd 286 ohm/sq: the load is 108.5 ohm and the switch keeps 42.1 mV (row 50).
+  Narrowing the switch for more VGS takes the same millivolts from the cascode at ss, 85 C, 1.08 V, which has
+  3 mV to spare. Listed (`rppd_wcs_headroom`); the swing there is 0.442 V (row 0.34 to 0.46).
 
 ## Drivers and clock buffer
 
@@ -114,3 +151,28 @@ Figures are from the schematic at the corner named.
   switch gates' feedthrough (21 fC at 64 LSB). The bench now subtracts the gate currents, which leaves the
   charge drawn through the tail: 4.3 fC at 64 LSB, 0.07 fC at 0.5 LSB, about 0.07 fC per LSB with a
   10 mV dip, so R1's 1 fC holds only up to 8 LSB. It scales with the cell, not with the driver.
+- driver_arrival, driver_pd (R21): the 44.8/0.5 um switch, ideal 1.955 uA mirror and 2.6 um rppd are replaced by
+  the real cell of each weight on array fingers, rivane_bias (IREF 50 uA, 1 Mohm, 1 pF) and rivane_load; in
+  driver_arrival each 64-LSB copy has its own load and 445-LSB held cells a side, and 32 idle drivers complete the
+  39 on the clock. arrival_shift 0.16/0.13/0.16 ps (tt/ss_cold/ff_hot) against 0.25 ps at tt on the old loads;
+  driver_pd_current 15.74 nA at ff_hot, as on the old loads (earlier driver).
+- driver_cell, tt (crossing, second attempt): a slave trim that counts the pull-up gate twice for its Miller
+  charge, share 0.65: 45.6 ps, small weights late. The trim is already most of a small driver's slave load, and
+  the fitted share had absorbed the Miller charge. Not kept.
+- driver_cell, tt (crossing, third attempt): the share refitted on the real cells, 0.70/0.71/0.73 gave
+  7.35/6.77/7.71 ps. With the switches of cells under 8 LSB widened (0.55 um per LSB plus 0.2 or 0.4 um), 0.71
+  gave 14.32 ps and 0.65 gave 11.68 ps: the small drivers did not count their switches' extra gate.
+- driver_cell, tt (crossing, kept): the output stage, header and trim scale with the cell's switch width in
+  0.55 um LSB (`ue`), not with its weight; shares 0.65/0.68/0.69 gave 10.82/8.06/8.49 ps. 0.68 kept: 8.06 ps at
+  tt, 17.2 at ss_cold, 6.19 at ff_hot. What remains: the 16- and 32-LSB output stages are faster (63 and 60 ps
+  against 68 ps), and the 64-LSB slave edge is 12 ps behind the 8-LSB one.
+- driver_cell, tt (tail charge, analysis): probes in a copy of the earlier 64-LSB cell split its 4.29 fC into
+  3.94/3.17 fC (rising/falling) through the switches' bulk terminal, 1.03/1.06 fC of cascode current, 0.35 fC into
+  the tail wire and 1.38/1.41 fC from the switch sources into the tail. The fast rising gate and the slow falling
+  one put their gate-to-bulk charge into the substrate at different times, so it does not cancel inside the
+  bench's integrals, and it never reaches the outputs. The parts through the tail are 0.016 to 0.022 fC per LSB:
+  the 1 fC row can't be met at 64 LSB by the driver.
+- driver_cell, tt (tail charge, second attempt): the pull-down doubled so that the falling gate overlaps the
+  rising one: 3.66 fC, but a 31 mV dip, 56 % more cascode charge and 19.6 ps of spread. Not kept.
+- driver_cell, tt (tail charge, third attempt): pull-down at 0.7, crossing at 1.149 V, which holds the tail: dip
+  7.1 mV, cascode charge -5 %, 4.67 fC. Not kept. Now 4.77 fC with the kept driver (unmet, listed).
