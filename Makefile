@@ -39,9 +39,9 @@ test: deps all
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB: the whole-macro tone bench at one corner, then at tt with VDDA 1.32 V over VDDD 1.2 V
+# the tone rows' own `at` values come along: VDDA 1.32 V and 85 C, one thread each
 tone: deps all
-	signoff sim $(CONFIG) tone --corner $(CORNER) -j 1
-	signoff sim $(CONFIG) tone --corner tt --at vdd=1.32 -j 1 --out $(BUILD)/signoff/rivane_vdda132
+	signoff sim $(CONFIG) tone --corner $(CORNER) -j 3
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -4,7 +4,7 @@ array_currents: every cell of the unit array against its weight, drains held at 
 * Figures: worst_error_lsb = max |I_k / LSB - weight_k|; lsb_ua; total_ma.
 .option method=gear
 ibias 0 vbn 400u
-xmaster vbn vbn 0 0 sg13_lv_nmos w=225.5u l=10u ng=205 as=76.67p ad=76.67p ps=590.4u pd=590.4u
+xmaster vbn vbn 0 0 sg13_lv_nmos w=307.5u l=10u ng=205 as=104.6p ad=104.6p ps=754.4u pd=754.4u
 xa vbn 0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b5 b4 b3 b2 b1 b0 v0_3 v1_2 v1_3 v2_1 v2_2 v2_3 v3_0 v3_1 v3_2 v3_3 v4_0 v4_1 v4_2 v4_3 v5_0 v5_1 v5_2 v5_3 anc rivane_unit_array
 vu1 u1 0 0.45
 vu2 u2 0 0.45

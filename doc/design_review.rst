@@ -70,11 +70,11 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - S1
      - No deviation or INL run sees the drawn array or its ground-wire drop: a 1.2 mV VSS difference between two 64-LSB cells (0.6 ohm at 2 mA) moves one cell by 0.5 LSB, and common-centroid placement does not cancel a centre-to-edge bowl.
      - dcsweep and offset_inl on the extracted array with the VSS source lines' resistance, same limits.
-     - Not built: the array is not drawn yet (``drawn_array``, ``drawn_array_in_dcsweep`` in ``signoff/pending``).
+     - In part. The array alone, drawn and extracted with its rails' resistance: ``array_currents`` (figures in the README; at 1.1 um fingers 0.050 LSB at tt, 0.057 at ss_cold, 0.043 at ff_hot, a centre-high bowl). dcsweep and offset_inl still run the schematic with the extraction's capacitance as wire loads: on the 1.1 um extraction offset_inl took 13 minutes for 2 samples with capacitance alone (0.169, 0.195 LSB) and over 30 minutes a sample with resistance (0.279 LSB, sample 2). Pending (``drawn_array_in_dcsweep``).
    * - S2
      - The drivers never switch with VDDD low and VDDA high; a level shifter too slow at VDDA 1.32 V, VDDD 1.08 V, ss, -20 C would pass every corner row.
      - Rows ``function_vdda_high`` and ``sfdr_vdda_high``: the tone at ss_cold with VDDA 1.32 V.
-     - Not measured: the tone stops there with 'timestep too small' at 76 ns with the default tolerance. A trial of the tone deck with gear and reltol 1e-4 ran through at that crossing: 0.0343 LSB, 67.3 dBc, 0.445 V (schematic, sim of 2026-12-22). The committed deck does not carry it yet, because its cost at every corner is not yet measured against the CI budget. Pending.
+     - The tone deck now runs with gear and reltol 1e-4 (R18). Figures in the README's results table (CI run).
    * - R14
      - The cascodes leave saturation when hot at low supply in every process: -63 mV at ss, 85 C, 1.08 V (VBC from a long diode rises with temperature, the tail does not).
      - ``headroom`` rows with temp -20, 27, 85 C and VDDA 1.08, 1.32 V at every corner; the tone at ss, 85 C, 1.08 V.
@@ -90,11 +90,11 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R17
      - CI is 2.6 times its aim (77 minutes on 8 cores) before half the parts exist.
      - A table of each bench's CPU and wall time from the final CI run; CI under 60 minutes.
-     - Not met: the last CI run took 77 minutes of sign-off; the power bench still reruns the whole tone. Pending (``ci_budget``).
+     - Power now from a short deck (the tone's first 32 judged clocks, 3.99 mW against 4.07 mW from the whole tone at tt). The tone's tighter tolerance costs 2.2 times its time points. The CI time of this state is in the README. Over the 30-minute aim: pending (``ci_budget``).
    * - R18
      - The transient stops with 'timestep too small' at ordinary conditions: tones at VDDA 1.32 V, a 39 MHz tone at ss_cold, offset_inl seeds 7, 11 and 20, the VDDA-high crossing.
      - All 20 offset_inl seeds; the crossing rows; ``make tones`` at several increments up to 40 MHz.
-     - offset_inl: with gear and reltol 1e-4 (default 1e-3) all 20 seeds run (``offset_inl @ tt``, 20 samples, worst 0.2365 LSB; seeds 7, 11 and 20 stopped before). The tone deck still runs at the default tolerance, and ``make tones`` is not built. Pending (``tones_record``, crossing rows).
+     - offset_inl: with gear and reltol 1e-4 (default 1e-3) all 20 seeds run (``offset_inl @ tt``, 20 samples, worst 0.2365 LSB; seeds 7, 11 and 20 stopped before). Cause of the tone's stops found: 17 master latches flipping at once 0.28 ns after ck, where Newton fails at the default tolerance; the latches themselves flip cleanly in 0.36 ns (design notes). The tone deck runs at reltol 1e-4: 2.2 times the time points. ``make tones``: all 12 runs ran through (FTW 24 to 200 at tt with VDDA 1.2 and 1.32 V, FTW 56 and 200 at ss_cold; SFDR 59.0 to 69.2 dBc), but on an intermediate circuit with 0.29 V of amplitude; to be rerun (``tones_record``).
    * - R19
      - The decode draws 386 uA from VDDD in power-down against 39.5 nW of cell leakage.
      - ``pd.ivddd_ua`` at ff_hot within ten times the cells' leakage, with the path named.
@@ -102,11 +102,11 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R20
      - The array is netlisted one device a cell, so a 64-LSB cell has about 10 % less sigma than its drawn four sites.
      - LVS of the drawn array against a netlist with one device per cell per site; offset_inl 20 seeds on it.
-     - Not built: comes with the drawn array. Pending (``drawn_array``).
+     - The netlist is one device per cell per site (88 devices, 16-finger sites, dummies), matched by LVS against the drawing (1.5 um fingers, ``signoff run signoff/rivane_unit_array.toml``); offset_inl's 20 seeds run on this netlist in CI.
    * - R21
      - Block benches load the driver with stale parts (a 44.8/0.5 um switch, an ideal mirror, ideal mid-scale sinks).
      - driver_cell, driver_arrival and driver_pd on the real cell, bias, fingers and load; the same rows rerun.
-     - driver_cell: the ideal mid-scale sinks are now two held real cells on real fingers; rows unchanged (tt: dip 23.1 mV, charge 4.30 fC, spread 11.88 ps; ss_cold: dip 27.1 mV; ff_hot: dip 19.2 mV). driver_arrival and driver_pd still use the stale parts. Pending (``driver_benches_real_loads``).
+     - Done: every driver bench loads its driver with the real cell of its weight on array fingers, rivane_bias and rivane_load. arrival_shift 0.15/0.13/0.17 ps (tt/ss_cold/ff_hot), driver_pd_current 16.5 nA at ff_hot, crossing spread 8.06 ps at tt (driver scaled with its switch width), tail charge 4.77 fC (sims of 2026-12-22, schematic; CI figures in the README).
    * - R22
      - The switching charge the model needs includes the gate feedthrough (21 fC at 64 LSB) that driver_cell subtracts.
      - The model's characterisation per weight as seen at the output; model against transistors within 3 dB.

@@ -1,8 +1,8 @@
 # rivane_unit_array: the drawn current-source array of the offset DAC and the vernier.
 # Run by `make layout` in Magic (batch, kit's magicrc); writes build/layout/rivane_unit_array.{mag,gds}.
 #
-# Plan. Every current source is the same finger: sg13_lv_nmos W 1.1 um, L 10 um (1 LSB), drawn by the
-# kit's generator, one device per finger, stacked in columns at a 2.1 um pitch (drain left, source
+# Plan. Every current source is the same finger: sg13_lv_nmos W 1.5 um, L 10 um (1 LSB), drawn by the
+# kit's generator, one device per finger, stacked in columns at a 2.5 um pitch (drain left, source
 # right). A site is 16 fingers of a column. 13 x 5 sites hold the 65 sites of the schematic:
 #   - the 14 unary cells take four sites each, two point-symmetric pairs about the centre site, one pair
 #     near the centre and one far out (pair k with pair 27-k by distance), so a linear gradient cancels
@@ -45,7 +45,9 @@ set drains {u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b5 b4 b3 b2 b1 b0
             v0_3 v1_2 v1_3 v2_1 v2_2 v2_3 v3_0 v3_1 v3_2 v3_3 v4_0 v4_1 v4_2 v4_3 v5_0 v5_1 v5_2 v5_3 anc}
 
 # ---- geometry (um) ---------------------------------------------------------------------------------
-set P    2.1    ;# finger pitch: 0.26 poly space, 0.4 metal-1 space between gate contacts
+set W    1.5    ;# finger width: the schematic's, see spice/rivane_unit_array.spice
+set P    [expr {$W + 1.0}]  ;# finger pitch: 0.26 poly space, 0.4 metal-1 space between gate contacts
+set GE   [expr {$W / 2 + 0.3}]  ;# outer edge of a finger's gate-contact strip
 set CP   22.4   ;# column pitch: 10.68 finger, 14 drain tracks at 0.6, the 2 um rail, spaces
 set NDUM 2      ;# dummy fingers at each end of a column
 set NJ   [expr {16 * 5 + 2 * $NDUM}]
@@ -58,7 +60,7 @@ set XL   -8.0   ;# left edge of the buses, where the ports are
 set XR   [expr {14 * $CP + 8.0}]
 set YBB  -4.52  ;# bottom tap bus (metal 1 over a tap) from YBB to YBT
 set YBT  -1.52
-set YTB  [expr {($NJ - 1) * $P + 0.92 + 0.78}]  ;# top tap bus
+set YTB  [expr {($NJ - 1) * $P + $W / 2 + 0.37 + 0.78}]  ;# top tap bus
 set YTT  [expr {$YTB + 3.0}]
 set YV   [expr {$YTT + 1.5}]                    ;# VBN bus centre (1 um high)
 
@@ -81,7 +83,7 @@ file delete -force rivane_finger.mag rivane_unit_array.mag   ;# load would add t
 load rivane_finger -force
 box values 0 0 0 0
 sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] \
-    {w 1.1 l 10 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 doports 0}]
+    [list w $W l 10 nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 doports 0]]
 save rivane_finger
 load rivane_unit_array -force
 snap internal
@@ -125,7 +127,7 @@ for {set c 0} {$c <= 14} {incr c} {
         # source to the rail, except the upper finger of a series pair
         if {$part ne "t"} {rect metal1 [expr {$xc + 5.06}] [expr {$y - 0.48}] [expr {$xc + $RL + 0.05}] [expr {$y + 0.48}]}
         if {$t eq "dummy"} {
-            rect metal1 [expr {$xc - 5.32}] [expr {$y - 0.85}] [expr {$xc + 5.32}] [expr {$y + 0.85}]
+            rect metal1 [expr {$xc - 5.32}] [expr {$y - $GE}] [expr {$xc + 5.32}] [expr {$y + $GE}]
         } elseif {$t eq "-"} {
             via via1 metal1 metal2 [expr {$xc - 5.19}] $y
             rect metal2 [expr {$xc - 5.35}] [expr {$y - 0.16}] [expr {$xc + $RL + 0.05}] [expr {$y + 0.16}]
@@ -171,9 +173,9 @@ for {set c 0} {$c <= 14} {incr c} {
     if {$c > 0 && $c < 14} {
         set y0 [expr {$NDUM * $P}]
         set y1 [expr {($NJ - 1 - $NDUM) * $P}]
-        rect metal1 [expr {$xc - 0.15}] [expr {$y0 - 0.85}] [expr {$xc + 0.15}] [expr {$y1 + 0.85}]
-        via via1 metal1 metal2 $xc [expr {$y1 + 0.77}]
-        rect metal2 [expr {$xc - 0.16}] [expr {$y1 + 0.61}] [expr {$xc + 0.16}] [expr {$YV + 0.5}]
+        rect metal1 [expr {$xc - 0.15}] [expr {$y0 - $GE}] [expr {$xc + 0.15}] [expr {$y1 + $GE}]
+        via via1 metal1 metal2 $xc [expr {$y1 + $GE - 0.08}]
+        rect metal2 [expr {$xc - 0.16}] [expr {$y1 + $GE - 0.24}] [expr {$xc + 0.16}] [expr {$YV + 0.5}]
         via via2 metal2 metal3 $xc $YV
     }
 }

@@ -5,8 +5,8 @@
 * notes). A device of n fingers has W = n x 1.5 um and ng = n, so its mismatch draw is that of its n fingers.
 * Each finger has its own drain and source, 0.34 um x 1.5 um of diffusion (0.51 p, 3.68 u a finger).
 * Site columns 0 to 12 from the left, rows 0 to 4 from the bottom; the centre site is column 6, row 2.
-* The drawn array is still at W = 1.1 um (signoff/pending); the wire loads at the end are from its
-* extraction, scaled to the taller 1.5 um columns, and go when the extraction replaces them.
+* No wire loads here: LVS matches this netlist with the drawing. The levels above carry the array's wiring
+* from its extraction until the whole-macro benches take the extraction itself.
 
 * OFFSET DAC: unary cells, four sites each, two point-symmetric pairs about the centre
 xu1_a u1 vbn vss vss sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u $ site column 0, row 4
@@ -105,47 +105,4 @@ xanc anc vbn vss vss sg13_lv_nmos w=9u l=10u ng=6 as=3.06p ad=3.06p ps=22.08u pd
 * DUMMIES on VBN with drain and source on VSS: one in the 8/4/2/1 site, ten in the anchor's site
 xdum vss vbn vss vss sg13_lv_nmos w=16.5u l=10u ng=11 as=5.61p ad=5.61p ps=40.48u pd=40.48u
 
-* WIRE LOADS
-* extraction of the 1.1 um drawing: VBN grid 2.62 pF, unary drains 180 to 200 fF, binary and vernier drains
-* 60 to 135 fF; the 1.5 um columns are 1.19 times taller
-xcvbn vbn 0 cparasitic c=3.1p
-xcu1 u1 0 cparasitic c=230f
-xcu2 u2 0 cparasitic c=230f
-xcu3 u3 0 cparasitic c=230f
-xcu4 u4 0 cparasitic c=230f
-xcu5 u5 0 cparasitic c=230f
-xcu6 u6 0 cparasitic c=230f
-xcu7 u7 0 cparasitic c=230f
-xcu8 u8 0 cparasitic c=230f
-xcu9 u9 0 cparasitic c=230f
-xcu10 u10 0 cparasitic c=230f
-xcu11 u11 0 cparasitic c=230f
-xcu12 u12 0 cparasitic c=230f
-xcu13 u13 0 cparasitic c=230f
-xcu14 u14 0 cparasitic c=230f
-xcb5 b5 0 cparasitic c=160f
-xcb4 b4 0 cparasitic c=120f
-xcb3 b3 0 cparasitic c=120f
-xcb2 b2 0 cparasitic c=120f
-xcb1 b1 0 cparasitic c=120f
-xcb0 b0 0 cparasitic c=120f
-xcv0_3 v0_3 0 cparasitic c=100f
-xcv1_2 v1_2 0 cparasitic c=100f
-xcv1_3 v1_3 0 cparasitic c=100f
-xcv2_1 v2_1 0 cparasitic c=100f
-xcv2_2 v2_2 0 cparasitic c=100f
-xcv2_3 v2_3 0 cparasitic c=100f
-xcv3_0 v3_0 0 cparasitic c=100f
-xcv3_1 v3_1 0 cparasitic c=100f
-xcv3_2 v3_2 0 cparasitic c=100f
-xcv3_3 v3_3 0 cparasitic c=100f
-xcv4_0 v4_0 0 cparasitic c=100f
-xcv4_1 v4_1 0 cparasitic c=100f
-xcv4_2 v4_2 0 cparasitic c=100f
-xcv4_3 v4_3 0 cparasitic c=100f
-xcv5_0 v5_0 0 cparasitic c=100f
-xcv5_1 v5_1 0 cparasitic c=100f
-xcv5_2 v5_2 0 cparasitic c=100f
-xcv5_3 v5_3 0 cparasitic c=100f
-xcanc anc 0 cparasitic c=100f
 .ends rivane_unit_array

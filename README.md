@@ -90,12 +90,17 @@ run, tt); the deviation is each code's settled level against the ideal sine afte
 
 ## Use
 
-Two commands do all the set-up on a fresh machine. The first builds the decode, its table and the bench
-stimulus, then runs the main job, the whole-macro tone bench at typical:
+Two commands do all the set-up on a fresh machine. The first builds the decode, its table, the bench
+stimulus and the drawn array, then runs the main job, the whole-macro tone bench at typical:
 
     make tone
 
-The second builds everything and passes the tests (measurement code, table model, decode bench):
+It runs the tone at tt three times side by side, with the `at` values of the tone's rows: at 1.2 V, with
+VDDA at 1.32 V over VDDD at 1.2 V (the crossing rows `function_vdda_high` and `sfdr_vdda_high` print there
+as met or not) and at 85 C. Each run takes about 30 minutes on one thread at the deck's tolerance (1812 s at
+tt and 1499 s with VDDA 1.32 V, on a loaded machine, 2026-12-22). The second command builds everything and
+passes the tests (measurement code, table model, decode bench); it installs numpy and pytest into the
+user's Python when they are missing:
 
     make test
 
@@ -108,8 +113,10 @@ builds, runs the tests and signs off every configuration in `signoff/`.
 
 | target | what it does |
 |---|---|
-| `make all` | table check copy, decode for co-simulation, gate netlist, bench stimulus |
-| `make tone` | whole-macro tone at `CORNER` (default tt) |
+| `make all` | table check copy, decode for co-simulation, gate netlist, bench stimulus, drawn array |
+| `make tone` | whole-macro tone at `CORNER` (default tt), with the tone rows' VDDA 1.32 V and 85 C |
+| `make tones` | the tone at five increments from 4.7 to 39 MHz at tt (VDDA 1.2 and 1.32 V) and at ss_cold, every run recorded in `doc/tones.md`, failures too |
+| `make layout` | the unit array drawn by `layout/rivane_unit_array.tcl` in Magic, into `build/layout/` |
 | `make sim BENCH=name CORNER=ss_cold` | any bench of `signoff/rivane.toml` at one corner |
 | `make logic` | self-checking decode bench and reset test in Icarus |
 | `make test` | pytest over the measurement code, table and converters |
@@ -121,6 +128,7 @@ builds, runs the tests and signs off every configuration in `signoff/`.
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block: bias, unit array, cell, driver, clock buffer, load, and the levels above |
+| `layout/` | the unit array's Magic script and its PNG renderer |
 | `rtl/` | the decode, its generated table and the co-simulation wrapper |
 | `tb/` | the decode's self-checking bench |
 | `benches/` | ngspice decks run by `signoff` |

@@ -61,6 +61,14 @@ Figures are from the schematic at the corner named.
 - Synthesis: several control outputs are driven by one merged register (for example the thermometer
   bits that are always on in the positive half), so the gate netlist had port aliases that a SPICE
   subcircuit cannot express. Yosys now inserts a kit buffer for each aliased port.
+- tone, ss_cold with VDDA 1.32 V (and tt with VDDA 1.32 V at other increments, 39 MHz at ss_cold): 'timestep
+  too small'. With the latch nodes saved, the stop came at 126.06 ns, 0.28 ns after the drivers' ck rose: 17 of
+  the 39 master latches stood at 0.50 to 0.56 V, mid-flip; the last accepted step was 50 ps, then Newton failed
+  and the step fell to 1.25e-22 s. At reltol 1e-4 the same flips pass in 8 to 47 ps steps, crossing 0.24 to
+  0.28 ns after ck and at full swing by 0.36 ns, so the latch is sound and the stop was the solver's. Fix: the
+  tone deck runs with gear and reltol 1e-4, like offset_inl. It takes 2.2 times the time points (tt: 29.7k
+  against 13.7k); ff_hot now takes about 40 minutes on one thread. The power row moved to a short deck
+  (`benches/power.sp`, the tone's first 32 judged clocks): 3.99 mW at tt against 4.07 from the whole tone.
 
 ## Bias, unit array, cell and load
 
@@ -90,7 +98,8 @@ Figures are from the schematic at the corner named.
   100 even with a perfect VBC. Three changes close it:
   1. The finger went from W = 1.1 to 1.5 um at L = 10 um (15 um2). The overdrive falls by 14 % and the source's
      vdsat by 38 mV hot; the current matching stays (the VT term's area gain equals its overdrive loss, the width
-     term shrinks): finger_match 0.72 to 0.77 % at tt and 0.82 to 0.88 % at ss_cold (2 samples; 20 in the README).
+     term shrinks): finger_match 0.765 % at tt and 0.866 % at ss_cold (rms over 20 samples of 100 fingers,
+     against 0.8 and 0.9 %; it was 0.81 and 0.92 % at 1.1 um).
      The VBN line grows from about 120 to 160 pF.
   2. VBC now comes from a replica (`rivane_bias`): 31 fingers on VBN fed 0.84 of their saturated current sit in
      triode near the sources' own vdsat, and a short, dense diode on top (2.4/0.3 um) adds a VT step. Tried: the
@@ -118,6 +127,22 @@ Figures are from the schematic at the corner named.
 - rppd crossing, ff_hot with rsh_rppd 286 ohm/sq: the load is 108.5 ohm and the switch keeps 42.1 mV (row 50).
   Narrowing the switch for more VGS takes the same millivolts from the cascode at ss, 85 C, 1.08 V, which has
   3 mV to spare. Listed (`rppd_wcs_headroom`); the swing there is 0.442 V (row 0.34 to 0.46).
+- unit array drawn (Magic): the kit's generator always draws at the origin (`mos_draw` sets `box values
+  0 0 0 0`), so 1,260 calls drew one finger and LVS saw no devices. Fix: draw once into the cell `rivane_finger`
+  and place it with `getcell`.
+- unit array drawn, Cnt.b (302 errors): `load -force` adds to an old .mag left in `build/layout`, so contacts of
+  the previous plan stayed and their cut grids met. Fix: the script deletes the old .mag files first.
+- unit array drawn, VSS drop hidden: with taps under every rail, Magic joins all taps into one ideal substrate
+  node, which shorts the rails together; array_currents read 0.010 LSB, and even a broken strap mesh read 0.005.
+  Fix: taps on their own metal-1 strips and buses, meeting VSS only at the centre column; metal-5 straps added
+  to the mesh. The row then reads 0.050 LSB at tt and 0.057 at ss_cold (extracted with resistance), with a
+  centre-high bowl. The extraction gives VBN 2.62 pF and unary drains about 190 fF, against the schematic's
+  estimates of 1 pF and 60 fF; the schematic now carries those figures.
+- unit array drawn, finger width: when the fingers went from 1.1 to 1.5 um (headroom, above), the script at a
+  2.5 um pitch gave 453 M1.b errors and open dummy gates: the dummies' metal and the VBN line's ends were drawn
+  to the 1.1 um finger's gate-contact strips (0.85 um from its centre). They now follow the width (`GE`), and
+  the drawing passes DRC and LVS at 1.5 um. Its wiring in the schematic-level benches is still the 1.1 um
+  extraction's, scaled by the columns' height (1.19); the array_currents row is on the new extraction.
 
 ## Drivers and clock buffer
 
