@@ -88,6 +88,20 @@ def test_a_fallback_operating_point_fails_the_run(tmp_path):
     bench_post.operating_point_converged(tmp_path)
 
 
+def test_an_aborted_transient_fails_the_run(tmp_path, capsys):
+    # ngspice leaves its measures at zero after an abort, as the pd bench met at VDDD 1.08 V
+    (tmp_path / "run.log").write_text(
+        'doAnalyses: TRAN:  Timestep too small; time = 1.075e-07, timestep = 6.25e-21: trouble with node "iref_low"\n'
+        "tran simulation(s) aborted\nivdda_ua = -0\n")
+    with pytest.raises(ValueError):
+        bench_post.transient_ran_through(tmp_path)
+    assert bench_post.main(["pd", "--folder", str(tmp_path)]) == 1
+    assert "did not run through" in capsys.readouterr().err
+    (tmp_path / "run.log").write_text("No. of Data Rows : 12003\nivdda_ua = 2.1\n")
+    bench_post.transient_ran_through(tmp_path)
+    assert bench_post.main(["pd", "--folder", str(tmp_path)]) == 0
+
+
 def test_the_command_line_fails_without_a_log(tmp_path, capsys):
     assert bench_post.main(["pd", "--folder", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""

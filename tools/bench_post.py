@@ -26,6 +26,14 @@ def operating_point_converged(folder):
                          "the digital stimulus did not run")
 
 
+def transient_ran_through(folder):
+    """A transient that ngspice aborted leaves every measure at zero, which would read as a pass."""
+    log = (folder / "run.log").read_text(errors="replace")
+    for sign in ("Timestep too small", "simulation(s) aborted"):
+        if sign in log:
+            raise ValueError(f"the transient did not run through: '{sign}' in run.log")
+
+
 def levels_at(t, v, times):
     """The waveform at each sampling instant, by linear interpolation between time points."""
     if times[0] < t[0] or times[-1] > t[-1]:
@@ -109,6 +117,7 @@ def main(argv=None):
         parser.error("--ftw is for the tone bench only")
     try:
         operating_point_converged(Path(args.folder))
+        transient_ran_through(Path(args.folder))
         {"tone": lambda folder: tone(folder, args.ftw), "offset_inl": offset_inl,
          "offset_inl_full": lambda folder: offset_inl(folder, full=True), "wakeup": wakeup, "power": power,
          "pd": lambda folder: None}[args.bench](Path(args.folder))

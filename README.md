@@ -42,51 +42,92 @@ PHASE[9:0] -> [decode, SystemVerilog: fold, table, thermometer, partial products
 
 ## Results
 
-All figures are from the schematic (every block as kit transistors, estimated wire loads, decode in
-the loop); nothing is drawn or extracted yet, and the real-number model is not built. "Whole run" is
-`signoff run signoff/rivane.toml` of 2026-12-22, stopped after its tone benches, "CI run" the `.ci/run` of the same day on a clean clone; "sim" is `signoff sim signoff/rivane.toml BENCH
---corner CORNER` of the same day. The full list of open items is `signoff/pending`.
+Figures are from the schematic (every block as kit transistors, decode in the loop) unless marked
+extracted. The unit array is drawn, DRC-clean and LVS-matched; its extraction is signed off alone
+(`signoff/rivane_unit_array.toml`), while the whole-macro benches still simulate its schematic with the
+extraction's wire capacitance at the level above (listed in `signoff/pending`). "CI run" is the `.ci/run`
+of 2026-12-22 on a clean clone (sign-off 4049 s on 8 cores); "sim" is `signoff sim signoff/rivane.toml
+BENCH --corner CORNER` of the same day. The real-number model is not built. The full list of open items is
+`signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| SFDR at 10.94 MHz (tone) | >= 50 dBc | 66.0 | 64.1 | 68.3 | CI run |
-| worst settled sample against the table (tone) | <= 2 LSB at tt | 0.036 | 0.057 | 0.035 | CI run |
-| differential amplitude (tone) | 0.34 to 0.46 V | 0.413 | 0.410 | 0.405 | CI run |
-| deviation over 1024 codes (dcsweep) | <= 1.5 LSB | 0.854 | 0.849 | 0.855 | CI run; the table alone gives 0.857 |
-| offset-DAC INL, 20 seeds (offset_inl) | <= 0.5 LSB | 0.2365 (all 20 seeds) | | | sim, 20 samples |
-| wake-up to 1 LSB (wakeup) | <= 2 us | 0.36 | 0.33 | 0.41 | CI run |
-| power-down current, VDDA (pd) | <= 5 uA at ff_hot | | | 2.03; 2.03 with VDDD 1.08 V | sim |
-| decode current in power-down, VDDD (pd) | reported | | | 1.79 | sim |
-| power at 200 MS/s (power) | <= 6 mW at tt | 4.07 | | | CI run: VDDA 3.36 mW, decode 0.714 mW (OpenSTA) |
+| SFDR at 10.94 MHz (tone) | >= 50 dBc | 68.6 | 65.7 | 67.3 | CI run |
+| worst settled sample against the table (tone) | <= 2 LSB at tt; project row <= 0.25 at every corner | 0.060 | 0.114 | 0.042 | CI run |
+| differential amplitude (tone) | 0.34 to 0.46 V | 0.401 | 0.427 | 0.372 | CI run |
+| tone with VDDA 1.32 V, VDDD 1.08 V (function_vdda_high, sfdr_vdda_high) | <= 2 LSB, >= 50 dBc | | 0.046, 69.0 dBc | | CI run |
+| tone at ss, 85 C, 1.08 V (sfdr_ss_hot, sample_error_ss_hot) | >= 50 dBc, <= 0.25 LSB | | 64.8 dBc, 0.122 | | CI run |
+| deviation over 1024 codes (dcsweep) | <= 1.5 LSB | 0.851 | 0.847 | 0.857 | CI run; the table alone gives 0.857 |
+| worst DC level against the table (dcsweep) | <= 0.25 LSB | 0.052 | 0.193 | 0.046 | CI run |
+| offset-DAC INL, 20 seeds (offset_inl) | <= 0.5 LSB | 0.336 (all 20 seeds, 0.092 to 0.336) | | | CI run, as-drawn netlist, vernier loaded |
+| wake-up to 1 LSB (wakeup) | <= 2 us | 0.80 | 0.77 | 0.84 | CI run |
+| power-down current, VDDA (pd) | <= 5 uA at ff_hot | | | 2.13; 2.12 with VDDD 1.08 V | CI run; sim for VDDD 1.08 V (see below) |
+| decode current in power-down, VDDD (pd) | reported | | | 1.79 | CI run |
+| power at 200 MS/s (power, short deck) | <= 6 mW at tt | 3.99 | | | CI run: VDDA 3.28 mW, decode 0.714 mW (OpenSTA) |
 | model SFDR to 40 MHz, model agreement | >= 55 dBc, <= 3 dB | | | | not built |
 | decode bench, reset test (logic) | 0 failures, 0 unknown | 0, 0 | | | CI run |
-| routed decode (flow) | slack >= 0, 0 violations | setup 1.339 ns, hold 0.078 ns, 0 | | | `make flow` of the same day; met again in the CI run |
+| routed decode (flow) | slack >= 0, 0 violations | setup 1.339 ns, hold 0.078 ns, 0 | | | CI run |
 
-The decode's VDDD current in power-down was 386 uA until a floating net left by synthesis was found (see `doc/design-notes.md`); it is now 1.79 uA at ff_hot (sim of 2026-12-22). That figure is not yet compared with the fast, hot Liberty's leakage.
+In that CI run the power-down bench with VDDD at 1.08 V stopped with 'timestep too small' at 107.5 ns, so
+`pd_current_low_vddd` gave no value. The pd deck now runs at reltol 1e-4, like the tone deck (design notes):
+2.12 uA (sim of 2026-12-22); the benches' post-processing now fails any run that ngspice aborted.
+The decode's VDDD current in power-down, 1.79 uA at ff_hot, is 8.6 times the kit's hot (slow, 1.35 V,
+125 C) Liberty leakage of the same netlist (273 nW by OpenSTA); the kit has no fast, hot library.
 
-The project's own rows on the block benches, from sims of each bench at each corner on 2026-12-22 (the CI run met the same rows, except the two marked not met):
+The project's own rows on the block benches (CI run; headroom and the full-scale current over -20, 27 and
+85 C and VDDA 1.08 and 1.32 V at each corner, the least of the six shown):
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| headroom, least vds - vdsat | >= 50 mV | 119.6 | 55.9 | 60.1 |
-| VBC under VDDA - 0.15 V | >= 0 | 214 | 127 | 282 |
-| vernier-to-unit ratio | 0.99 to 1.01 | 1.0021 | 1.0036 | 1.0012 |
-| bias current | <= 550 uA | 498 | 464 | 526 |
-| bias wake-up, VBN line x1.3 | <= 1 us | 0.46 | 0.43 | 0.52 |
-| tail dip at a transition | <= 50 mV | 22.9 | 26.4 | |
-| extra tail charge per transition | <= 1 fC at tt | 4.3 (not met) | | |
-| switch crossing spread, 0.5 to 64 LSB | <= 10 ps at tt | 11.9 (not met) | 22.9 | |
-| shift of the crossing with data arrival | <= 2 ps | 0.25 | 0.22 | 0.27 |
-| 64-LSB driver current | <= 15 uA at tt | 10.1 | | |
+| headroom, least vds - vdsat | >= 50 mV | 67.0 | 53.1 | 54.7 |
+| VBC under VDDA - 0.15 V | >= 0 | 215 | 161 | 268 |
+| full-scale current | 1.94 to 2.06 mA | 1.994 to 2.027 | 1.977 to 2.013 | 2.009 to 2.041 |
+| rppd crossings: swing / headroom | 0.34 to 0.46 V / >= 50 mV | | 0.364 V / 60.1 (234 ohm/sq) | 0.442 V / 42.1, not met (286 ohm/sq) |
+| vernier-to-unit ratio | 0.99 to 1.01 | 0.9983 | 0.9991 | 0.9977 |
+| series 0.5-LSB pair over half a finger | 0.98 to 1.02 | 1.0018 | 1.0041 | 1.0005 |
+| bias current (greatest) | <= 550 uA | 481 | 478 | 484 |
+| bias wake-up, VBN line x1.3 | <= 1 us | 0.89 | 0.86 | 0.94 |
+| tail dip at a transition | <= 50 mV | 18.0 | 20.4 | 14.4 |
+| extra tail charge per transition | <= 1 fC at tt | 4.77 (not met) | | |
+| switch crossing spread, 0.5 to 64 LSB | <= 10 ps at tt | 8.06 | 17.2 | 6.19 |
+| shift of the crossing with data arrival | <= 2 ps | 0.15 | 0.13 | 0.17 |
+| 64-LSB driver current | <= 15 uA at tt | 9.9 | | |
 | clock buffer current | <= 83.3 uA at tt | 82.6 | | |
+| driver current in power-down | <= 25 nA at ff_hot | | | 16.5 |
+
+The drawn unit array (`signoff run signoff/rivane_unit_array.toml`, CI run: SIGNOFF PASS): 1,260 fingers of
+1.5 x 10 um in 65 sites and a dummy ring, 80,723 um2, DRC clean in the kit's KLayout deck, LVS matched
+against `spice/rivane_unit_array.spice`, 6.2 pF of extracted wiring; each cell's current against its weight
+on the extraction with its VSS rails' resistance (array_currents, <= 0.1 LSB): 0.065 at tt, 0.074 at
+ss_cold, 0.056 at ff_hot (extracted). Finger matching (finger_match, sim, 20 samples of 100 fingers):
+0.765 % at tt and 0.866 % at ss_cold, against 0.8 and 0.9 %.
+
+![Unit array](doc/unit_array_layout.png)
+
+Bench times in the CI run (wall minutes summed over each bench's runs, one thread a run; up to 17 runs
+shared the 8 cores, so a run's wall time is up to twice its CPU; dcsweep runs four ngspice at once per run):
+
+| bench | runs | wall minutes, summed | longest run |
+|---|---|---|---|
+| offset_inl | 20 | 186 | 13.1 |
+| tone | 5 | 103 | 21.8 |
+| dcsweep | 3 | 72 | 24.5 |
+| wakeup | 3 | 36 | 12.8 |
+| pd | 2 | 16 | 8.3 |
+| power | 1 | 7 | 6.7 |
+| driver_cell, driver_arrival | 6 | 9 | 1.6 |
+| headroom (23 runs), bias_wake, driver_pd, logic, flow | 29 | 2 | 1.2 |
+
+The sign-off took 67 minutes on 8 cores, over the 60-minute bound and the 30-minute aim (listed).
 
 ![Tone spectrum at typical](doc/tone_spectrum_tt.png)
 
 ![Deviation at typical](doc/deviation_tt.png)
 
-The spectrum is the exact Fourier series of the simulated differential output over the 128 samples (whole
-run, tt); the deviation is each code's settled level against the ideal sine after the gain and offset fit
-(CI run, tt). Both are drawn by `tools/plots.py` from the run folders.
+The spectrum is the exact Fourier series of the simulated differential output over the 128 samples; the
+deviation is each code's settled level against the ideal sine after the gain and offset fit. Both are drawn
+by `tools/plots.py` from the run folders, and both are still from the earlier circuit (1.1 um fingers,
+diode VBC; CI run of the previous state): the machine that ran this CI had no matplotlib.
 
 ## Use
 

@@ -69,6 +69,11 @@ Figures are from the schematic at the corner named.
   tone deck runs with gear and reltol 1e-4, like offset_inl. It takes 2.2 times the time points (tt: 29.7k
   against 13.7k); ff_hot now takes about 40 minutes on one thread. The power row moved to a short deck
   (`benches/power.sp`, the tone's first 32 judged clocks): 3.99 mW at tt against 4.07 from the whole tone.
+- pd, ff_hot with VDDD 1.08 V (CI run of 2026-12-22): 'timestep too small' at 107.5 ns (node iref_low, the
+  first free node in matrix order), with the new bias; the post-processing had no check, and the bench printed
+  0 uA for every current (signoff itself refused the run as giving no value). The pd deck now runs at
+  reltol 1e-4 like the tone deck (2.12 uA there), and `tools/bench_post.py` fails any run whose log shows an
+  aborted transient.
 
 ## Bias, unit array, cell and load
 
