@@ -62,7 +62,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R12
      - power-down current does not close
      - PD header on drivers and clock buffer, gates held low, IREF shunted: ``driver_pd``, ``bias_wake``, ``pd`` at ff_hot
-     - driver 15.7 nA (worst weight), clock buffer 39.6 nA, bias 0.13 uA; whole macro 2.03 uA at ff_hot, clock stopped low and high (limit 5 uA).
+     - driver 15.7 nA (worst weight), clock buffer 39.6 nA, bias 0.13 uA; whole macro 2.13 uA at ff_hot, clock stopped low and high, 2.12 uA with VDDD 1.08 V (limit 5 uA; CI run and sim of 2026-12-22, pd deck at reltol 1e-4).
    * - R13
      - the power table did not add up
      - ``driver_cell`` (64-LSB driver, clock buffer), ``headroom`` (bias), ``power`` (tone VDDA plus the decode from OpenSTA)
