@@ -4,9 +4,9 @@ CONFIGS := $(filter-out %.limits.toml signoff/work_%.toml,$(wildcard signoff/*.t
 CONFIG := signoff/rivane.toml
 CORNER ?= tt
 
-.PHONY: deps all table table-update rtl stim gates logic test signoff tone tones sim offset-inl-full plots clean
+.PHONY: deps all table table-update rtl stim gates logic test signoff tone tones sim offset-inl-full plots clean pd-bare-op tone-delays crossings offset-inl-yield
 
-all: table rtl stim gates layout
+all: table rtl stim gates layout layout-pex
 
 # DECODE TABLE
 # A fresh table in build/ for the sign-off's rebuilt check; table-update rewrites the committed include.
@@ -33,7 +33,7 @@ $(BUILD)/stim/tone.txt: tools/stimulus.py
 
 # PYTHON PACKAGES
 deps:
-	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
+	$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest matplotlib
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
@@ -47,18 +47,63 @@ sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # RECORDED SWEEPS AND PLOTS
-# The full sweep is a recorded run, not a sign-off row, so its bench lives in a scratch configuration.
-offset-inl-full: all
-	cp $(CONFIG) signoff/work_records.toml
-	printf '\n[[bench]]\nname = "offset_inl_full"\ndeck = "benches/offset_inl_full.sp"\npost = "python3 tools/bench_post.py offset_inl_full"\n' >> signoff/work_records.toml
-	signoff sim signoff/work_records.toml offset_inl_full --corner $(CORNER) --samples 0
-
 # The tone at further increments up to 39 MHz, at tt with VDDA 1.2 and 1.32 V and at ss_cold, three runs at a
 # time; every run, failures too, goes into doc/tones.md. Benches and configuration are generated in build/tones.
 TONES_JOBS ?= 3
 
 tones: deps all
 	$(PYTHON) tools/tones.py --jobs $(TONES_JOBS)
+
+# RECORDED RUNS OF THE REVIEW'S TESTS
+# Each runs once outside CI through its own scratch configuration, beside the plain run it is judged against
+# (the sequenced pd, the plain tone), and writes its section of doc/records.md; the recorder fails the target
+# when either signoff run failed or a figure is missing.
+# pd-bare-op: the pd deck started from the bare operating point, at the pd row's corner.
+# tone-delays: the tone with a fixed-seed random 0 to 300 ps delay on each decode output, at tt.
+# offset-inl-full: every offset code in turn at tt without mismatch, beside offset_inl without mismatch; about
+# 2.5 hours on one thread.
+# offset-inl-yield: offset_inl at tt with 200 fixed-seed samples, YIELD_JOBS at a time (about 19 CPU-hours);
+# yield and worst margin from the run's spec/values.csv.
+RECORDS := $(BUILD)/work_records
+YIELD_JOBS ?= 6
+
+offset-inl-yield: deps all
+	mkdir -p $(RECORDS)
+	signoff sim $(CONFIG) offset_inl --corner tt --samples 200 -j $(YIELD_JOBS) --out $(RECORDS)/offset_inl_yield > $(RECORDS)/offset_inl_yield.log 2>&1; \
+	status=$$?; $(PYTHON) tools/records.py yield $(RECORDS)/offset_inl_yield/spec/values.csv doc/records.md --samples 200 && exit $$status
+
+offset-inl-full: deps all
+	mkdir -p $(BUILD)/cfg $(RECORDS)
+	cp $(CONFIG) $(BUILD)/cfg/work_records_full.toml
+	printf '\n[[bench]]\nname = "offset_inl_full"\ndeck = "benches/offset_inl_full.sp"\npost = "python3 tools/bench_post.py offset_inl_full"\nminutes = 400\n' >> $(BUILD)/cfg/work_records_full.toml
+	{ signoff sim $(CONFIG) offset_inl --corner tt --samples 0 -j 1 --out $(RECORDS)/offset_inl_states; echo "signoff exit status $$?"; } > $(RECORDS)/offset_inl_states.log 2>&1 & \
+	{ signoff sim $(BUILD)/cfg/work_records_full.toml offset_inl_full --corner tt --samples 0 -j 1 --out $(RECORDS)/offset_inl_full; echo "signoff exit status $$?"; } > $(RECORDS)/offset_inl_full.log 2>&1; \
+	wait
+	$(PYTHON) tools/records.py record offset_inl_full $(RECORDS)/offset_inl_full.log doc/records.md $(RECORDS)/offset_inl_states.log
+
+pd-bare-op: deps all
+	mkdir -p $(BUILD)/cfg $(RECORDS)
+	cp $(CONFIG) $(BUILD)/cfg/work_records_pd.toml
+	printf '\n[[bench]]\nname = "pd_bare_op"\ndeck = "benches/pd_bare_op.sp"\npost = "python3 tools/bench_post.py pd"\nminutes = 60\n' >> $(BUILD)/cfg/work_records_pd.toml
+	{ signoff sim $(CONFIG) pd --corner ff_hot --at vddd=1.32 -j 1 --out $(RECORDS)/pd_plain; echo "signoff exit status $$?"; } > $(RECORDS)/pd_plain.log 2>&1 & \
+	{ signoff sim $(BUILD)/cfg/work_records_pd.toml pd_bare_op --corner ff_hot -j 1 --out $(RECORDS)/pd_bare_op; echo "signoff exit status $$?"; } > $(RECORDS)/pd_bare_op.log 2>&1; \
+	wait
+	$(PYTHON) tools/records.py record pd_bare_op $(RECORDS)/pd_bare_op.log doc/records.md $(RECORDS)/pd_plain.log
+
+tone-delays: deps all
+	mkdir -p $(BUILD)/cfg $(RECORDS)
+	$(PYTHON) tools/records.py deck benches/tone_delays.sp
+	cp $(CONFIG) $(BUILD)/cfg/work_records_tone.toml
+	printf '\n[[bench]]\nname = "tone_delays"\ndeck = "benches/tone_delays.sp"\npost = "python3 tools/bench_post.py tone"\nminutes = 90\n' >> $(BUILD)/cfg/work_records_tone.toml
+	{ signoff sim $(CONFIG) tone --corner tt --at vdd=1.2 --at temp=27 -j 1 --out $(RECORDS)/tone_plain; echo "signoff exit status $$?"; } > $(RECORDS)/tone_plain.log 2>&1 & \
+	{ signoff sim $(BUILD)/cfg/work_records_tone.toml tone_delays --corner tt -j 1 --out $(RECORDS)/tone_delays; echo "signoff exit status $$?"; } > $(RECORDS)/tone_delays.log 2>&1; \
+	wait
+	$(PYTHON) tools/records.py record tone_delays $(RECORDS)/tone_delays.log doc/records.md $(RECORDS)/tone_plain.log
+
+# Each block bench once at each crossing of the architecture, two runs at a time with one thread each; every
+# case, failures too, goes into doc/crossings.md. The runs are in build/work_crossings/runs.
+crossings: deps all
+	$(PYTHON) tools/crossings.py --jobs 2
 
 plots:
 	$(PYTHON) tools/plots.py $(BUILD)/signoff/rivane/spec --corner $(CORNER) --out doc
@@ -119,15 +164,28 @@ flow:
 
 # DRAWN UNIT ARRAY
 # Magic draws the array from its site table; the GDS stays in build/ and signoff/rivane_unit_array.toml judges it.
+# layout-pex builds the netlist that the macro's benches simulate for it (tools/array_pex.py): the schematic's
+# devices on the VSS mesh as drawn, with Magic's capacitance extraction of the GDS.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC_EXTRACT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png layout-pex
 layout: $(BUILD)/layout/rivane_unit_array.gds
+layout-pex: $(BUILD)/layout/rivane_unit_array_pex.spice
 
 $(BUILD)/layout/rivane_unit_array.gds: layout/rivane_unit_array.tcl
 	mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rivane_unit_array.tcl > $(BUILD)/layout/magic.log 2>&1 || { cat $(BUILD)/layout/magic.log; exit 1; }
 	test -s $@
+	test -s $(BUILD)/layout/rivane_unit_array_vss.txt
+
+$(BUILD)/layout/pex/rivane_unit_array_c.spice: $(BUILD)/layout/rivane_unit_array.gds layout/rivane_unit_array_pex.tcl
+	rm -rf $(BUILD)/layout/pex
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rivane_unit_array_pex.tcl > $(BUILD)/layout/pex.log 2>&1 || { cat $(BUILD)/layout/pex.log; exit 1; }
+	test -s $@
+
+$(BUILD)/layout/rivane_unit_array_pex.spice: $(BUILD)/layout/pex/rivane_unit_array_c.spice tools/array_pex.py spice/rivane_unit_array.spice
+	$(PYTHON) tools/array_pex.py spice/rivane_unit_array.spice $(BUILD)/layout/rivane_unit_array_vss.txt $(MAGIC_EXTRACT) $< $@
 
 layout-png: layout
 	$(PYTHON_EXE) layout/gds_png.py $(BUILD)/layout/rivane_unit_array.gds doc/unit_array_layout.png

@@ -15,49 +15,6 @@ iacc 0 vbc dc 0 ac 0
 cvbnx vbn 0 1f
 xb iref pd vbn vbc vddb 0 rivane_bias
 xa vbn 0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b5 b4 b3 b2 b1 b0 v0_3 v1_2 v1_3 v2_1 v2_2 v2_3 v3_0 v3_1 v3_2 v3_3 v4_0 v4_1 v4_2 v4_3 v5_0 v5_1 v5_2 v5_3 anc rivane_unit_array
-* UNIT ARRAY WIRING
-* from the extraction of the array drawn at 1.1 um, times 1.19 for the taller 1.5 um columns: VBN grid and
-* each cell's drain bus; they stand in for the extraction until these benches take it
-xwvbn vbn 0 cparasitic c=3.1p
-xwu1 u1 0 cparasitic c=230f
-xwu2 u2 0 cparasitic c=230f
-xwu3 u3 0 cparasitic c=230f
-xwu4 u4 0 cparasitic c=230f
-xwu5 u5 0 cparasitic c=230f
-xwu6 u6 0 cparasitic c=230f
-xwu7 u7 0 cparasitic c=230f
-xwu8 u8 0 cparasitic c=230f
-xwu9 u9 0 cparasitic c=230f
-xwu10 u10 0 cparasitic c=230f
-xwu11 u11 0 cparasitic c=230f
-xwu12 u12 0 cparasitic c=230f
-xwu13 u13 0 cparasitic c=230f
-xwu14 u14 0 cparasitic c=230f
-xwb5 b5 0 cparasitic c=160f
-xwb4 b4 0 cparasitic c=120f
-xwb3 b3 0 cparasitic c=120f
-xwb2 b2 0 cparasitic c=120f
-xwb1 b1 0 cparasitic c=120f
-xwb0 b0 0 cparasitic c=120f
-xwv0_3 v0_3 0 cparasitic c=100f
-xwv1_2 v1_2 0 cparasitic c=100f
-xwv1_3 v1_3 0 cparasitic c=100f
-xwv2_1 v2_1 0 cparasitic c=100f
-xwv2_2 v2_2 0 cparasitic c=100f
-xwv2_3 v2_3 0 cparasitic c=100f
-xwv3_0 v3_0 0 cparasitic c=100f
-xwv3_1 v3_1 0 cparasitic c=100f
-xwv3_2 v3_2 0 cparasitic c=100f
-xwv3_3 v3_3 0 cparasitic c=100f
-xwv4_0 v4_0 0 cparasitic c=100f
-xwv4_1 v4_1 0 cparasitic c=100f
-xwv4_2 v4_2 0 cparasitic c=100f
-xwv4_3 v4_3 0 cparasitic c=100f
-xwv5_0 v5_0 0 cparasitic c=100f
-xwv5_1 v5_1 0 cparasitic c=100f
-xwv5_2 v5_2 0 cparasitic c=100f
-xwv5_3 v5_3 0 cparasitic c=100f
-xwanc anc 0 cparasitic c=100f
 xc_u1 u1 vbc gp gn outp outn 0 rivane_cell units=64
 xc_u2 u2 vbc gp gn outp outn 0 rivane_cell units=64
 xc_u3 u3 vbc gp gn outp outn 0 rivane_cell units=64

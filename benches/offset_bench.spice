@@ -49,49 +49,6 @@ xbias iref pd vbn vbc vdda 0 rivane_bias
 xcvbn vbn 0 cparasitic c=1p
 xcvbc vbc 0 cparasitic c=0.5p
 xarray vbn 0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b5 b4 b3 b2 b1 b0 vernier_v0_3 vernier_v1_2 vernier_v1_3 vernier_v2_1 vernier_v2_2 vernier_v2_3 vernier_v3_0 vernier_v3_1 vernier_v3_2 vernier_v3_3 vernier_v4_0 vernier_v4_1 vernier_v4_2 vernier_v4_3 vernier_v5_0 vernier_v5_1 vernier_v5_2 vernier_v5_3 vernier_anc rivane_unit_array
-* UNIT ARRAY WIRING
-* from the extraction of the array drawn at 1.1 um, times 1.19 for the taller 1.5 um columns: VBN grid and
-* each cell's drain bus; they stand in for the extraction until these benches take it
-xwvbn vbn 0 cparasitic c=3.1p
-xwu1 u1 0 cparasitic c=230f
-xwu2 u2 0 cparasitic c=230f
-xwu3 u3 0 cparasitic c=230f
-xwu4 u4 0 cparasitic c=230f
-xwu5 u5 0 cparasitic c=230f
-xwu6 u6 0 cparasitic c=230f
-xwu7 u7 0 cparasitic c=230f
-xwu8 u8 0 cparasitic c=230f
-xwu9 u9 0 cparasitic c=230f
-xwu10 u10 0 cparasitic c=230f
-xwu11 u11 0 cparasitic c=230f
-xwu12 u12 0 cparasitic c=230f
-xwu13 u13 0 cparasitic c=230f
-xwu14 u14 0 cparasitic c=230f
-xwb5 b5 0 cparasitic c=160f
-xwb4 b4 0 cparasitic c=120f
-xwb3 b3 0 cparasitic c=120f
-xwb2 b2 0 cparasitic c=120f
-xwb1 b1 0 cparasitic c=120f
-xwb0 b0 0 cparasitic c=120f
-xwv0_3 vernier_v0_3 0 cparasitic c=100f
-xwv1_2 vernier_v1_2 0 cparasitic c=100f
-xwv1_3 vernier_v1_3 0 cparasitic c=100f
-xwv2_1 vernier_v2_1 0 cparasitic c=100f
-xwv2_2 vernier_v2_2 0 cparasitic c=100f
-xwv2_3 vernier_v2_3 0 cparasitic c=100f
-xwv3_0 vernier_v3_0 0 cparasitic c=100f
-xwv3_1 vernier_v3_1 0 cparasitic c=100f
-xwv3_2 vernier_v3_2 0 cparasitic c=100f
-xwv3_3 vernier_v3_3 0 cparasitic c=100f
-xwv4_0 vernier_v4_0 0 cparasitic c=100f
-xwv4_1 vernier_v4_1 0 cparasitic c=100f
-xwv4_2 vernier_v4_2 0 cparasitic c=100f
-xwv4_3 vernier_v4_3 0 cparasitic c=100f
-xwv5_0 vernier_v5_0 0 cparasitic c=100f
-xwv5_1 vernier_v5_1 0 cparasitic c=100f
-xwv5_2 vernier_v5_2 0 cparasitic c=100f
-xwv5_3 vernier_v5_3 0 cparasitic c=100f
-xwanc vernier_anc 0 cparasitic c=100f
 xoffset d_u1 d_u2 d_u3 d_u4 d_u5 d_u6 d_u7 d_u8 d_u9 d_u10 d_u11 d_u12 d_u13 d_u14 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b5 b4 b3 b2 b1 b0 ck ckb pd vbc outp outn vdda vddd 0 rivane_offset_dac
 * VERNIER, HELD: its sources carry their current through their own cells, drivers held at zero, so the VSS
 * line, VBN and VBC see the whole array; the constant it adds to OUTN falls out of the endpoint fit

@@ -3,7 +3,7 @@ rivane offset_inl_full bench: offset DAC with bias, drivers and loads, every cod
 .model offset_codes d_source(input_file="$ROOT/build/stim/offset_full_controls.txt")
 .include offset_bench.spice
 
-.option method=gear
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set xtrtol=7

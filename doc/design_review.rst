@@ -18,15 +18,15 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R1
      - NMOS switches both off at a low crossing
      - ``driver_cell`` with the real cell, bias and load, every weight 0.5 to 64 LSB: rows ``tail_dip`` (<= 50 mV) and ``tail_charge`` (<= 1 fC)
-     - tail dip met: 22.9 mV at tt, 26.4 mV at ss_cold. Extra charge per transition not met: 4.3 fC at tt on the 64-LSB cell, growing about 0.07 fC per LSB, from the cell's tail capacitance rather than the driver (the dip on the 64-LSB cell is under 10 mV). Pending.
+     - tail dip met: 18.0 mV at tt, 20.4 mV at ss_cold, 14.4 mV at ff_hot (CI run of 2026-12-22). Extra charge per transition not met: 4.77 fC at tt on the 64-LSB cell; 3.9 of the 4.29 fC measured on the earlier cell is the switches' gate-to-bulk charge, and what passes the tail is 0.016 to 0.022 fC per LSB, so no driver reaches 1 fC at 64 LSB (three attempts in the design notes). Pending (``tail_charge``).
    * - R2
      - one driver for switch loads 128:1 apart
      - ``driver_cell``: row ``crossing_spread`` (<= 10 ps at tt)
-     - not met: 11.9 ps at tt, 22.9 ps at ss_cold. Weights 0.5 to 32 LSB cross within 4.3 ps; the 64-LSB driver is late. Pending. The delays are not yet fed to a model (the model is not built).
+     - met at tt: 8.06 ps (output stage scaled with the switch width, design notes), 17.2 ps at ss_cold and 6.19 ps at ff_hot (CI run of 2026-12-22; the row is judged at tt). At the crossings it is 12.31 ps at tt, 85 C, 1.08 V and 15.98 ps at ss, 85 C (``doc/crossings.md``, listed under ``crossings``). The delays per weight are not yet fed to a model (the model is not built).
    * - R3
      - hand-off from the decode not retimed
      - ``driver_arrival``: data from -300 ps to +2 ns around CLK rising, row ``arrival_shift`` (<= 2 ps)
-     - met: 0.25 ps at tt. The tone with random 0 to 300 ps per-bit delays is not run yet (pending).
+     - met: arrival_shift 0.15 ps at tt, 0.13 at ss_cold, 0.17 at ff_hot (CI run of 2026-12-22). The tone with a fixed-seed random 0 to 300 ps delay on each decode output at tt: 66.78 dBc against 66.73 dBc for the plain tone made beside it, +0.05 dB against the 0.5 dB of the test; sample error 0.0805 against 0.0804 LSB (``make tone-delays``, ``doc/records.md``, 2026-12-23, extracted array). Met.
    * - R4
      - SFDR read by resampling aliases glitch energy
      - ``tests/test_measure.py``: held sine with a 20 ps glitch at every transition against the closed-form spur, at eight time-grid offsets
@@ -34,31 +34,31 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R5
      - the array could not hold the cells; vernier sources of another geometry
      - one array of identical 1.1 um x 10 um fingers for both DACs; ``headroom``: row ``vernier_ratio`` (0.99 to 1.01) at every corner; dcsweep at three corners
-     - ratio met: 1.0021 at tt, 1.0036 at ss_cold, 1.0012 at ff_hot. Deviation over 1024 codes 0.854, 0.849 and 0.855 LSB at tt, ss_cold and ff_hot (CI run). LVS device count waits for the drawn array (pending).
+     - one array of identical 1.5 x 10 um fingers for both DACs, drawn and LVS-matched (``signoff run signoff/rivane_unit_array.toml``); vernier_ratio 0.9983 at tt, 0.9991 at ss_cold, 0.9977 at ff_hot (CI run of 2026-12-22). Deviation over 1024 codes on the extracted array: see the README's results (CI run).
    * - R6
      - the stack does not fit at ss_cold
      - ``headroom`` at the peak and zero codes: rows ``headroom_margin`` (>= 50 mV) and ``vbc_margin`` (>= 0)
-     - met: 55.9 mV at ss_cold, VBC 127 mV under VDDA - 0.15 V. The transient cascode margin of the 0.5-LSB cell in ``driver_cell`` falls to 34 mV at ss_cold during a transition.
+     - met at every corner, temperature and supply: least margin 53.1 mV at ss, 85 C, 1.08 V (``headroom_margin``, 18 points a corner, CI run of 2026-12-22); VBC at least 161 mV under VDDA - 0.15 V. The transient cascode margin of the 0.5-LSB cell in ``driver_cell`` stays positive (49 mV at ss, 85 C, 1.08 V; ``doc/crossings.md``).
    * - R7
      - wake-up from IREF alone misses 2 us
      - PD-gated 0.4 mA VBN master; ``bias_wake`` with the VBN line at 1.3 times its estimate: row ``bias_wake`` (<= 1 us); whole-macro ``wakeup``
-     - bias met: 0.46 us at tt, 0.43 us at ss_cold, 0.52 us at ff_hot. Whole macro: see ``wakeup`` in the README.
+     - bias met at the corners: 0.89 us at tt, 0.86 us at ss_cold, 0.94 us at ff_hot (CI run of 2026-12-22, array as wire loads). Not met hot at low supply: 1.036 us at ss, 85 C, 1.08 V and 1.003 us at tt, 85 C, 1.08 V on the extracted array (``doc/crossings.md``; listed under ``crossings``). Whole macro: ``wakeup`` in the README.
    * - R8
      - pd bench starting from an unresolved operating point
      - ``pd``: entered through reset, 10 clocks, PD, clock stopped low and high; decode as synthesised kit gates; row ``pd_latches`` (no decode output more than 10% from a rail)
-     - met: 0 unresolved decode outputs at ff_hot, with the clock stopped low and high (whole run). The deliberate run from the bare operating point, to show the guard trips, is not made yet (pending).
+     - the sequenced run meets it: 0 unresolved decode outputs at ff_hot, clock stopped low and high. The run from the bare operating point (``make pd-bare-op``, ``doc/records.md``) does not trip the guard: ngspice's operating point (by source stepping) resolves every latch, so the guard is not shown to trip by it. Pending (``pd_bare_op_guard``).
    * - R9
      - VDDD below VDDA leaves driver inputs half on
      - level-tolerant driver and clock inputs (NMOS-gate entry, VDDD-side inverter); ``pd`` at ff_hot with VDDD 1.08 V: row ``pd_current_low_vddd``; ``driver_arrival`` at ss, -20 C, VDDA 1.32 V, VDDD 1.08 V; tone at that crossing: rows ``function_vdda_high``, ``sfdr_vdda_high``
-     - power-down current 2.03 uA at ff_hot with VDDD 1.08 V and VDDA 1.32 V, the same as with equal supplies. Driver at the crossing: arrival shift 0.18 ps, tail dip 44 mV. The tone at ss_cold with VDDA 1.08 V and VDDD 1.32 V is to be run with the corners (pending).
+     - power-down current 2.12 uA at ff_hot with VDDD 1.08 V and VDDA 1.32 V (``pd_current_low_vddd``); the tone with VDDA 1.32 V over VDDD 1.08 V at ss_cold meets ``function_vdda_high`` and ``sfdr_vdda_high`` (README). Driver benches at ff, 85 C, VDDA 1.32 V, VDDD 1.08 V and at ss, -20 C, VDDA 1.08 V, VDDD 1.32 V: arrival shift 0.15 and 0.12 ps, driver PD current 16.5 nA; the clock buffer draws 89.7 uA at the first (row 83.3 uA at tt; ``doc/crossings.md``, listed). The tone at ss_cold with VDDA 1.08 V and VDDD 1.32 V: ``doc/tones.md``.
    * - R10
      - mismatch sized with no margin for 20 seeds
      - finger 11 um2; ``finger_match`` (20 samples x 100 fingers); ``offset_inl`` with 20 fixed seeds
-     - finger sigma 0.81% at tt and 0.92% at ss_cold, just over the 0.8% and 0.9% budget (the kit's width term on a 1.1 um finger). Offset INL: worst 0.2365 LSB over all 20 seeds at tt (``offset_inl @ tt`` with 20 samples, 2026-12-22, gear with reltol 1e-4; limit 0.5). The 200-seed yield run is not made yet (pending). The 200-seed yield run is not made yet (pending).
+     - finger sigma 0.765 % at tt and 0.866 % at ss_cold (``finger_match``, 20 samples of 100 fingers, 1.5 um fingers), inside the 0.8 and 0.9 % budget. Offset INL over the 20 seeds on the extracted array: README (CI run). The 200-seed yield run is a make target (``make offset-inl-yield``, about 19 CPU-hours) and is not run yet (pending ``offset_inl_200_seeds``).
    * - R11
      - CI time
      - widths passed to kit devices; INL from the decode's states with the full sweep as ``make offset-inl-full``; ``xtrtol``, step and tolerance settings (design notes)
-     - the sweep runs as four quarter sweeps side by side; the CI run of 2026-12-22 took 4601 s in the sign-off (77 minutes), over the 30-minute aim. Not met; see R17
+     - widths passed to kit devices; the sweep runs as four quarter sweeps side by side; INL from the decode's states, with the full 960-code sweep as ``make offset-inl-full`` (``doc/records.md``). CI time: see R17.
    * - R12
      - power-down current does not close
      - PD header on drivers and clock buffer, gates held low, IREF shunted: ``driver_pd``, ``bias_wake``, ``pd`` at ff_hot
@@ -70,7 +70,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - S1
      - No deviation or INL run sees the drawn array or its ground-wire drop: a 1.2 mV VSS difference between two 64-LSB cells (0.6 ohm at 2 mA) moves one cell by 0.5 LSB, and common-centroid placement does not cancel a centre-to-edge bowl.
      - dcsweep and offset_inl on the extracted array with the VSS source lines' resistance, same limits.
-     - In part. The array alone, drawn and extracted with its rails' resistance: ``array_currents`` (figures in the README; at 1.1 um fingers 0.050 LSB at tt, 0.057 at ss_cold, 0.043 at ff_hot, a centre-high bowl). dcsweep and offset_inl still run the schematic with the extraction's capacitance as wire loads: on the 1.1 um extraction offset_inl took 13 minutes for 2 samples with capacitance alone (0.169, 0.195 LSB) and over 30 minutes a sample with resistance (0.279 LSB, sample 2). Pending (``drawn_array_in_dcsweep``).
+     - Done: tone, dcsweep, offset_inl (and headroom, bias_wake, wakeup, pd, power) simulate the array as drawn (``make layout-pex``): its devices on the VSS mesh of the drawing, 460 resistors at the extraction deck's sheet and cut resistances (plain resistors: the sign-off refuses the kit's ``Rparasitic`` in an extracted netlist), and Magic's 6.1 pF of capacitance. Same limits. At tt on it: offset_inl 0.129 and 0.195 LSB for samples 1 and 2 (0.133 and 0.146 on the schematic), dcsweep deviation 0.887 LSB and worst level 0.082 LSB, tone 66.7 dBc (sims of 2026-12-23). The array alone: ``array_currents`` 0.065 LSB at tt on Magic's RC extraction, 0.027 on this netlist (design notes). CI figures in the README.
    * - S2
      - The drivers never switch with VDDD low and VDDA high; a level shifter too slow at VDDA 1.32 V, VDDD 1.08 V, ss, -20 C would pass every corner row.
      - Rows ``function_vdda_high`` and ``sfdr_vdda_high``: the tone at ss_cold with VDDA 1.32 V.
@@ -86,7 +86,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R16
      - No row fails for a dead small cell (a dead 0.5-LSB cell gives 1.22 LSB of deviation, every row passes).
      - ``tone.sample_error_lsb`` <= 0.25 LSB at every corner, the dcsweep's worst level against the table's, a ratio row on a series 0.5-LSB pair, and a planted dead 0.5-LSB cell.
-     - Rows built: ``sample_error_all`` (tone, 0.25 LSB at every corner), ``dcsweep_levels`` (``dcsweep.level_error_lsb`` <= 0.25 LSB), ``half_lsb_ratio`` (headroom, 0.98 to 1.02; 1.0015 to 1.0086 over the 54 points). Figures in the README. The planted dead 0.5-LSB cell comes with the array as drawn (pending ``dead_cell_fault``).
+     - Rows built: ``sample_error_all`` (tone, 0.25 LSB at every corner), ``dcsweep_levels`` (``dcsweep.level_error_lsb`` <= 0.25 LSB), ``half_lsb_ratio`` (headroom, 0.98 to 1.02). The planted dead 0.5-LSB cell (``tests/faults/dead_half_lsb_cell.patch``, the series pair's lower finger on VSS, rebuilt into the array's netlist as drawn) fails ``half_lsb_ratio`` in CI. Figures in the README.
    * - R17
      - CI is 2.6 times its aim (77 minutes on 8 cores) before half the parts exist.
      - A table of each bench's CPU and wall time from the final CI run; CI under 60 minutes.
@@ -94,7 +94,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R18
      - The transient stops with 'timestep too small' at ordinary conditions: tones at VDDA 1.32 V, a 39 MHz tone at ss_cold, offset_inl seeds 7, 11 and 20, the VDDA-high crossing.
      - All 20 offset_inl seeds; the crossing rows; ``make tones`` at several increments up to 40 MHz.
-     - offset_inl: with gear and reltol 1e-4 (default 1e-3) all 20 seeds run (``offset_inl @ tt``, 20 samples, worst 0.2365 LSB; seeds 7, 11 and 20 stopped before). Cause of the tone's stops found: 17 master latches flipping at once 0.28 ns after ck, where Newton fails at the default tolerance; the latches themselves flip cleanly in 0.36 ns (design notes). The tone deck runs at reltol 1e-4: 2.2 times the time points. ``make tones``: all 12 runs ran through (FTW 24 to 200 at tt with VDDA 1.2 and 1.32 V, FTW 56 and 200 at ss_cold; SFDR 59.0 to 69.2 dBc), but on an intermediate circuit with 0.29 V of amplitude; to be rerun (``tones_record``).
+     - offset_inl: with gear and reltol 1e-4 (default 1e-3) all 20 seeds run (seeds 7, 11 and 20 stopped before). Cause of the tone's stops found: 17 master latches flipping at once 0.28 ns after ck, where Newton fails at the default tolerance; the latches flip cleanly in 0.36 ns (design notes). The tone, pd and offset decks run at reltol 1e-4. ``make tones``: ``doc/tones.md`` (FTW 24 to 200 at tt with VDDA 1.2 and 1.32 V, FTW 56 and 200 at ss_cold, FTW 56 at ss_cold with VDDD 1.32 V).
    * - R19
      - The decode draws 386 uA from VDDD in power-down against 39.5 nW of cell leakage.
      - ``pd.ivddd_ua`` at ff_hot within ten times the cells' leakage, with the path named.
@@ -102,7 +102,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R20
      - The array is netlisted one device a cell, so a 64-LSB cell has about 10 % less sigma than its drawn four sites.
      - LVS of the drawn array against a netlist with one device per cell per site; offset_inl 20 seeds on it.
-     - The netlist is one device per cell per site (88 devices, 16-finger sites, dummies), matched by LVS against the drawing (1.5 um fingers, ``signoff run signoff/rivane_unit_array.toml``); offset_inl's 20 seeds run on this netlist in CI.
+     - The netlist is one device per cell per site (87 devices, 16-finger sites, dummies), matched by LVS against the drawing (1.5 um fingers, ``signoff run signoff/rivane_unit_array.toml``); offset_inl's 20 seeds run on this netlist in CI.
    * - R21
      - Block benches load the driver with stale parts (a 44.8/0.5 um switch, an ideal mirror, ideal mid-scale sinks).
      - driver_cell, driver_arrival and driver_pd on the real cell, bias, fingers and load; the same rows rerun.

@@ -201,6 +201,30 @@ for {set r 0} {$r < 5} {incr r} {
         rect via4 [expr {$xc + 2.05}] [expr {$ym - 3.95}] [expr {$xc + 9.95}] [expr {$ym + 3.95}]
     }
 }
+# The VSS mesh as drawn, piece by piece, for the array's netlist (tools/array_pex.py): "wire LAYER LENGTH
+# WIDTH A B" and "via CUT WIDTH HEIGHT A B" in um. Nodes sit where a site row's straps cross a column: on its
+# rail (rail_C_R, metal 1 to 3 joined by via arrays along their length, taken in parallel), on the metal-4
+# strap (m4_C_R) and on the metal-5 strap (m5_C_R). The rails' ends past rows 0 and 4 hold only dummies.
+set mesh [open rivane_unit_array_vss.txt w]
+puts $mesh "# VSS mesh of rivane_unit_array, written by layout/rivane_unit_array.tcl"
+for {set c 0} {$c <= 14} {incr c} {
+    for {set r 0} {$r < 5} {incr r} {
+        set here "${c}_$r"
+        if {$r < 4} {
+            set up "${c}_[expr {$r + 1}]"
+            foreach layer {metal1 metal2 metal3} {
+                puts $mesh "wire $layer [format %.3f [expr {16 * $P}]] [format %.3f [expr {$RR - $RL}]] rail_$here rail_$up"
+            }
+            puts $mesh "wire metal5 [format %.3f [expr {16 * $P}]] 8.0 m5_$here m5_$up"
+        }
+        puts $mesh "via via3 [format %.3f [expr {$RR - $RL - 0.1}]] 7.9 rail_$here m4_$here"
+        puts $mesh "via via4 7.9 7.9 m4_$here m5_$here"
+        if {$c < 14} {puts $mesh "wire metal4 $CP 8.0 m4_$here m4_[expr {$c + 1}]_$r"}
+    }
+}
+puts $mesh "port vss m4_7_2"
+close $mesh
+
 # drain buses, VBN bus and the ports
 rect metal3 $XL [expr {$YV - 0.5}] $XR [expr {$YV + 0.5}]
 set port 1

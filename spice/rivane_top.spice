@@ -50,50 +50,9 @@ xcvbn vbn vss cparasitic c=1p
 xcvbc vbc vss cparasitic c=0.5p
 
 * CURRENT SOURCES
+* the drawn array: the sign-off simulates its netlist from the layout (make layout-pex), with the VBN grid,
+* the drain buses, their coupling and the VSS mesh
 xarray vbn vss u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b5 b4 b3 b2 b1 b0 v0_3 v1_2 v1_3 v2_1 v2_2 v2_3 v3_0 v3_1 v3_2 v3_3 v4_0 v4_1 v4_2 v4_3 v5_0 v5_1 v5_2 v5_3 anc rivane_unit_array
-* UNIT ARRAY WIRING
-* from the extraction of the array drawn at 1.1 um, times 1.19 for the taller 1.5 um columns: VBN grid and
-* each cell's drain bus; they stand in for the extraction until these benches take it
-xwvbn vbn vss cparasitic c=3.1p
-xwu1 u1 vss cparasitic c=230f
-xwu2 u2 vss cparasitic c=230f
-xwu3 u3 vss cparasitic c=230f
-xwu4 u4 vss cparasitic c=230f
-xwu5 u5 vss cparasitic c=230f
-xwu6 u6 vss cparasitic c=230f
-xwu7 u7 vss cparasitic c=230f
-xwu8 u8 vss cparasitic c=230f
-xwu9 u9 vss cparasitic c=230f
-xwu10 u10 vss cparasitic c=230f
-xwu11 u11 vss cparasitic c=230f
-xwu12 u12 vss cparasitic c=230f
-xwu13 u13 vss cparasitic c=230f
-xwu14 u14 vss cparasitic c=230f
-xwb5 b5 vss cparasitic c=160f
-xwb4 b4 vss cparasitic c=120f
-xwb3 b3 vss cparasitic c=120f
-xwb2 b2 vss cparasitic c=120f
-xwb1 b1 vss cparasitic c=120f
-xwb0 b0 vss cparasitic c=120f
-xwv0_3 v0_3 vss cparasitic c=100f
-xwv1_2 v1_2 vss cparasitic c=100f
-xwv1_3 v1_3 vss cparasitic c=100f
-xwv2_1 v2_1 vss cparasitic c=100f
-xwv2_2 v2_2 vss cparasitic c=100f
-xwv2_3 v2_3 vss cparasitic c=100f
-xwv3_0 v3_0 vss cparasitic c=100f
-xwv3_1 v3_1 vss cparasitic c=100f
-xwv3_2 v3_2 vss cparasitic c=100f
-xwv3_3 v3_3 vss cparasitic c=100f
-xwv4_0 v4_0 vss cparasitic c=100f
-xwv4_1 v4_1 vss cparasitic c=100f
-xwv4_2 v4_2 vss cparasitic c=100f
-xwv4_3 v4_3 vss cparasitic c=100f
-xwv5_0 v5_0 vss cparasitic c=100f
-xwv5_1 v5_1 vss cparasitic c=100f
-xwv5_2 v5_2 vss cparasitic c=100f
-xwv5_3 v5_3 vss cparasitic c=100f
-xwanc anc vss cparasitic c=100f
 
 * OFFSET DAC AND VERNIER
 xoffset d_u1 d_u2 d_u3 d_u4 d_u5 d_u6 d_u7 d_u8 d_u9 d_u10 d_u11 d_u12 d_u13 d_u14 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b5 b4 b3 b2 b1 b0 ck ckb pd vbc outp outn vdda vddd vss rivane_offset_dac

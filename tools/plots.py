@@ -13,6 +13,15 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import stimulus  # noqa: E402
+from crossings import netlists  # noqa: E402
+
+
+def netlist_label(run_folder):
+    """'extracted array' or 'schematic' from the netlists a run folder holds; a folder without them fails."""
+    words = netlists(run_folder)
+    if words == "unknown":
+        raise ValueError(f"{run_folder}: no netlists folder, so the plot could not say what it simulated")
+    return "extracted array" if "rivane_unit_array extracted" in words else "schematic"
 
 
 def save(output, title, xlabel, ylabel, draw):
@@ -71,7 +80,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     runs, out = Path(args.runs), Path(args.out)
-    label = f"schematic, {args.corner}"
+    label = f"{netlist_label(runs.parent)}, {args.corner}"
     tone_spectrum(runs / "tone" / args.corner, out / f"tone_spectrum_{args.corner}.png", label)
     deviation_curve(runs / "dcsweep" / args.corner, out / f"deviation_{args.corner}.png", label)
     return 0

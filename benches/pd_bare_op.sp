@@ -1,0 +1,110 @@
+rivane pd bench from the bare operating point: PD high and the clock stopped from t = 0, decode as kit gates
+
+* The sequenced deck (pd.sp) enters power-down through reset, clocks, PD and clock stop. This one starts the
+* same two macros from the DC operating point with PD already high, the clock already stopped (low in one,
+* high in the other), reset never asserted and the phase word at 0, so nothing has set the decode's flops or
+* the drivers' latches. Its latch guard and supply figures are the sequenced deck's, unchanged.
+
+* BENCH SUPPLIES, at their final values from t = 0
+vbench_a bench_a 0 {vdd}
+vbench_d bench_d 0 {vddd}
+
+* CLOCK STOPPED LOW
+vdda_low vdda_low 0 {vdd}
+vddd_low vddd_low 0 {vddd}
+iref_low 0 iref_low 50u
+rref_low iref_low 0 1meg
+cref_low iref_low 0 1p
+* the kit buffers of the sequenced deck, their inputs tied to the bench rails
+xbclk_low low_clk 0 bench_d 0 sg13g2_buf_4
+xbrst_low low_rst_n bench_d bench_d 0 sg13g2_buf_1
+xbpd_low low_pd bench_a bench_a 0 sg13g2_buf_1
+xbp9_low low_phase9 0 bench_d 0 sg13g2_buf_1
+xbp8_low low_phase8 0 bench_d 0 sg13g2_buf_1
+xbp7_low low_phase7 0 bench_d 0 sg13g2_buf_1
+xbp6_low low_phase6 0 bench_d 0 sg13g2_buf_1
+xbp5_low low_phase5 0 bench_d 0 sg13g2_buf_1
+xbp4_low low_phase4 0 bench_d 0 sg13g2_buf_1
+xbp3_low low_phase3 0 bench_d 0 sg13g2_buf_1
+xbp2_low low_phase2 0 bench_d 0 sg13g2_buf_1
+xbp1_low low_phase1 0 bench_d 0 sg13g2_buf_1
+xbp0_low low_phase0 0 bench_d 0 sg13g2_buf_1
+xdut_low vdda_low vddd_low 0 low_clk low_rst_n low_pd low_phase9 low_phase8 low_phase7 low_phase6 low_phase5 low_phase4 low_phase3 low_phase2 low_phase1 low_phase0 iref_low outp_low outn_low rivane_top
+cloadp_low outp_low 0 1p
+cloadn_low outn_low 0 1p
+
+* CLOCK STOPPED HIGH
+vdda_high vdda_high 0 {vdd}
+vddd_high vddd_high 0 {vddd}
+iref_high 0 iref_high 50u
+rref_high iref_high 0 1meg
+cref_high iref_high 0 1p
+* the kit buffers of the sequenced deck, their inputs tied to the bench rails
+xbclk_high high_clk bench_d bench_d 0 sg13g2_buf_4
+xbrst_high high_rst_n bench_d bench_d 0 sg13g2_buf_1
+xbpd_high high_pd bench_a bench_a 0 sg13g2_buf_1
+xbp9_high high_phase9 0 bench_d 0 sg13g2_buf_1
+xbp8_high high_phase8 0 bench_d 0 sg13g2_buf_1
+xbp7_high high_phase7 0 bench_d 0 sg13g2_buf_1
+xbp6_high high_phase6 0 bench_d 0 sg13g2_buf_1
+xbp5_high high_phase5 0 bench_d 0 sg13g2_buf_1
+xbp4_high high_phase4 0 bench_d 0 sg13g2_buf_1
+xbp3_high high_phase3 0 bench_d 0 sg13g2_buf_1
+xbp2_high high_phase2 0 bench_d 0 sg13g2_buf_1
+xbp1_high high_phase1 0 bench_d 0 sg13g2_buf_1
+xbp0_high high_phase0 0 bench_d 0 sg13g2_buf_1
+xdut_high vdda_high vddd_high 0 high_clk high_rst_n high_pd high_phase9 high_phase8 high_phase7 high_phase6 high_phase5 high_phase4 high_phase3 high_phase2 high_phase1 high_phase0 iref_high outp_high outn_high rivane_top
+cloadp_high outp_high 0 1p
+cloadn_high outn_high 0 1p
+
+.include ../spice/rivane_top.spice
+.include ../spice/rivane_offset_dac.spice
+.include ../spice/rivane_vernier.spice
+.include ../build/rtl/rivane_decode_gates.spice
+
+* OPERATING POINT
+* Driver supplies float in power-down; as in the tone deck a 1 Tohm shunt lets the operating point converge.
+* The post fails the run if ngspice fell back to a transient operating point, which is not the bare one.
+.option rshunt=1e12
+* reltol 1e-4 and gear, as in the sequenced deck
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set xtrtol=7
+save v(vddd_low) i(vdda_low) i(vdda_high) i(vddd_low) i(vddd_high) v(xdut_low.d_u1) v(xdut_low.d_u2) v(xdut_low.d_u3) v(xdut_low.d_u4) v(xdut_low.d_u5) v(xdut_low.d_u6) v(xdut_low.d_u7) v(xdut_low.d_u8) v(xdut_low.d_u9) v(xdut_low.d_u10) v(xdut_low.d_u11) v(xdut_low.d_u12) v(xdut_low.d_u13) v(xdut_low.d_u14) v(xdut_low.d_b5) v(xdut_low.d_b4) v(xdut_low.d_b3) v(xdut_low.d_b2) v(xdut_low.d_b1) v(xdut_low.d_b0) v(xdut_low.d_v0_3) v(xdut_low.d_v1_2) v(xdut_low.d_v1_3) v(xdut_low.d_v2_1) v(xdut_low.d_v2_2) v(xdut_low.d_v2_3) v(xdut_low.d_v3_0) v(xdut_low.d_v3_1) v(xdut_low.d_v3_2) v(xdut_low.d_v3_3) v(xdut_low.d_v4_0) v(xdut_low.d_v4_1) v(xdut_low.d_v4_2) v(xdut_low.d_v4_3) v(xdut_low.d_v5_0) v(xdut_low.d_v5_1) v(xdut_low.d_v5_2) v(xdut_low.d_v5_3) v(xdut_low.d_anc) v(xdut_high.d_u1) v(xdut_high.d_u2) v(xdut_high.d_u3) v(xdut_high.d_u4) v(xdut_high.d_u5) v(xdut_high.d_u6) v(xdut_high.d_u7) v(xdut_high.d_u8) v(xdut_high.d_u9) v(xdut_high.d_u10) v(xdut_high.d_u11) v(xdut_high.d_u12) v(xdut_high.d_u13) v(xdut_high.d_u14) v(xdut_high.d_b5) v(xdut_high.d_b4) v(xdut_high.d_b3) v(xdut_high.d_b2) v(xdut_high.d_b1) v(xdut_high.d_b0) v(xdut_high.d_v0_3) v(xdut_high.d_v1_2) v(xdut_high.d_v1_3) v(xdut_high.d_v2_1) v(xdut_high.d_v2_2) v(xdut_high.d_v2_3) v(xdut_high.d_v3_0) v(xdut_high.d_v3_1) v(xdut_high.d_v3_2) v(xdut_high.d_v3_3) v(xdut_high.d_v4_0) v(xdut_high.d_v4_1) v(xdut_high.d_v4_2) v(xdut_high.d_v4_3) v(xdut_high.d_v5_0) v(xdut_high.d_v5_1) v(xdut_high.d_v5_2) v(xdut_high.d_v5_3) v(xdut_high.d_anc)
+* no uic: the transient starts from the operating point; same length and averaging window as the sequenced deck
+tran 100p 1.2u 0 5n
+
+* SUPPLY CURRENTS, averaged over the sequenced deck's window
+meas tran ia_low avg i(vdda_low) from=1.0u to=1.2u
+meas tran ia_high avg i(vdda_high) from=1.0u to=1.2u
+meas tran id_low avg i(vddd_low) from=1.0u to=1.2u
+meas tran id_high avg i(vddd_high) from=1.0u to=1.2u
+let ivdda_ua = -1e6 * ia_low
+if ia_high < ia_low
+  let ivdda_ua = -1e6 * ia_high
+end
+let ivddd_ua = -1e6 * id_low
+if id_high < id_low
+  let ivddd_ua = -1e6 * id_high
+end
+echo "ivdda_ua = $&ivdda_ua"
+echo "ivddd_ua = $&ivddd_ua"
+let ivdda_low_ua = -1e6 * ia_low
+let ivdda_high_ua = -1e6 * ia_high
+echo "ivdda_low_ua = $&ivdda_low_ua"
+echo "ivdda_high_ua = $&ivdda_high_ua"
+
+* LATCH GUARD
+* Every decode output must sit within 10% of a rail at the end; a balanced latch fails the run.
+let unresolved = 0
+foreach node xdut_low.d_u1 xdut_low.d_u2 xdut_low.d_u3 xdut_low.d_u4 xdut_low.d_u5 xdut_low.d_u6 xdut_low.d_u7 xdut_low.d_u8 xdut_low.d_u9 xdut_low.d_u10 xdut_low.d_u11 xdut_low.d_u12 xdut_low.d_u13 xdut_low.d_u14 xdut_low.d_b5 xdut_low.d_b4 xdut_low.d_b3 xdut_low.d_b2 xdut_low.d_b1 xdut_low.d_b0 xdut_low.d_v0_3 xdut_low.d_v1_2 xdut_low.d_v1_3 xdut_low.d_v2_1 xdut_low.d_v2_2 xdut_low.d_v2_3 xdut_low.d_v3_0 xdut_low.d_v3_1 xdut_low.d_v3_2 xdut_low.d_v3_3 xdut_low.d_v4_0 xdut_low.d_v4_1 xdut_low.d_v4_2 xdut_low.d_v4_3 xdut_low.d_v5_0 xdut_low.d_v5_1 xdut_low.d_v5_2 xdut_low.d_v5_3 xdut_low.d_anc xdut_high.d_u1 xdut_high.d_u2 xdut_high.d_u3 xdut_high.d_u4 xdut_high.d_u5 xdut_high.d_u6 xdut_high.d_u7 xdut_high.d_u8 xdut_high.d_u9 xdut_high.d_u10 xdut_high.d_u11 xdut_high.d_u12 xdut_high.d_u13 xdut_high.d_u14 xdut_high.d_b5 xdut_high.d_b4 xdut_high.d_b3 xdut_high.d_b2 xdut_high.d_b1 xdut_high.d_b0 xdut_high.d_v0_3 xdut_high.d_v1_2 xdut_high.d_v1_3 xdut_high.d_v2_1 xdut_high.d_v2_2 xdut_high.d_v2_3 xdut_high.d_v3_0 xdut_high.d_v3_1 xdut_high.d_v3_2 xdut_high.d_v3_3 xdut_high.d_v4_0 xdut_high.d_v4_1 xdut_high.d_v4_2 xdut_high.d_v4_3 xdut_high.d_v5_0 xdut_high.d_v5_1 xdut_high.d_v5_2 xdut_high.d_v5_3 xdut_high.d_anc
+  let level = v($node)[length(v($node)) - 1] / v(vddd_low)[length(v(vddd_low)) - 1]
+  if level > 0.1 & level < 0.9
+    let unresolved = unresolved + 1
+    echo "unresolved latch node $node"
+  end
+end
+echo "unresolved_nodes = $&unresolved"
+.endc
+.end

@@ -42,13 +42,13 @@ PHASE[9:0] -> [decode, SystemVerilog: fold, table, thermometer, partial products
 
 ## Results
 
-Figures are from the schematic (every block as kit transistors, decode in the loop) unless marked
-extracted. The unit array is drawn, DRC-clean and LVS-matched; its extraction is signed off alone
-(`signoff/rivane_unit_array.toml`), while the whole-macro benches still simulate its schematic with the
-extraction's wire capacitance at the level above (listed in `signoff/pending`). "CI run" is the `.ci/run`
-of 2026-12-22 on a clean clone (sign-off 4049 s on 8 cores); "sim" is `signoff sim signoff/rivane.toml
-BENCH --corner CORNER` of the same day. The real-number model is not built. The full list of open items is
-`signoff/pending`.
+Each figure says what it simulated. "Extracted array" means the unit array as drawn (`make layout-pex`: its
+devices on the VSS mesh of the drawing with Magic's capacitance extraction) with every other block as kit
+transistors from its schematic and the decode in the loop; "schematic" means no block from its layout. From
+this state on, every whole-macro bench and the headroom and bias_wake benches run the extracted array; the
+driver benches have no array. "CI run" is the `.ci/run` of 2026-12-23 on a clean clone; "sim" is `signoff sim
+signoff/rivane.toml BENCH --corner CORNER` of the same day. The real-number model is not built. The full list
+of open items is `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
@@ -140,8 +140,8 @@ It runs the tone at tt three times side by side, with the `at` values of the ton
 VDDA at 1.32 V over VDDD at 1.2 V (the crossing rows `function_vdda_high` and `sfdr_vdda_high` print there
 as met or not) and at 85 C. Each run takes about 30 minutes on one thread at the deck's tolerance (1812 s at
 tt and 1499 s with VDDA 1.32 V, on a loaded machine, 2026-12-22). The second command builds everything and
-passes the tests (measurement code, table model, decode bench); it installs numpy and pytest into the
-user's Python when they are missing:
+passes the tests (measurement code, table model, decode bench); it installs numpy, pytest and matplotlib (for
+the plots) into the user's Python when they are missing:
 
     make test
 
@@ -154,10 +154,15 @@ builds, runs the tests and signs off every configuration in `signoff/`.
 
 | target | what it does |
 |---|---|
-| `make all` | table check copy, decode for co-simulation, gate netlist, bench stimulus, drawn array |
+| `make all` | table check copy, decode for co-simulation, gate netlist, bench stimulus, drawn array and its netlist |
 | `make tone` | whole-macro tone at `CORNER` (default tt), with the tone rows' VDDA 1.32 V and 85 C |
 | `make tones` | the tone at five increments from 4.7 to 39 MHz at tt (VDDA 1.2 and 1.32 V) and at ss_cold, every run recorded in `doc/tones.md`, failures too |
 | `make layout` | the unit array drawn by `layout/rivane_unit_array.tcl` in Magic, into `build/layout/` |
+| `make layout-pex` | the netlist the macro's benches simulate for the array: its devices on the VSS mesh as drawn, with Magic's capacitance extraction (`tools/array_pex.py`) |
+| `make crossings` | each block bench once at each crossing of temperature, supplies and rppd, recorded in `doc/crossings.md` (about 15 minutes) |
+| `make pd-bare-op`, `make tone-delays` | the review's recorded runs R8 and R3 beside their plain runs, into `doc/records.md` |
+| `make offset-inl-full` | every offset code 0 to 959 at tt beside offset_inl, both without mismatch, into `doc/records.md` (about 2.5 hours) |
+| `make offset-inl-yield` | offset_inl at tt with 200 seeds, yield and worst margin into `doc/records.md` (about 19 CPU-hours) |
 | `make sim BENCH=name CORNER=ss_cold` | any bench of `signoff/rivane.toml` at one corner |
 | `make logic` | self-checking decode bench and reset test in Icarus |
 | `make test` | pytest over the measurement code, table and converters |
@@ -173,7 +178,7 @@ builds, runs the tests and signs off every configuration in `signoff/`.
 | `rtl/` | the decode, its generated table and the co-simulation wrapper |
 | `tb/` | the decode's self-checking bench |
 | `benches/` | ngspice decks run by `signoff` |
-| `tools/` | table generator, stimulus, measurement code, gate-netlist converter |
+| `tools/` | table generator, stimulus, measurement code, gate-netlist converter, the array's netlist as drawn, recorders of the runs made outside CI |
 | `signoff/` | the locked limits, the project's configuration and `pending` |
-| `doc/` | review table, design notes, plots |
+| `doc/` | review table, design notes, records of the runs made outside CI (`tones.md`, `crossings.md`, `records.md`), plots |
 | `tests/` | pytest suites, `cases/` for inputs the project writes, `faults/` for planted bugs |

@@ -74,6 +74,14 @@ Figures are from the schematic at the corner named.
   0 uA for every current (signoff itself refused the run as giving no value). The pd deck now runs at
   reltol 1e-4 like the tone deck (2.12 uA there), and `tools/bench_post.py` fails any run whose log shows an
   aborted transient.
+- CI time (R17), first attempt: the CI run of 2026-12-22 took 68 minutes of sign-off. The sign-off starts its
+  runs in row order (the specification's rows, then the project's, each with its `at` values), so the tone's
+  crossing rows, last in the file, started at 45 minutes and ended at 65, while the rest had ended by 52. The
+  tone at tt spends 107 of its 118 s per 80 ns evaluating devices (1,510 PSP instances, 1,053 of them in the
+  drivers; 27 % of time points rejected), so another matrix solver would not help. The sign-off's CPU adds up to
+  about 414 minutes (tone 95, dcsweep 144, offset_inl 110, wakeup 30, pd 16, power 7, drivers 9): 52 minutes at
+  best on 8 cores. The rows that only ask for whole-macro runs at crossings now come first among the project's
+  rows, so they start with the rest. The drivers are flip-flops, so the sweeps can't become DC operating points.
 
 ## Bias, unit array, cell and load
 
@@ -148,6 +156,21 @@ Figures are from the schematic at the corner named.
   to the 1.1 um finger's gate-contact strips (0.85 um from its centre). They now follow the width (`GE`), and
   the drawing passes DRC and LVS at 1.5 um. Its wiring in the schematic-level benches is still the 1.1 um
   extraction's, scaled by the columns' height (1.19); the array_currents row is on the new extraction.
+- unit array in the macro's benches (S1): Magic's RC extraction of the array (1,260 extracted devices and its
+  resistance network) made offset_inl take over 30 minutes a sample, and a first extraction from the .mag rather
+  than the GDS put 107 fF of gate-to-diffusion capacitance on every finger that the GDS does not have. The
+  macro's benches now take the netlist of `make layout-pex` (`tools/array_pex.py`): the schematic's 87 devices,
+  each on the rail node of its site, the VSS mesh as the script drew it (460 resistors at the extraction deck's
+  sheet and cut resistances, from the script's own list of pieces) and Magic's capacitance extraction of the GDS
+  (781 capacitors, 99.9 % of its 6.126 pF). The kit's `Rparasitic` subcircuit for the mesh resistors is refused
+  by the sign-off's extracted-netlist check (no kit device, resistor or capacitor), so they are plain resistors,
+  as Magic writes its own. offset_inl at tt takes 337 CPU seconds a sample on it, as on the schematic. The wire
+  loads that stood for the array in `rivane_top`, `bias_wake` and the offset deck are gone.
+- array_currents on that netlist, tt: 0.027 LSB (worst cell the 4-LSB binary, rail rise 305 uV), against 0.065
+  LSB on Magic's RC extraction (about 680 uV). A mesh of metal-1 rails alone gave 0.033 and one cut per via
+  0.044, so neither the straps nor the via arrays' count explain it; how Magic's resistance extraction splits the
+  via arrays and rails is the likely rest, not confirmed. The array's own row stays on Magic's RC extraction, the
+  larger figure.
 
 ## Drivers and clock buffer
 
