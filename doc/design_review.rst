@@ -50,7 +50,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R9
      - VDDD below VDDA leaves driver inputs half on
      - level-tolerant driver and clock inputs (NMOS-gate entry, VDDD-side inverter); ``pd`` at ff_hot with VDDD 1.08 V: row ``pd_current_low_vddd``; ``driver_arrival`` at ss, -20 C, VDDA 1.32 V, VDDD 1.08 V; tone at that crossing: rows ``function_vdda_high``, ``sfdr_vdda_high``
-     - power-down current 2.12 uA at ff_hot with VDDD 1.08 V and VDDA 1.32 V (``pd_current_low_vddd``); the tone with VDDA 1.32 V over VDDD 1.08 V at ss_cold meets ``function_vdda_high`` and ``sfdr_vdda_high`` (README). Driver benches at ff, 85 C, VDDA 1.32 V, VDDD 1.08 V and at ss, -20 C, VDDA 1.08 V, VDDD 1.32 V: arrival shift 0.15 and 0.12 ps, driver PD current 16.5 nA; the clock buffer draws 89.7 uA at the first (row 83.3 uA at tt; ``doc/crossings.md``, listed). The tone at ss_cold with VDDA 1.08 V and VDDD 1.32 V: ``doc/tones.md``.
+     - power-down current 2.12 uA at ff_hot with VDDD 1.08 V and VDDA 1.32 V (``pd_current_low_vddd``); the tone with VDDA 1.32 V over VDDD 1.08 V at ss_cold meets ``function_vdda_high`` and ``sfdr_vdda_high`` (README). Driver benches at ff, 85 C, VDDA 1.32 V, VDDD 1.08 V and at ss, -20 C, VDDA 1.08 V, VDDD 1.32 V: arrival shift 0.15 and 0.12 ps, driver PD current 16.5 nA; the clock buffer draws 89.7 uA at the first (row 83.3 uA at tt; ``doc/crossings.md``, listed). The tone at ss_cold with VDDA 1.08 V and VDDD 1.32 V ran through: 63.6 dBc, 0.082 LSB (``doc/tones.md``).
    * - R10
      - mismatch sized with no margin for 20 seeds
      - finger 11 um2; ``finger_match`` (20 samples x 100 fingers); ``offset_inl`` with 20 fixed seeds
@@ -94,7 +94,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R18
      - The transient stops with 'timestep too small' at ordinary conditions: tones at VDDA 1.32 V, a 39 MHz tone at ss_cold, offset_inl seeds 7, 11 and 20, the VDDA-high crossing.
      - All 20 offset_inl seeds; the crossing rows; ``make tones`` at several increments up to 40 MHz.
-     - offset_inl: with gear and reltol 1e-4 (default 1e-3) all 20 seeds run (seeds 7, 11 and 20 stopped before). Cause of the tone's stops found: 17 master latches flipping at once 0.28 ns after ck, where Newton fails at the default tolerance; the latches flip cleanly in 0.36 ns (design notes). The tone, pd and offset decks run at reltol 1e-4. ``make tones``: ``doc/tones.md`` (FTW 24 to 200 at tt with VDDA 1.2 and 1.32 V, FTW 56 and 200 at ss_cold, FTW 56 at ss_cold with VDDD 1.32 V).
+     - offset_inl: with gear and reltol 1e-4 (default 1e-3) all 20 seeds run (seeds 7, 11 and 20 stopped before). Cause of the tone's stops found: 17 master latches flipping at once 0.28 ns after ck, where Newton fails at the default tolerance; the latches flip cleanly in 0.36 ns (design notes). The tone, pd and offset decks run at reltol 1e-4. ``make tones`` (``doc/tones.md``, 2026-12-23, extracted array): all 13 runs ran through, FTW 24 to 200 (4.7 to 39 MHz) at tt with VDDA 1.2 and 1.32 V, FTW 56 and 200 at ss_cold and FTW 56 at ss_cold with VDDD 1.32 V; SFDR 58.0 to 71.0 dBc, the least at 39 MHz at ss_cold; sample error at most 0.105 LSB.
    * - R19
      - The decode draws 386 uA from VDDD in power-down against 39.5 nW of cell leakage.
      - ``pd.ivddd_ua`` at ff_hot within ten times the cells' leakage, with the path named.

@@ -171,6 +171,14 @@ Figures are from the schematic at the corner named.
   0.044, so neither the straps nor the via arrays' count explain it; how Magic's resistance extraction splits the
   via arrays and rails is the likely rest, not confirmed. The array's own row stays on Magic's RC extraction, the
   larger figure.
+- bias_wake at ss, 85 C, 1.08 V (crossing, extracted array): 1.036 us with the VBN line at 1.3 times its own
+  (1.003 us at tt, 85 C), against 1 us; met at the three corners. Node voltages of the 1x run (0.90 us) split it
+  in three: 0.2 us before the PMOS mirror conducts, while 25 uA pulls its gate (about 27 pF of self-cascode PMOS
+  gates) down from VDDA; 0.35 us of VBN rising at the master's 0.4 mA into the array's gates; and the last
+  4 mV of VBN with an 80 ns time constant (the master diode's gm on the line), with VBC overshooting to 1.03 V and
+  back meanwhile. The first part is the one to cut: 50 uA into the PMOS diode with the master at x8 would
+  nearly halve it for 25 uA more bias current (about 508 uA at ff_hot, row 550). Not made: it moves every DC
+  figure, and the recorded runs of this state were made on the present bias. Listed under `crossings`.
 
 ## Drivers and clock buffer
 
