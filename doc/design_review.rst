@@ -58,7 +58,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R11
      - CI time
      - widths passed to kit devices; INL from the decode's states with the full sweep as ``make offset-inl-full``; ``xtrtol``, step and tolerance settings (design notes)
-     - widths passed to kit devices; the sweep runs as four quarter sweeps side by side; INL from the decode's states, with the full 960-code sweep as ``make offset-inl-full`` (``doc/records.md``). CI time: see R17.
+     - widths passed to kit devices; the sweep runs as four quarter sweeps side by side; INL from the decode's 32 states; the full 960-code sweep (``make offset-inl-full``, ``doc/records.md``, 2026-12-23, extracted array, tt, no mismatch) gives 0.1027 LSB at code 63 against 0.0794 LSB over the states, 0.0233 LSB apart against the test's 0.02: not met (pending ``offset_inl_full_record``); code 63 is not one the decode sets. CI time: see R17.
    * - R12
      - power-down current does not close
      - PD header on drivers and clock buffer, gates held low, IREF shunted: ``driver_pd``, ``bias_wake``, ``pd`` at ff_hot

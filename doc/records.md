@@ -41,3 +41,20 @@ Difference +0.05 dB: pass against 0.5 dB.
 
 Draws (ps): u1 40.3, u2 254.2, u3 229.1, u4 76.5, u5 148.6, u6 134.8, u7 195.5, u8 236.6, u9 28.2, u10 8.5, u11 250.7, u12 129.8, u13 228.7, u14 0.6, b5 133.6, b4 216.5, b3 68.6, b2 283.6, b1 270.4, b0 9.2, v0_3 7.6, v1_2 162.4, v1_3 281.7, v2_1 114.4, v2_2 65.0, v2_3 126.6, v3_0 8.7, v3_1 66.5, v3_2 131.4, v3_3 148.7, v4_0 69.9, v4_1 69.3, v4_2 65.6, v4_3 137.9, v5_0 86.9, v5_1 6.4, v5_2 251.3, v5_3 166.9, anc 192.7.
 <!-- end: tone_delays -->
+
+<!-- record: offset_inl_full -->
+## R11: the full offset sweep against offset_inl
+
+Every offset code 0 to 959 in turn (benches/offset_inl_full.sp), against offset_inl's states the decode can set, both without mismatch, endpoint INL of the settled levels.
+
+- Date: 2026-12-23
+- Command: `make offset-inl-full: signoff sim build/cfg/work_records_full.toml offset_inl_full --corner tt --samples 0 -j 1 --out build/work_records/offset_inl_full`
+- Corner: tt (tt, VDDA and VDDD 1.2 V, 27 C, no `at`); netlists: schematic, rivane_unit_array extracted
+
+| Figure | Full sweep, 960 codes | offset_inl, the decode's states (same target) |
+|---|---|---|
+| inl_lsb | 0.1027 | 0.0794 |
+| inl_code | 63 | 898 |
+
+Difference +0.0233 LSB: miss within 0.02 LSB.
+<!-- end: offset_inl_full -->
