@@ -50,11 +50,11 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R9
      - VDDD below VDDA leaves driver inputs half on
      - level-tolerant driver and clock inputs (NMOS-gate entry, VDDD-side inverter); ``pd`` at ff_hot with VDDD 1.08 V: row ``pd_current_low_vddd``; ``driver_arrival`` at ss, -20 C, VDDA 1.32 V, VDDD 1.08 V; tone at that crossing: rows ``function_vdda_high``, ``sfdr_vdda_high``
-     - power-down current 2.12 uA at ff_hot with VDDD 1.08 V and VDDA 1.32 V (``pd_current_low_vddd``); the tone with VDDA 1.32 V over VDDD 1.08 V at ss_cold meets ``function_vdda_high`` and ``sfdr_vdda_high`` (README). Driver benches at ff, 85 C, VDDA 1.32 V, VDDD 1.08 V and at ss, -20 C, VDDA 1.08 V, VDDD 1.32 V: arrival shift 0.15 and 0.12 ps, driver PD current 16.5 nA; the clock buffer draws 89.7 uA at the first (row 83.3 uA at tt; ``doc/crossings.md``, listed). The tone at ss_cold with VDDA 1.08 V and VDDD 1.32 V ran through: 63.6 dBc, 0.082 LSB (``doc/tones.md``).
+     - power-down current 2.27 uA at ff_hot with VDDD 1.08 V and VDDA 1.32 V (``pd_current_low_vddd``, CI run of 2026-12-23, extracted array); the tone with VDDA 1.32 V over VDDD 1.08 V at ss_cold meets ``function_vdda_high`` and ``sfdr_vdda_high`` (README). Driver benches at ff, 85 C, VDDA 1.32 V, VDDD 1.08 V and at ss, -20 C, VDDA 1.08 V, VDDD 1.32 V: arrival shift 0.15 and 0.12 ps, driver PD current 16.5 nA; the clock buffer draws 89.7 uA at the first (row 83.3 uA at tt; ``doc/crossings.md``, listed). The tone at ss_cold with VDDA 1.08 V and VDDD 1.32 V ran through: 63.6 dBc, 0.082 LSB (``doc/tones.md``).
    * - R10
      - mismatch sized with no margin for 20 seeds
      - finger 11 um2; ``finger_match`` (20 samples x 100 fingers); ``offset_inl`` with 20 fixed seeds
-     - finger sigma 0.765 % at tt and 0.866 % at ss_cold (``finger_match``, 20 samples of 100 fingers, 1.5 um fingers), inside the 0.8 and 0.9 % budget. Offset INL over the 20 seeds on the extracted array: README (CI run). The 200-seed yield run is a make target (``make offset-inl-yield``, about 19 CPU-hours) and is not run yet (pending ``offset_inl_200_seeds``).
+     - finger sigma 0.765 % at tt and 0.866 % at ss_cold (``finger_match``, 20 samples of 100 fingers, 1.5 um fingers), inside the 0.8 and 0.9 % budget. Offset INL over the 20 seeds on the extracted array: worst 0.288 LSB (sample 9), least 0.111 (CI run of 2026-12-23, 02:11). The 200-seed yield run is a make target (``make offset-inl-yield``, about 19 CPU-hours) and is not run yet (pending ``offset_inl_200_seeds``).
    * - R11
      - CI time
      - widths passed to kit devices; INL from the decode's states with the full sweep as ``make offset-inl-full``; ``xtrtol``, step and tolerance settings (design notes)
@@ -62,7 +62,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R12
      - power-down current does not close
      - PD header on drivers and clock buffer, gates held low, IREF shunted: ``driver_pd``, ``bias_wake``, ``pd`` at ff_hot
-     - driver 15.7 nA (worst weight), clock buffer 39.6 nA, bias 0.13 uA; whole macro 2.13 uA at ff_hot, clock stopped low and high, 2.12 uA with VDDD 1.08 V (limit 5 uA; CI run and sim of 2026-12-22, pd deck at reltol 1e-4).
+     - driver 15.7 nA (worst weight), clock buffer 39.6 nA, bias 0.13 uA; whole macro on the extracted array 2.27 uA at ff_hot with VDDD 1.08 V (CI run of 2026-12-23, 02:11) and 2.27 uA with VDDD 1.32 V, clock stopped low and high (sim of 2026-12-23, ``make pd-bare-op``'s sequenced run); limit 5 uA. In that CI run the VDDD 1.32 V run stopped at 107.5 ns; the pd deck now runs at reltol 1e-5 (design notes).
    * - R13
      - the power table did not add up
      - ``driver_cell`` (64-LSB driver, clock buffer), ``headroom`` (bias), ``power`` (tone VDDA plus the decode from OpenSTA)
@@ -70,7 +70,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - S1
      - No deviation or INL run sees the drawn array or its ground-wire drop: a 1.2 mV VSS difference between two 64-LSB cells (0.6 ohm at 2 mA) moves one cell by 0.5 LSB, and common-centroid placement does not cancel a centre-to-edge bowl.
      - dcsweep and offset_inl on the extracted array with the VSS source lines' resistance, same limits.
-     - Done: tone, dcsweep, offset_inl (and headroom, bias_wake, wakeup, pd, power) simulate the array as drawn (``make layout-pex``): its devices on the VSS mesh of the drawing, 460 resistors at the extraction deck's sheet and cut resistances (plain resistors: the sign-off refuses the kit's ``Rparasitic`` in an extracted netlist), and Magic's 6.1 pF of capacitance. Same limits. At tt on it: offset_inl 0.129 and 0.195 LSB for samples 1 and 2 (0.133 and 0.146 on the schematic), dcsweep deviation 0.887 LSB and worst level 0.082 LSB, tone 66.7 dBc (sims of 2026-12-23). The array alone: ``array_currents`` 0.065 LSB at tt on Magic's RC extraction, 0.027 on this netlist (design notes). CI figures in the README.
+     - Done: tone, dcsweep, offset_inl (and headroom, bias_wake, wakeup, pd, power) simulate the array as drawn (``make layout-pex``): its devices on the VSS mesh of the drawing, 460 resistors at the extraction deck's sheet and cut resistances (plain resistors: the sign-off refuses the kit's ``Rparasitic`` in an extracted netlist), and Magic's 6.1 pF of capacitance. Same limits. CI run of 2026-12-23 (02:11) on it: offset_inl 0.111 to 0.288 LSB over the 20 seeds (0.092 to 0.336 on the schematic the day before); deviation 0.887, 0.890, 0.888 LSB and worst DC level 0.082, 0.111, 0.071 LSB at tt, ss_cold, ff_hot; tone 66.8, 64.3, 67.5 dBc. The array alone: ``array_currents`` 0.065 LSB at tt on Magic's RC extraction, 0.027 on this netlist (design notes). CI figures in the README.
    * - S2
      - The drivers never switch with VDDD low and VDDA high; a level shifter too slow at VDDA 1.32 V, VDDD 1.08 V, ss, -20 C would pass every corner row.
      - Rows ``function_vdda_high`` and ``sfdr_vdda_high``: the tone at ss_cold with VDDA 1.32 V.
@@ -90,7 +90,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R17
      - CI is 2.6 times its aim (77 minutes on 8 cores) before half the parts exist.
      - A table of each bench's CPU and wall time from the final CI run; CI under 60 minutes.
-     - Power now from a short deck (the tone's first 32 judged clocks, 3.99 mW against 4.07 mW from the whole tone at tt). The tone's tighter tolerance costs 2.2 times its time points. The CI time of this state is in the README. Over the 30-minute aim: pending (``ci_budget``).
+     - Power from a short deck (the tone's first 32 judged clocks, 3.99 mW). CI run of 2026-12-23 (02:11, commit 9ba8849): sign-off 4085 s for ``signoff/rivane.toml`` (68 minutes) and 71 minutes with the array's own configuration, over the 60-minute bound; per-bench wall times in the README. The crossing rows moved to the head of the project's rows still started at 37 and 44 minutes (design notes). Not met: pending (``ci_budget``).
    * - R18
      - The transient stops with 'timestep too small' at ordinary conditions: tones at VDDA 1.32 V, a 39 MHz tone at ss_cold, offset_inl seeds 7, 11 and 20, the VDDA-high crossing.
      - All 20 offset_inl seeds; the crossing rows; ``make tones`` at several increments up to 40 MHz.

@@ -43,82 +43,96 @@ PHASE[9:0] -> [decode, SystemVerilog: fold, table, thermometer, partial products
 ## Results
 
 Each figure says what it simulated. "Extracted array" means the unit array as drawn (`make layout-pex`: its
-devices on the VSS mesh of the drawing with Magic's capacitance extraction) with every other block as kit
-transistors from its schematic and the decode in the loop; "schematic" means no block from its layout. From
-this state on, every whole-macro bench and the headroom and bias_wake benches run the extracted array; the
-driver benches have no array. "CI run" is the `.ci/run` of 2026-12-23 on a clean clone; "sim" is `signoff sim
-signoff/rivane.toml BENCH --corner CORNER` of the same day. The real-number model is not built. The full list
-of open items is `signoff/pending`.
+87 devices on the VSS mesh of the drawing, 460 resistors, with Magic's capacitance extraction of the GDS), every
+other block as kit transistors from its schematic, and the decode in the loop; "schematic" means no block from
+its layout. The whole-macro benches and the headroom and bias_wake benches simulate the extracted array; the
+driver benches hold no array. "CI run A" is the `.ci/run` of 2026-12-23 at 02:11 on a clean clone of commit
+9ba8849 (sign-off 4251 s); it ended SIGNOFF FAIL, because the wake-up at ss_cold and the power-down rows gave
+no value (below), and those two decks were mended for "CI run B" (the next commit). The real-number model is
+not built. The full list of open items is `signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot | run |
+| row | limit | tt | ss_cold | ff_hot | netlist, run |
 |---|---|---|---|---|---|
-| SFDR at 10.94 MHz (tone) | >= 50 dBc | 68.6 | 65.7 | 67.3 | CI run |
-| worst settled sample against the table (tone) | <= 2 LSB at tt; project row <= 0.25 at every corner | 0.060 | 0.114 | 0.042 | CI run |
-| differential amplitude (tone) | 0.34 to 0.46 V | 0.401 | 0.427 | 0.372 | CI run |
-| tone with VDDA 1.32 V, VDDD 1.08 V (function_vdda_high, sfdr_vdda_high) | <= 2 LSB, >= 50 dBc | | 0.046, 69.0 dBc | | CI run |
-| tone at ss, 85 C, 1.08 V (sfdr_ss_hot, sample_error_ss_hot) | >= 50 dBc, <= 0.25 LSB | | 64.8 dBc, 0.122 | | CI run |
-| deviation over 1024 codes (dcsweep) | <= 1.5 LSB | 0.851 | 0.847 | 0.857 | CI run; the table alone gives 0.857 |
-| worst DC level against the table (dcsweep) | <= 0.25 LSB | 0.052 | 0.193 | 0.046 | CI run |
-| offset-DAC INL, 20 seeds (offset_inl) | <= 0.5 LSB | 0.336 (all 20 seeds, 0.092 to 0.336) | | | CI run, as-drawn netlist, vernier loaded |
-| wake-up to 1 LSB (wakeup) | <= 2 us | 0.80 | 0.77 | 0.84 | CI run |
-| power-down current, VDDA (pd) | <= 5 uA at ff_hot | | | 2.13; 2.12 with VDDD 1.08 V | CI run; sim for VDDD 1.08 V (see below) |
-| decode current in power-down, VDDD (pd) | reported | | | 1.79 | CI run |
-| power at 200 MS/s (power, short deck) | <= 6 mW at tt | 3.99 | | | CI run: VDDA 3.28 mW, decode 0.714 mW (OpenSTA) |
+| SFDR at 10.94 MHz (tone) | >= 50 dBc | 66.8 | 64.3 | 67.5 | extracted array, CI run A |
+| worst settled sample against the table (tone) | <= 2 LSB at tt; project row <= 0.25 at every corner | 0.080 | 0.094 | 0.073 | extracted array, CI run A |
+| differential amplitude (tone) | 0.34 to 0.46 V | 0.400 | 0.426 | 0.371 | extracted array, CI run A |
+| tone with VDDA 1.32 V, VDDD 1.08 V (function_vdda_high, sfdr_vdda_high) | <= 2 LSB, >= 50 dBc | | 0.079, 67.7 dBc | | extracted array, CI run A |
+| tone at ss, 85 C, 1.08 V (sfdr_ss_hot, sample_error_ss_hot) | >= 50 dBc, <= 0.25 LSB | | 63.1 dBc, 0.109 | | extracted array, CI run A |
+| deviation over 1024 codes (dcsweep) | <= 1.5 LSB (1 LSB stretch at tt) | 0.887 | 0.890 | 0.888 | extracted array, CI run A; the table alone gives 0.857 |
+| worst DC level against the table (dcsweep) | <= 0.25 LSB | 0.082 | 0.111 | 0.071 | extracted array, CI run A |
+| offset-DAC INL, 20 seeds (offset_inl) | <= 0.5 LSB | 0.288 (all 20 seeds, 0.111 to 0.288) | | | extracted array, vernier loaded, CI run A |
+| wake-up to 1 LSB (wakeup) | <= 2 us | see CI run B | see CI run B | see CI run B | CI run A: no value at ss_cold (operating point failed); schematic, CI of 2026-12-22: 0.80, 0.77, 0.84 |
+| power-down current, VDDA (pd) | <= 5 uA at ff_hot | | | 2.27 with VDDD 1.08 V (CI run A); 2.27 with VDDD 1.32 V (sim) | extracted array; CI run A stopped at 107.5 ns with VDDD 1.32 V |
+| decode current in power-down, VDDD (pd) | reported | | | 1.79 | extracted array, sim of 2026-12-23 (`make pd-bare-op`'s sequenced run) |
+| power at 200 MS/s (power, short deck) | <= 6 mW at tt | 3.99 | | | extracted array, CI run A (decode from OpenSTA) |
 | model SFDR to 40 MHz, model agreement | >= 55 dBc, <= 3 dB | | | | not built |
-| decode bench, reset test (logic) | 0 failures, 0 unknown | 0, 0 | | | CI run |
-| routed decode (flow) | slack >= 0, 0 violations | setup 1.339 ns, hold 0.078 ns, 0 | | | CI run |
+| decode bench, reset test (logic) | 0 failures, 0 unknown | 0, 0 | | | CI run A |
+| routed decode (flow) | slack >= 0, 0 violations | setup 1.339 ns, hold 0.078 ns, 0 | | | CI run A |
 
-In that CI run the power-down bench with VDDD at 1.08 V stopped with 'timestep too small' at 107.5 ns, so
-`pd_current_low_vddd` gave no value. The pd deck now runs at reltol 1e-4, like the tone deck (design notes):
-2.12 uA (sim of 2026-12-22); the benches' post-processing now fails any run that ngspice aborted.
-The decode's VDDD current in power-down, 1.79 uA at ff_hot, is 8.6 times the kit's hot (slow, 1.35 V,
-125 C) Liberty leakage of the same netlist (273 nW by OpenSTA); the kit has no fast, hot library.
+In CI run A the wake-up deck's operating point, which starts powered down, failed at ss_cold on the drawn
+array (gmin and source stepping), and the pd deck stopped with 'timestep too small' at 107.5 ns at ff_hot with
+VDDD 1.32 V; the same pd deck had run through on another build of the array's netlist (Magic's capacitors
+come out in another order and split between builds). The wake-up deck now has 1 Gohm node shunts and the pd
+deck reltol 1e-5 (design notes). The decode's VDDD current in power-down, 1.79 uA at ff_hot, is 8.6 times the
+kit's hot (slow, 1.35 V, 125 C) Liberty leakage of the same netlist (273 nW by OpenSTA); the kit has no fast,
+hot library.
 
-The project's own rows on the block benches (CI run; headroom and the full-scale current over -20, 27 and
+The project's own rows on the block benches (CI run A; headroom and the full-scale current over -20, 27 and
 85 C and VDDA 1.08 and 1.32 V at each corner, the least of the six shown):
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| headroom, least vds - vdsat | >= 50 mV | 67.0 | 53.1 | 54.7 |
-| VBC under VDDA - 0.15 V | >= 0 | 215 | 161 | 268 |
-| full-scale current | 1.94 to 2.06 mA | 1.994 to 2.027 | 1.977 to 2.013 | 2.009 to 2.041 |
-| rppd crossings: swing / headroom | 0.34 to 0.46 V / >= 50 mV | | 0.364 V / 60.1 (234 ohm/sq) | 0.442 V / 42.1, not met (286 ohm/sq) |
-| vernier-to-unit ratio | 0.99 to 1.01 | 0.9983 | 0.9991 | 0.9977 |
-| series 0.5-LSB pair over half a finger | 0.98 to 1.02 | 1.0018 | 1.0041 | 1.0005 |
-| bias current (greatest) | <= 550 uA | 481 | 478 | 484 |
-| bias wake-up, VBN line x1.3 | <= 1 us | 0.89 | 0.86 | 0.94 |
-| tail dip at a transition | <= 50 mV | 18.0 | 20.4 | 14.4 |
-| extra tail charge per transition | <= 1 fC at tt | 4.77 (not met) | | |
-| switch crossing spread, 0.5 to 64 LSB | <= 10 ps at tt | 8.06 | 17.2 | 6.19 |
-| shift of the crossing with data arrival | <= 2 ps | 0.15 | 0.13 | 0.17 |
-| 64-LSB driver current | <= 15 uA at tt | 9.9 | | |
-| clock buffer current | <= 83.3 uA at tt | 82.6 | | |
-| driver current in power-down | <= 25 nA at ff_hot | | | 16.5 |
+| row | limit | tt | ss_cold | ff_hot | netlist |
+|---|---|---|---|---|---|
+| headroom, least vds - vdsat | >= 50 mV | 67.1 | 53.2 | 55.0 | extracted array |
+| VBC under VDDA - 0.15 V | >= 0 | 215 | 161 | 268 | extracted array |
+| full-scale current | 1.94 to 2.06 mA | 1.989 to 2.023 | 1.972 to 2.009 | 2.005 to 2.036 | extracted array |
+| rppd crossings: swing / headroom | 0.34 to 0.46 V / >= 50 mV | | 0.363 V / 60.1 (234 ohm/sq) | 0.441 V / 42.4, not met (286 ohm/sq) | extracted array |
+| vernier-to-unit ratio | 0.99 to 1.01 | 0.9980 | 0.9987 | 0.9974 | extracted array |
+| series 0.5-LSB pair over half a finger | 0.98 to 1.02 | 1.0015 | 1.0038 | 1.0003 | extracted array |
+| bias current (greatest) | <= 550 uA | 478 | 470 | 483 | extracted array |
+| bias wake-up, VBN line x1.3 | <= 1 us | 0.89 | 0.86 | 0.94 | extracted array; 1.036 us at ss, 85 C, 1.08 V (crossing, listed) |
+| tail dip at a transition | <= 50 mV | 18.0 | 20.4 | 14.4 | schematic |
+| extra tail charge per transition | <= 1 fC at tt | 4.77 (not met) | | | schematic |
+| switch crossing spread, 0.5 to 64 LSB | <= 10 ps at tt | 8.06 | | | schematic; 12.3 to 17.1 ps at the crossings (listed) |
+| shift of the crossing with data arrival | <= 2 ps | 0.15 | 0.13 | 0.17 | schematic |
+| 64-LSB driver current | <= 15 uA at tt | 9.9 | | | schematic |
+| clock buffer current | <= 83.3 uA at tt | 82.6 | | | schematic; 89.7 uA at ff, VDDA 1.32 V, VDDD 1.08 V (crossing, listed) |
+| driver current in power-down | <= 25 nA at ff_hot | | | 16.5 | schematic |
 
-The drawn unit array (`signoff run signoff/rivane_unit_array.toml`, CI run: SIGNOFF PASS): 1,260 fingers of
+The drawn unit array (`signoff run signoff/rivane_unit_array.toml`, CI run A: SIGNOFF PASS): 1,260 fingers of
 1.5 x 10 um in 65 sites and a dummy ring, 80,723 um2, DRC clean in the kit's KLayout deck, LVS matched
-against `spice/rivane_unit_array.spice`, 6.2 pF of extracted wiring; each cell's current against its weight
-on the extraction with its VSS rails' resistance (array_currents, <= 0.1 LSB): 0.065 at tt, 0.074 at
-ss_cold, 0.056 at ff_hot (extracted). Finger matching (finger_match, sim, 20 samples of 100 fingers):
-0.765 % at tt and 0.866 % at ss_cold, against 0.8 and 0.9 %.
+against `spice/rivane_unit_array.spice`, 6.1 pF of extracted wiring; each cell's current against its weight
+on Magic's RC extraction (array_currents, <= 0.1 LSB): 0.065 at tt, 0.074 at ss_cold, 0.056 at ff_hot
+(CI of 2026-12-22, the same drawing); on the macro's netlist of it 0.027 at tt (design notes). Finger
+matching (finger_match, sim, 20 samples of 100 fingers): 0.765 % at tt and 0.866 % at ss_cold, against 0.8
+and 0.9 %.
+
+Runs made outside CI, each with its make target and record: the tone at 4.7 to 39 MHz (`doc/tones.md`, 13
+runs, all through, SFDR 58.0 to 71.0 dBc, extracted array), each block bench at the crossings of temperature,
+supply and rppd (`doc/crossings.md`, 18 of 27 cases met, misses listed), and the review's R3, R8 and R11 runs
+(`doc/records.md`: per-bit delays +0.05 dB, met; the bare operating point resolves every latch, so R8's guard
+is not shown tripping; the full offset sweep 0.023 LSB from offset_inl, against 0.02).
 
 ![Unit array](doc/unit_array_layout.png)
 
-Bench times in the CI run (wall minutes summed over each bench's runs, one thread a run; up to 17 runs
-shared the 8 cores, so a run's wall time is up to twice its CPU; dcsweep runs four ngspice at once per run):
+Bench times in CI run A (wall minutes summed over each bench's runs, from each run's deck and log times, one
+thread a run; dcsweep runs four ngspice at once per run, so up to 20 processes shared the 8 cores and a
+run's wall time is up to about twice its CPU):
 
 | bench | runs | wall minutes, summed | longest run |
 |---|---|---|---|
-| offset_inl | 20 | 186 | 13.1 |
-| tone | 5 | 103 | 21.8 |
-| dcsweep | 3 | 72 | 24.5 |
-| wakeup | 3 | 36 | 12.8 |
-| pd | 2 | 16 | 8.3 |
-| power | 1 | 7 | 6.7 |
-| driver_cell, driver_arrival | 6 | 9 | 1.6 |
-| headroom (23 runs), bias_wake, driver_pd, logic, flow | 29 | 2 | 1.2 |
+| offset_inl | 20 | 185 | 13.8 |
+| tone | 5 | 128 | 28.4 |
+| dcsweep (4 ngspice a run) | 3 | 71 | 24 |
+| pd | 2 | 36 | 18.9 (stopped at 107.5 ns) |
+| wakeup | 3 | 31 | 14.1 |
+| power | 1 | 8 | 8.3 |
+| driver_cell, driver_arrival | 6 | 10 | 1.8 |
+| headroom (23 runs), bias_wake, driver_pd | 27 | 1.3 | 0.1 |
 
-The sign-off took 67 minutes on 8 cores, over the 60-minute bound and the 30-minute aim (listed).
+The sign-off of `signoff/rivane.toml` took 68 minutes (4085 s) on 8 cores, and both configurations 71
+minutes, over the 60-minute bound and the 30-minute aim (listed as `ci_budget`). The tone's crossing rows,
+moved to the head of the project's rows, still started at 37 and 44 minutes: the sign-off does not start its
+runs in row order.
 
 ![Tone spectrum at typical](doc/tone_spectrum_tt.png)
 
@@ -126,8 +140,7 @@ The sign-off took 67 minutes on 8 cores, over the 60-minute bound and the 30-min
 
 The spectrum is the exact Fourier series of the simulated differential output over the 128 samples; the
 deviation is each code's settled level against the ideal sine after the gain and offset fit. Both are drawn
-by `tools/plots.py` from the run folders, and both are still from the earlier circuit (1.1 um fingers,
-diode VBC; CI run of the previous state): the machine that ran this CI had no matplotlib.
+by `tools/plots.py` (`make plots`) from the run folders of CI run A at tt, extracted array.
 
 ## Use
 

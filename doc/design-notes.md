@@ -81,7 +81,17 @@ Figures are from the schematic at the corner named.
   drivers; 27 % of time points rejected), so another matrix solver would not help. The sign-off's CPU adds up to
   about 414 minutes (tone 95, dcsweep 144, offset_inl 110, wakeup 30, pd 16, power 7, drivers 9): 52 minutes at
   best on 8 cores. The rows that only ask for whole-macro runs at crossings now come first among the project's
-  rows, so they start with the rest. The drivers are flip-flops, so the sweeps can't become DC operating points.
+  rows. The drivers are flip-flops, so the sweeps can't become DC operating points. Result (CI run of
+  2026-12-23, 02:11): those tone runs still started at 37 and 44 minutes and the sign-off took 68 minutes; it
+  does not start its runs in row order. Not met.
+- wakeup, ss_cold, array as drawn (CI run of 2026-12-23, 02:11): the operating point, which starts powered
+  down, failed (gmin and source stepping) and the fallback left the stimulus dead, so the row had no value. With
+  the VSS mesh the array's rails are 460 resistors of a few milliohms to an ohm. 1 Gohm node shunts in the
+  wake-up deck (instead of the macro bench's 1 Tohm) converge it at once; they leak about 1 nA a node.
+- pd, ff_hot with VDDD 1.32 V, same CI run: 'timestep too small' at 107.5 ns (node xbp9_low.net1), where the
+  same deck at reltol 1e-4 had run through on the netlist of another `make layout-pex`: Magic's coupling
+  capacitors come out in another order and split between builds (the totals agree), which moves the solver's
+  path. The pd deck now runs at reltol 1e-5.
 
 ## Bias, unit array, cell and load
 
