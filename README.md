@@ -61,7 +61,7 @@ not built. The full list of open items is `signoff/pending`.
 | deviation over 1024 codes (dcsweep) | <= 1.5 LSB (1 LSB stretch at tt) | 0.887 | 0.890 | 0.888 | extracted array, CI run A; the table alone gives 0.857 |
 | worst DC level against the table (dcsweep) | <= 0.25 LSB | 0.082 | 0.111 | 0.071 | extracted array, CI run A |
 | offset-DAC INL, 20 seeds (offset_inl) | <= 0.5 LSB | 0.288 (all 20 seeds, 0.111 to 0.288) | | | extracted array, vernier loaded, CI run A |
-| wake-up to 1 LSB (wakeup) | <= 2 us | see CI run B | see CI run B | see CI run B | CI run A: no value at ss_cold (operating point failed); schematic, CI of 2026-12-22: 0.80, 0.77, 0.84 |
+| wake-up to 1 LSB (wakeup) | <= 2 us | | 0.81 | | extracted array, sim of 2026-12-23 with the mended deck; CI run A gave no value at ss_cold (operating point failed); schematic, CI of 2026-12-22: 0.80, 0.77, 0.84 |
 | power-down current, VDDA (pd) | <= 5 uA at ff_hot | | | 2.27 with VDDD 1.08 V (CI run A); 2.27 with VDDD 1.32 V (sim) | extracted array; CI run A stopped at 107.5 ns with VDDD 1.32 V |
 | decode current in power-down, VDDD (pd) | reported | | | 1.79 | extracted array, sim of 2026-12-23 (`make pd-bare-op`'s sequenced run) |
 | power at 200 MS/s (power, short deck) | <= 6 mW at tt | 3.99 | | | extracted array, CI run A (decode from OpenSTA) |
