@@ -68,11 +68,9 @@ cloadn_high outn_high 0 1p
 .include ../spice/rivane_vernier.spice
 .include ../build/rtl/rivane_decode_gates.spice
 
-* reltol 1e-5: at the default the run stopped with VDDD at 1.08 V (timestep too small at 107.5 ns, node
-* iref_low) while the drivers' master latches settle after the supplies ramp; at 1e-4 it stopped there again
-* at ff_hot with VDDD 1.32 V on one build of the array's netlist (the order of Magic's capacitors differs
-* between builds) and ran through on another
-.option method=gear reltol=1e-5
+* reltol 1e-4, as in the tone deck: at the default the run stopped with VDDD at 1.08 V (timestep too small at
+* 107.5 ns, node iref_low) while the drivers' master latches settle after the supplies ramp
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set xtrtol=7

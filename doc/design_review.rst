@@ -62,7 +62,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R12
      - power-down current does not close
      - PD header on drivers and clock buffer, gates held low, IREF shunted: ``driver_pd``, ``bias_wake``, ``pd`` at ff_hot
-     - driver 15.7 nA (worst weight), clock buffer 39.6 nA, bias 0.13 uA; whole macro on the extracted array 2.27 uA at ff_hot with VDDD 1.08 V (CI run of 2026-12-23, 02:11) and 2.27 uA with VDDD 1.32 V, clock stopped low and high (sim of 2026-12-23, ``make pd-bare-op``'s sequenced run); limit 5 uA. In that CI run the VDDD 1.32 V run stopped at 107.5 ns; the pd deck now runs at reltol 1e-5 (design notes).
+     - driver 15.7 nA (worst weight), clock buffer 39.6 nA, bias 0.13 uA; whole macro on the extracted array 2.27 uA at ff_hot with VDDD 1.08 V (CI run of 2026-12-23, 02:11) and 2.27 uA with VDDD 1.32 V, clock stopped low and high (sim of 2026-12-23, ``make pd-bare-op``'s sequenced run); limit 5 uA. In that CI run the VDDD 1.32 V run stopped at 107.5 ns on one build of the array's netlist; reltol 1e-5 did not finish in time, so that stop is not mended (design notes).
    * - R13
      - the power table did not add up
      - ``driver_cell`` (64-LSB driver, clock buffer), ``headroom`` (bias), ``power`` (tone VDDA plus the decode from OpenSTA)

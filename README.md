@@ -72,8 +72,8 @@ not built. The full list of open items is `signoff/pending`.
 In CI run A the wake-up deck's operating point, which starts powered down, failed at ss_cold on the drawn
 array (gmin and source stepping), and the pd deck stopped with 'timestep too small' at 107.5 ns at ff_hot with
 VDDD 1.32 V; the same pd deck had run through on another build of the array's netlist (Magic's capacitors
-come out in another order and split between builds). The wake-up deck now has 1 Gohm node shunts and the pd
-deck reltol 1e-5 (design notes). The decode's VDDD current in power-down, 1.79 uA at ff_hot, is 8.6 times the
+come out in another order and split between builds). The wake-up deck now has 1 Gohm node shunts; the pd
+deck at reltol 1e-5 did not finish in its 30 minutes, so it stays at 1e-4 and its stop is not mended (design notes). The decode's VDDD current in power-down, 1.79 uA at ff_hot, is 8.6 times the
 kit's hot (slow, 1.35 V, 125 C) Liberty leakage of the same netlist (273 nW by OpenSTA); the kit has no fast,
 hot library.
 

@@ -91,7 +91,8 @@ Figures are from the schematic at the corner named.
 - pd, ff_hot with VDDD 1.32 V, same CI run: 'timestep too small' at 107.5 ns (node xbp9_low.net1), where the
   same deck at reltol 1e-4 had run through on the netlist of another `make layout-pex`: Magic's coupling
   capacitors come out in another order and split between builds (the totals agree), which moves the solver's
-  path. The pd deck now runs at reltol 1e-5.
+  path. At reltol 1e-5 the deck did not finish in the bench's 30 minutes on a loaded machine (sim of
+  2026-12-23), so it stays at 1e-4; the stop is not mended yet.
 
 ## Bias, unit array, cell and load
 
