@@ -48,8 +48,8 @@ other block as kit transistors from its schematic, and the decode in the loop; "
 its layout. The whole-macro benches and the headroom and bias_wake benches simulate the extracted array; the
 driver benches hold no array. "CI run A" is the `.ci/run` of 2026-12-23 at 02:11 on a clean clone of commit
 9ba8849 (sign-off 4251 s); it ended SIGNOFF FAIL, because the wake-up at ss_cold and the power-down rows gave
-no value (below), and those two decks were mended for "CI run B" (the next commit). The real-number model is
-not built. The full list of open items is `signoff/pending`.
+no value (below); the wake-up deck is mended, the pd deck's stop is not (listed as `pd_deck_stop`). The
+real-number model is not built. The full list of open items is `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | netlist, run |
 |---|---|---|---|---|---|
