@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/work_%.toml,$(wildcard signoff/*.t
 CONFIG := signoff/rivane.toml
 CORNER ?= tt
 
-.PHONY: deps all table table-update rtl stim gates logic test signoff tone tones sim offset-inl-full plots clean pd-bare-op tone-delays crossings offset-inl-yield
+.PHONY: deps all table table-update rtl stim gates logic test signoff tone tones sim offset-inl-full plots clean pd-bare-op tone-delays crossings offset-inl-yield model model-ideal datasheet
 
 all: table rtl stim gates layout layout-pex
 
@@ -45,6 +45,17 @@ tone: deps all
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# REAL-NUMBER MODEL
+# model: its characterisation at CORNER without mismatch (block simulations, tools/model_char.py), then every tone
+# from increment 1 to 204; model-ideal: the same sweep on ideal parameters, the table's own spectrum.
+model: deps all
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+model-ideal: deps
+	mkdir -p $(BUILD)/model
+	$(PYTHON) tools/model_run.py --ideal $(BUILD)/model/ideal.params
+	$(PYTHON) tools/model_run.py $(BUILD)/model/ideal.params --increments 1-204 --out $(BUILD)/model/ideal
 
 # RECORDED SWEEPS AND PLOTS
 # The tone at further increments up to 39 MHz, at tt with VDDA 1.2 and 1.32 V and at ss_cold, three runs at a
@@ -107,6 +118,11 @@ crossings: deps all
 
 plots:
 	$(PYTHON) tools/plots.py $(BUILD)/signoff/rivane/spec --corner $(CORNER) --out doc
+
+# The datasheet's electrical table and curves from a sign-off run (RUN_NAME says which run, in the docs' words)
+RUN_NAME ?= sign-off run in $(BUILD)/signoff/rivane
+datasheet: plots
+	$(PYTHON) tools/datasheet.py $(BUILD)/signoff/rivane --run "$(RUN_NAME)"
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -18,24 +18,24 @@ xcvbn vbn 0 cparasitic c=1p
 
 * SEVEN 64-LSB CELLS, EACH ON ITS OWN LOAD
 * each copy is the real cell on 64 real fingers drawn as the array draws them (a device a site of 16,
-* 0.374 p of diffusion a finger); the rest of the array at mid-scale, 445 LSB a side,
+* 0.51 p of diffusion a finger); the rest of the array at mid-scale, 445 LSB a side,
 * holds the outputs 0.1 V under VDDA as in the macro, as two held cells on real fingers
 
 * 64 LSB CELL, DATA -300 PS FROM CLK RISING
 vdat0 datsrc0 0 pulse(0 {vddd} 700p 50p 50p 9.95n 20n)
 xbdat0 dat0 datsrc0 vddd 0 sg13g2_buf_1
 xd0 dat0 ck ckb pdin gp0 gn0 vdda vddd 0 rivane_driver units=64
-xs0_a s0 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs0_b s0 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs0_c s0 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs0_d s0 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xs0_a s0 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs0_b s0 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs0_c s0 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs0_d s0 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
 xcs0 s0 0 cparasitic c=60f
 xc0 s0 vbc gp0 gn0 op0 on0 0 rivane_cell units=64
 xl0 vdda op0 on0 0 rivane_load
-xhp0 hp0 vbn 0 0 sg13_lv_nmos w=489.5u l=10u ng=445 as=166.43p ad=166.43p ps=1281.6u pd=1281.6u
+xhp0 hp0 vbn 0 0 sg13_lv_nmos w=667.5u l=10u ng=445 as=226.95p ad=226.95p ps=1637.6u pd=1637.6u
 xchp0 hp0 0 cparasitic c=200f
 xcp0 hp0 vbc vdda 0 op0 on0 0 rivane_cell units=445
-xhn0 hn0 vbn 0 0 sg13_lv_nmos w=489.5u l=10u ng=445 as=166.43p ad=166.43p ps=1281.6u pd=1281.6u
+xhn0 hn0 vbn 0 0 sg13_lv_nmos w=667.5u l=10u ng=445 as=226.95p ad=226.95p ps=1637.6u pd=1637.6u
 xchn0 hn0 0 cparasitic c=200f
 xcn0 hn0 vbc 0 vdda op0 on0 0 rivane_cell units=445
 xcop0 op0 0 cparasitic c=1p
@@ -45,17 +45,17 @@ xcon0 on0 0 cparasitic c=1p
 vdat1 datsrc1 0 pulse(0 {vddd} 1000p 50p 50p 9.95n 20n)
 xbdat1 dat1 datsrc1 vddd 0 sg13g2_buf_1
 xd1 dat1 ck ckb pdin gp1 gn1 vdda vddd 0 rivane_driver units=64
-xs1_a s1 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs1_b s1 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs1_c s1 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs1_d s1 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xs1_a s1 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs1_b s1 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs1_c s1 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs1_d s1 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
 xcs1 s1 0 cparasitic c=60f
 xc1 s1 vbc gp1 gn1 op1 on1 0 rivane_cell units=64
 xl1 vdda op1 on1 0 rivane_load
-xhp1 hp1 vbn 0 0 sg13_lv_nmos w=489.5u l=10u ng=445 as=166.43p ad=166.43p ps=1281.6u pd=1281.6u
+xhp1 hp1 vbn 0 0 sg13_lv_nmos w=667.5u l=10u ng=445 as=226.95p ad=226.95p ps=1637.6u pd=1637.6u
 xchp1 hp1 0 cparasitic c=200f
 xcp1 hp1 vbc vdda 0 op1 on1 0 rivane_cell units=445
-xhn1 hn1 vbn 0 0 sg13_lv_nmos w=489.5u l=10u ng=445 as=166.43p ad=166.43p ps=1281.6u pd=1281.6u
+xhn1 hn1 vbn 0 0 sg13_lv_nmos w=667.5u l=10u ng=445 as=226.95p ad=226.95p ps=1637.6u pd=1637.6u
 xchn1 hn1 0 cparasitic c=200f
 xcn1 hn1 vbc 0 vdda op1 on1 0 rivane_cell units=445
 xcop1 op1 0 cparasitic c=1p
@@ -65,17 +65,17 @@ xcon1 on1 0 cparasitic c=1p
 vdat2 datsrc2 0 pulse(0 {vddd} 1300p 50p 50p 9.95n 20n)
 xbdat2 dat2 datsrc2 vddd 0 sg13g2_buf_1
 xd2 dat2 ck ckb pdin gp2 gn2 vdda vddd 0 rivane_driver units=64
-xs2_a s2 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs2_b s2 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs2_c s2 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs2_d s2 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xs2_a s2 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs2_b s2 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs2_c s2 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs2_d s2 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
 xcs2 s2 0 cparasitic c=60f
 xc2 s2 vbc gp2 gn2 op2 on2 0 rivane_cell units=64
 xl2 vdda op2 on2 0 rivane_load
-xhp2 hp2 vbn 0 0 sg13_lv_nmos w=489.5u l=10u ng=445 as=166.43p ad=166.43p ps=1281.6u pd=1281.6u
+xhp2 hp2 vbn 0 0 sg13_lv_nmos w=667.5u l=10u ng=445 as=226.95p ad=226.95p ps=1637.6u pd=1637.6u
 xchp2 hp2 0 cparasitic c=200f
 xcp2 hp2 vbc vdda 0 op2 on2 0 rivane_cell units=445
-xhn2 hn2 vbn 0 0 sg13_lv_nmos w=489.5u l=10u ng=445 as=166.43p ad=166.43p ps=1281.6u pd=1281.6u
+xhn2 hn2 vbn 0 0 sg13_lv_nmos w=667.5u l=10u ng=445 as=226.95p ad=226.95p ps=1637.6u pd=1637.6u
 xchn2 hn2 0 cparasitic c=200f
 xcn2 hn2 vbc 0 vdda op2 on2 0 rivane_cell units=445
 xcop2 op2 0 cparasitic c=1p
@@ -85,17 +85,17 @@ xcon2 on2 0 cparasitic c=1p
 vdat3 datsrc3 0 pulse(0 {vddd} 1700p 50p 50p 9.95n 20n)
 xbdat3 dat3 datsrc3 vddd 0 sg13g2_buf_1
 xd3 dat3 ck ckb pdin gp3 gn3 vdda vddd 0 rivane_driver units=64
-xs3_a s3 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs3_b s3 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs3_c s3 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs3_d s3 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xs3_a s3 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs3_b s3 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs3_c s3 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs3_d s3 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
 xcs3 s3 0 cparasitic c=60f
 xc3 s3 vbc gp3 gn3 op3 on3 0 rivane_cell units=64
 xl3 vdda op3 on3 0 rivane_load
-xhp3 hp3 vbn 0 0 sg13_lv_nmos w=489.5u l=10u ng=445 as=166.43p ad=166.43p ps=1281.6u pd=1281.6u
+xhp3 hp3 vbn 0 0 sg13_lv_nmos w=667.5u l=10u ng=445 as=226.95p ad=226.95p ps=1637.6u pd=1637.6u
 xchp3 hp3 0 cparasitic c=200f
 xcp3 hp3 vbc vdda 0 op3 on3 0 rivane_cell units=445
-xhn3 hn3 vbn 0 0 sg13_lv_nmos w=489.5u l=10u ng=445 as=166.43p ad=166.43p ps=1281.6u pd=1281.6u
+xhn3 hn3 vbn 0 0 sg13_lv_nmos w=667.5u l=10u ng=445 as=226.95p ad=226.95p ps=1637.6u pd=1637.6u
 xchn3 hn3 0 cparasitic c=200f
 xcn3 hn3 vbc 0 vdda op3 on3 0 rivane_cell units=445
 xcop3 op3 0 cparasitic c=1p
@@ -105,17 +105,17 @@ xcon3 on3 0 cparasitic c=1p
 vdat4 datsrc4 0 pulse(0 {vddd} 2200p 50p 50p 9.95n 20n)
 xbdat4 dat4 datsrc4 vddd 0 sg13g2_buf_1
 xd4 dat4 ck ckb pdin gp4 gn4 vdda vddd 0 rivane_driver units=64
-xs4_a s4 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs4_b s4 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs4_c s4 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs4_d s4 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xs4_a s4 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs4_b s4 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs4_c s4 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs4_d s4 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
 xcs4 s4 0 cparasitic c=60f
 xc4 s4 vbc gp4 gn4 op4 on4 0 rivane_cell units=64
 xl4 vdda op4 on4 0 rivane_load
-xhp4 hp4 vbn 0 0 sg13_lv_nmos w=489.5u l=10u ng=445 as=166.43p ad=166.43p ps=1281.6u pd=1281.6u
+xhp4 hp4 vbn 0 0 sg13_lv_nmos w=667.5u l=10u ng=445 as=226.95p ad=226.95p ps=1637.6u pd=1637.6u
 xchp4 hp4 0 cparasitic c=200f
 xcp4 hp4 vbc vdda 0 op4 on4 0 rivane_cell units=445
-xhn4 hn4 vbn 0 0 sg13_lv_nmos w=489.5u l=10u ng=445 as=166.43p ad=166.43p ps=1281.6u pd=1281.6u
+xhn4 hn4 vbn 0 0 sg13_lv_nmos w=667.5u l=10u ng=445 as=226.95p ad=226.95p ps=1637.6u pd=1637.6u
 xchn4 hn4 0 cparasitic c=200f
 xcn4 hn4 vbc 0 vdda op4 on4 0 rivane_cell units=445
 xcop4 op4 0 cparasitic c=1p
@@ -125,17 +125,17 @@ xcon4 on4 0 cparasitic c=1p
 vdat5 datsrc5 0 pulse(0 {vddd} 2600p 50p 50p 9.95n 20n)
 xbdat5 dat5 datsrc5 vddd 0 sg13g2_buf_1
 xd5 dat5 ck ckb pdin gp5 gn5 vdda vddd 0 rivane_driver units=64
-xs5_a s5 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs5_b s5 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs5_c s5 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs5_d s5 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xs5_a s5 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs5_b s5 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs5_c s5 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs5_d s5 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
 xcs5 s5 0 cparasitic c=60f
 xc5 s5 vbc gp5 gn5 op5 on5 0 rivane_cell units=64
 xl5 vdda op5 on5 0 rivane_load
-xhp5 hp5 vbn 0 0 sg13_lv_nmos w=489.5u l=10u ng=445 as=166.43p ad=166.43p ps=1281.6u pd=1281.6u
+xhp5 hp5 vbn 0 0 sg13_lv_nmos w=667.5u l=10u ng=445 as=226.95p ad=226.95p ps=1637.6u pd=1637.6u
 xchp5 hp5 0 cparasitic c=200f
 xcp5 hp5 vbc vdda 0 op5 on5 0 rivane_cell units=445
-xhn5 hn5 vbn 0 0 sg13_lv_nmos w=489.5u l=10u ng=445 as=166.43p ad=166.43p ps=1281.6u pd=1281.6u
+xhn5 hn5 vbn 0 0 sg13_lv_nmos w=667.5u l=10u ng=445 as=226.95p ad=226.95p ps=1637.6u pd=1637.6u
 xchn5 hn5 0 cparasitic c=200f
 xcn5 hn5 vbc 0 vdda op5 on5 0 rivane_cell units=445
 xcop5 op5 0 cparasitic c=1p
@@ -145,17 +145,17 @@ xcon5 on5 0 cparasitic c=1p
 vdat6 datsrc6 0 pulse(0 {vddd} 3000p 50p 50p 9.95n 20n)
 xbdat6 dat6 datsrc6 vddd 0 sg13g2_buf_1
 xd6 dat6 ck ckb pdin gp6 gn6 vdda vddd 0 rivane_driver units=64
-xs6_a s6 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs6_b s6 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs6_c s6 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs6_d s6 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xs6_a s6 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs6_b s6 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs6_c s6 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs6_d s6 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
 xcs6 s6 0 cparasitic c=60f
 xc6 s6 vbc gp6 gn6 op6 on6 0 rivane_cell units=64
 xl6 vdda op6 on6 0 rivane_load
-xhp6 hp6 vbn 0 0 sg13_lv_nmos w=489.5u l=10u ng=445 as=166.43p ad=166.43p ps=1281.6u pd=1281.6u
+xhp6 hp6 vbn 0 0 sg13_lv_nmos w=667.5u l=10u ng=445 as=226.95p ad=226.95p ps=1637.6u pd=1637.6u
 xchp6 hp6 0 cparasitic c=200f
 xcp6 hp6 vbc vdda 0 op6 on6 0 rivane_cell units=445
-xhn6 hn6 vbn 0 0 sg13_lv_nmos w=489.5u l=10u ng=445 as=166.43p ad=166.43p ps=1281.6u pd=1281.6u
+xhn6 hn6 vbn 0 0 sg13_lv_nmos w=667.5u l=10u ng=445 as=226.95p ad=226.95p ps=1637.6u pd=1637.6u
 xchn6 hn6 0 cparasitic c=200f
 xcn6 hn6 vbc 0 vdda op6 on6 0 rivane_cell units=445
 xcop6 op6 0 cparasitic c=1p

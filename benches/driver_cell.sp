@@ -28,12 +28,12 @@ xcvbn vbn 0 cparasitic c=1p
 * LOADS
 * the rest of the array at mid-scale, 445 LSB a side (0.87 mA), puts the outputs 0.1 V under VDDA
 * as two held cells of the real cell and fingers, gates at the driver's rails
-* every source is array fingers as the array draws them: a device a site of 16, 0.374 p of diffusion a finger
+* every source is array fingers as the array draws them: a device a site of 16, 0.51 p of diffusion a finger
 xl vdda outp outn 0 rivane_load
-xsrp srp vbn 0 0 sg13_lv_nmos w=489.5u l=10u ng=445 as=166.43p ad=166.43p ps=1281.6u pd=1281.6u
+xsrp srp vbn 0 0 sg13_lv_nmos w=667.5u l=10u ng=445 as=226.95p ad=226.95p ps=1637.6u pd=1637.6u
 xcsrp srp 0 cparasitic c=200f
 xcrp srp vbc vdda 0 outp outn 0 rivane_cell units=445
-xsrn srn vbn 0 0 sg13_lv_nmos w=489.5u l=10u ng=445 as=166.43p ad=166.43p ps=1281.6u pd=1281.6u
+xsrn srn vbn 0 0 sg13_lv_nmos w=667.5u l=10u ng=445 as=226.95p ad=226.95p ps=1637.6u pd=1637.6u
 xcsrn srn 0 cparasitic c=200f
 xcrn srn vbc 0 vdda outp outn 0 rivane_cell units=445
 xcop outp 0 cparasitic c=1p
@@ -41,8 +41,8 @@ xcon outn 0 cparasitic c=1p
 
 * CELL OF 0.5 LSB
 xd05 dat ck ckb pdin dp05 dn05 vdda vddd 0 rivane_driver units=0.5
-xs05a s05 vbn m05 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
-xs05b m05 vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
+xs05a s05 vbn m05 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xs05b m05 vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xcs05 s05 0 cparasitic c=15f
 xc05 s05 vbc gp05 gn05 op05 on05 0 rivane_cell units=0.5
 vop05 outp op05 0
@@ -52,7 +52,7 @@ von05 outn on05 0
 
 * CELL OF 1 LSB
 xd1 dat ck ckb pdin dp1 dn1 vdda vddd 0 rivane_driver units=1
-xs1 s1 vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
+xs1 s1 vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xcs1 s1 0 cparasitic c=15f
 xc1 s1 vbc gp1 gn1 op1 on1 0 rivane_cell units=1
 vop1 outp op1 0
@@ -62,7 +62,7 @@ von1 outn on1 0
 
 * CELL OF 2 LSB
 xd2 dat ck ckb pdin dp2 dn2 vdda vddd 0 rivane_driver units=2
-xs2 s2 vbn 0 0 sg13_lv_nmos w=2.2u l=10u ng=2 as=0.748p ad=0.748p ps=5.76u pd=5.76u
+xs2 s2 vbn 0 0 sg13_lv_nmos w=3u l=10u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
 xcs2 s2 0 cparasitic c=15f
 xc2 s2 vbc gp2 gn2 op2 on2 0 rivane_cell units=2
 vop2 outp op2 0
@@ -72,7 +72,7 @@ von2 outn on2 0
 
 * CELL OF 4 LSB
 xd4 dat ck ckb pdin dp4 dn4 vdda vddd 0 rivane_driver units=4
-xs4 s4 vbn 0 0 sg13_lv_nmos w=4.4u l=10u ng=4 as=1.496p ad=1.496p ps=11.52u pd=11.52u
+xs4 s4 vbn 0 0 sg13_lv_nmos w=6u l=10u ng=4 as=2.04p ad=2.04p ps=14.72u pd=14.72u
 xcs4 s4 0 cparasitic c=15f
 xc4 s4 vbc gp4 gn4 op4 on4 0 rivane_cell units=4
 vop4 outp op4 0
@@ -82,7 +82,7 @@ von4 outn on4 0
 
 * CELL OF 6 LSB
 xd6 dat ck ckb pdin dp6 dn6 vdda vddd 0 rivane_driver units=6
-xs6 s6 vbn 0 0 sg13_lv_nmos w=6.6u l=10u ng=6 as=2.244p ad=2.244p ps=17.28u pd=17.28u
+xs6 s6 vbn 0 0 sg13_lv_nmos w=9u l=10u ng=6 as=3.06p ad=3.06p ps=22.08u pd=22.08u
 xcs6 s6 0 cparasitic c=15f
 xc6 s6 vbc gp6 gn6 op6 on6 0 rivane_cell units=6
 vop6 outp op6 0
@@ -92,7 +92,7 @@ von6 outn on6 0
 
 * CELL OF 8 LSB
 xd8 dat ck ckb pdin dp8 dn8 vdda vddd 0 rivane_driver units=8
-xs8 s8 vbn 0 0 sg13_lv_nmos w=8.8u l=10u ng=8 as=2.992p ad=2.992p ps=23.04u pd=23.04u
+xs8 s8 vbn 0 0 sg13_lv_nmos w=12u l=10u ng=8 as=4.08p ad=4.08p ps=29.44u pd=29.44u
 xcs8 s8 0 cparasitic c=15f
 xc8 s8 vbc gp8 gn8 op8 on8 0 rivane_cell units=8
 vop8 outp op8 0
@@ -102,7 +102,7 @@ von8 outn on8 0
 
 * CELL OF 16 LSB
 xd16 dat ck ckb pdin dp16 dn16 vdda vddd 0 rivane_driver units=16
-xs16 s16 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xs16 s16 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
 xcs16 s16 0 cparasitic c=25f
 xc16 s16 vbc gp16 gn16 op16 on16 0 rivane_cell units=16
 vop16 outp op16 0
@@ -112,8 +112,8 @@ von16 outn on16 0
 
 * CELL OF 32 LSB
 xd32 dat ck ckb pdin dp32 dn32 vdda vddd 0 rivane_driver units=32
-xs32_a s32 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs32_b s32 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xs32_a s32 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs32_b s32 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
 xcs32 s32 0 cparasitic c=40f
 xc32 s32 vbc gp32 gn32 op32 on32 0 rivane_cell units=32
 vop32 outp op32 0
@@ -123,10 +123,10 @@ von32 outn on32 0
 
 * CELL OF 64 LSB
 xd64 dat ck ckb pdin dp64 dn64 vdda64 vddd 0 rivane_driver units=64
-xs64_a s64 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs64_b s64 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs64_c s64 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs64_d s64 vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xs64_a s64 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs64_b s64 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs64_c s64 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs64_d s64 vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
 xcs64 s64 0 cparasitic c=60f
 xc64 s64 vbc gp64 gn64 op64 on64 0 rivane_cell units=64
 vop64 outp op64 0

@@ -28,14 +28,14 @@ xle vdda ope one 0 rivane_load
 xcope ope 0 cparasitic c=1p
 xcone one 0 cparasitic c=1p
 * each driver loaded with the real cell of its weight on real array fingers (a device a site of 16)
-xs64e_a s64e vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs64e_b s64e vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs64e_c s64e vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs64e_d s64e vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xs64e_a s64e vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs64e_b s64e vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs64e_c s64e vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs64e_d s64e vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
 xcs64e s64e 0 cparasitic c=60f
 xc64e s64e vbc gp64e gn64e ope one 0 rivane_cell units=64
-xs05ea s05e vbn m05e 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
-xs05eb m05e vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
+xs05ea s05e vbn m05e 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xs05eb m05e vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xcs05e s05e 0 cparasitic c=15f
 xc05e s05e vbc gp05e gn05e ope one 0 rivane_cell units=0.5
 
@@ -53,14 +53,14 @@ xll vdda opl onl 0 rivane_load
 xcopl opl 0 cparasitic c=1p
 xconl onl 0 cparasitic c=1p
 * each driver loaded with the real cell of its weight on real array fingers (a device a site of 16)
-xs64l_a s64l vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs64l_b s64l vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs64l_c s64l vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
-xs64l_d s64l vbn 0 0 sg13_lv_nmos w=17.6u l=10u ng=16 as=5.984p ad=5.984p ps=46.08u pd=46.08u
+xs64l_a s64l vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs64l_b s64l vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs64l_c s64l vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
+xs64l_d s64l vbn 0 0 sg13_lv_nmos w=24u l=10u ng=16 as=8.16p ad=8.16p ps=58.88u pd=58.88u
 xcs64l s64l 0 cparasitic c=60f
 xc64l s64l vbc gp64l gn64l opl onl 0 rivane_cell units=64
-xs05la s05l vbn m05l 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
-xs05lb m05l vbn 0 0 sg13_lv_nmos w=1.1u l=10u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
+xs05la s05l vbn m05l 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xs05lb m05l vbn 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xcs05l s05l 0 cparasitic c=15f
 xc05l s05l vbc gp05l gn05l opl onl 0 rivane_cell units=0.5
 

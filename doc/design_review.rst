@@ -22,7 +22,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R2
      - one driver for switch loads 128:1 apart
      - ``driver_cell``: row ``crossing_spread`` (<= 10 ps at tt)
-     - met at tt: 8.06 ps (output stage scaled with the switch width, design notes), 17.2 ps at ss_cold and 6.19 ps at ff_hot (CI run of 2026-12-22; the row is judged at tt). At the crossings it is 12.31 ps at tt, 85 C, 1.08 V and 15.98 ps at ss, 85 C (``doc/crossings.md``, listed under ``crossings``). The delays per weight are not yet fed to a model (the model is not built).
+     - met at tt: 8.52 ps on the array's 1.5 um fingers (sim of 2026-12-23; 8.06 ps on the earlier 1.1 um fingers, CI run of 2026-12-22), 17.2 ps at ss_cold and 6.19 ps at ff_hot (the row is judged at tt). At the crossings it is 12.31 ps at tt, 85 C, 1.08 V and 15.98 ps at ss, 85 C (``doc/crossings.md``, listed under ``crossings``). The delays, ramps and charges per weight as seen at the outputs now feed the real-number model (``model`` bench): worst model SFDR to 40 MHz without mismatch 63.93 dBc at tt, 63.93 at ss_cold, 63.86 at ff_hot, and 61.5 and 63.2 dBc for two mismatch samples at tt (sims of 2026-12-23; the 10 samples a corner run in CI). The planted driver fault (the driver's scale without its switch width) puts the 64-LSB cells about 400 ps behind and gives 46.5 dBc; the row ``model_sfdr_nominal`` (>= 55 dBc at tt) catches it.
    * - R3
      - hand-off from the decode not retimed
      - ``driver_arrival``: data from -300 ps to +2 ns around CLK rising, row ``arrival_shift`` (<= 2 ps)
@@ -62,7 +62,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R12
      - power-down current does not close
      - PD header on drivers and clock buffer, gates held low, IREF shunted: ``driver_pd``, ``bias_wake``, ``pd`` at ff_hot
-     - driver 15.7 nA (worst weight), clock buffer 39.6 nA, bias 0.13 uA; whole macro on the extracted array 2.27 uA at ff_hot with VDDD 1.08 V (CI run of 2026-12-23, 02:11) and 2.27 uA with VDDD 1.32 V, clock stopped low and high (sim of 2026-12-23, ``make pd-bare-op``'s sequenced run); limit 5 uA. In that CI run the VDDD 1.32 V run stopped at 107.5 ns on one build of the array's netlist; reltol 1e-5 did not finish in time, so that stop is not mended (design notes).
+     - driver 15.7 nA (worst weight), clock buffer 39.6 nA, bias 0.13 uA; whole macro on the extracted array 2.27 uA at ff_hot with VDDD 1.08 V (CI run of 2026-12-23, 02:11) and 2.27 uA with VDDD 1.32 V, clock stopped low and high (sim of 2026-12-23, ``make pd-bare-op``'s sequenced run); limit 5 uA. In that CI run the VDDD 1.32 V run stopped at 107.5 ns; the array's netlist is now the same on every build and the pd deck runs at abstol 1e-13, which goes through at both VDDD: 2.274 uA, 0 unresolved decode outputs (sim of 2026-12-23, extracted array; design notes).
    * - R13
      - the power table did not add up
      - ``driver_cell`` (64-LSB driver, clock buffer), ``headroom`` (bias), ``power`` (tone VDDA plus the decode from OpenSTA)
@@ -106,11 +106,11 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R21
      - Block benches load the driver with stale parts (a 44.8/0.5 um switch, an ideal mirror, ideal mid-scale sinks).
      - driver_cell, driver_arrival and driver_pd on the real cell, bias, fingers and load; the same rows rerun.
-     - Done: every driver bench loads its driver with the real cell of its weight on array fingers, rivane_bias and rivane_load. arrival_shift 0.15/0.13/0.17 ps (tt/ss_cold/ff_hot), driver_pd_current 16.5 nA at ff_hot, crossing spread 8.06 ps at tt (driver scaled with its switch width), tail charge 4.77 fC (sims of 2026-12-22, schematic; CI figures in the README).
+     - Done: every driver bench loads its driver with the real cell of its weight on array fingers, rivane_bias and rivane_load. The fingers under the test and held cells were 1.1 um, the array's first plan, while the array is drawn at 1.5 um; they are 1.5 um now (design notes). At tt on them: arrival_shift 0.15 ps, crossing spread 8.52 ps, tail charge 4.00 fC, tail dip 20.3 mV, driver power-down current 0.18 nA (sims of 2026-12-23, schematic); on the 1.1 um fingers arrival_shift 0.15/0.13/0.17 ps (tt/ss_cold/ff_hot) and driver_pd_current 16.5 nA at ff_hot (CI run of 2026-12-22).
    * - R22
      - The switching charge the model needs includes the gate feedthrough (21 fC at 64 LSB) that driver_cell subtracts.
      - The model's characterisation per weight as seen at the output; model against transistors within 3 dB.
-     - Not built: comes with the model. Pending (``model``).
+     - Done: ``tools/model_char.py`` takes each weight's delay, ramp and the charge beyond an ideal step on each output from the currents the outputs give the cell (gate feedthrough and tail included), on the circuit of ``driver_cell``; each cell's current and output conductance at DC on the drawn array; the loads' resistance and the outputs' capacitance. 64-LSB cell at tt: delay 985 ps after CLK falls, charges -9.5 and +4.3 fC on the taking and losing output (sim of 2026-12-23). Agreement with the transistors at 10.94 MHz: row ``model_agreement`` (``agree`` bench); figures in the README.
    * - R23
      - Two documentation folders with two review tables.
      - None needed.

@@ -123,6 +123,25 @@ def test_netlist_puts_sources_on_their_sites():
     assert lines[-1] == ".ends rivane_unit_array"
 
 
+def test_capacitors_summed_sorted_and_zero_ones_dropped():
+    # Magic's order and splitting change between extractions of one GDS; the netlist must not
+    magic = MAGIC.replace("C0 a b 1f\n", "C0 b a 0.25f\nC5 vbn a 0\n").replace(
+        "C2 a_1_2# vss 2f\n", "C2 a_1_2# vss 2f\nC7 a b 0.75f\n")
+    text, share, total = array_pex.netlist(SCHEMATIC, MESH, TECH, magic)
+    caps = [line.split() for line in text.splitlines() if line.startswith("c")]
+    # one capacitor a pair, the zero one between vbn and a gone, sorted by the pair's names
+    assert [c[1:3] for c in caps] == [["a", "b"], ["vbn", "vss"]]
+    assert float(caps[0][3]) == pytest.approx(1e-15)  # 0.25 + 0.75, not either alone
+    assert total == pytest.approx(503e-15)
+    reordered = "\n".join(reversed(magic.splitlines())) + "\n"
+    assert array_pex.netlist(SCHEMATIC, MESH, TECH, reordered)[0] == text
+
+
+def test_negative_capacitance_fails():
+    with pytest.raises(ValueError, match="negative"):
+        array_pex.netlist(SCHEMATIC, MESH, TECH, MAGIC.replace("C0 a b 1f", "C0 a b -1f"))
+
+
 def test_too_little_capacitance_fails():
     magic = MAGIC.replace("C2 a_1_2# vss 2f", "C2 a_1_2# vss 2p")
     with pytest.raises(ValueError, match="capacitance"):

@@ -107,6 +107,69 @@ def test_fourier_pwl_rejects_bad_input(t, v, t0, period, harmonics):
         measure.fourier_pwl(t, v, t0, period, harmonics)
 
 
+# fourier_pwl_clocked
+
+def clocked_waveform(seed=1, periods=64, clock=5e-9):
+    """Random values at five fixed offsets in each clock period, with a jump (two points at one time) in each."""
+    rng = np.random.default_rng(seed)
+    offsets = np.sort(rng.uniform(0, clock, 5))
+    t, v = [], []
+    for n in range(-1, periods + 2):
+        for k, o in enumerate(offsets):
+            t.append(n * clock + o)
+            v.append(rng.normal())
+            if k == 2:
+                t.append(n * clock + o)
+                v.append(rng.normal())
+    return np.array(t), np.array(v)
+
+
+def test_clocked_series_equals_the_piecewise_one():
+    t, v = clocked_waveform()
+    harmonics = np.arange(1, 150)  # beyond the 64 periods too, where the FFT wraps
+    for t0 in (0.0, 0.3e-9, t[7]):
+        plain = measure.fourier_pwl(t, v, t0, 64 * 5e-9, harmonics)
+        clocked = measure.fourier_pwl_clocked(t, v, t0, 5e-9, 64, harmonics)
+        assert np.max(np.abs(clocked - plain)) < 1e-8 * np.max(np.abs(plain))
+
+
+def test_clocked_series_of_linear_interpolated_sine_is_sinc_squared_exact():
+    t = np.arange(N + 1) * TS
+    v = np.append(samples(), samples()[0])
+    c = measure.fourier_pwl_clocked(t, v, 0.0, TS, N, [K0, 2 * K0])
+    expected = A / 2j * np.exp(1j * PHI) * np.sinc(K0 / N) ** 2
+    assert abs(c[0] - expected) < 1e-9 * A
+    assert abs(c[1]) < 1e-9 * A
+
+
+def test_clocked_sfdr_equals_the_plain_one_with_a_glitch():
+    # held samples with a 20 ps step late on every rising code: a spur the clocked sum must see as the plain one
+    levels = np.round(511.5 * np.sin(2 * np.pi * K0 * (np.arange(N) + 0.5) / N))
+    t, v = [], []
+    for n in range(-1, N + 1):
+        previous, level = levels[(n - 1) % N], levels[n % N]
+        late = 20e-12 if level > previous else 0.0
+        t += [n * TS + 100e-12, n * TS + 140e-12 + late]
+        v += [previous, level]
+    plain = measure.sfdr(np.array(t), np.array(v), 0.0, TS, N, K0)
+    clocked = measure.sfdr(np.array(t), np.array(v), 0.0, TS, N, K0, clocked=True)
+    assert clocked[0] == pytest.approx(plain[0], abs=1e-6)
+    assert clocked[1] == pytest.approx(plain[1], rel=1e-9)
+
+
+@pytest.mark.parametrize("harmonics, samples_, t0, message", [
+    ([0, 1], 64, 0.0, "positive"),
+    ([-1], 64, 0.0, "positive"),
+    ([1.5], 64, 0.0, "positive"),
+    ([1], 0, 0.0, "samples"),
+    ([1], 64, 1e-6, "not covered"),
+])
+def test_clocked_series_refuses_bad_requests(harmonics, samples_, t0, message):
+    t, v = clocked_waveform()
+    with pytest.raises(ValueError, match=message):
+        measure.fourier_pwl_clocked(t, v, t0, 5e-9, samples_, harmonics)
+
+
 # sfdr
 
 @pytest.mark.parametrize("delay", [-7e-12, 0.0, 3e-12, 0.31e-9, 1.23e-9, 2.5e-9, 3.77e-9, 4.99e-9])

@@ -123,8 +123,13 @@ def read_schematic(text):
 
 
 def read_capacitance(text, ports):
-    """Magic's capacitances: (kept between ports, total) as lists of (a, b, farad)."""
-    kept, total = [], 0.0
+    """Magic's capacitances: (kept between ports, total); kept is a list of (a, b, farad).
+
+    Magic writes its capacitors in an order, and sometimes split, that changes from one extraction of the same
+    GDS to the next, and some at zero. A netlist that differs between builds takes ngspice down a different
+    step path, so the capacitors between one pair of ports are summed into one, zero ones dropped, and the
+    list sorted by the pair's names: the same GDS then always gives the same netlist."""
+    pairs, total = {}, 0.0
     for line in text.splitlines():
         words = line.split()
         if not words or words[0][0] not in "cC":
@@ -132,11 +137,17 @@ def read_capacitance(text, ports):
         if len(words) < 4:
             raise ValueError(f"capacitance line not understood: {line!r}")
         farad = value(words[3])
+        if farad < 0:
+            raise ValueError(f"a negative capacitance: {line!r}")
         total += farad
         if words[1] in ports and words[2] in ports and words[1] != words[2]:
-            kept.append((words[1], words[2], farad))
+            pair = tuple(sorted(words[1:3], key=ports.index))
+            pairs.setdefault(pair, []).append(farad)
     if total <= 0:
         raise ValueError("Magic's netlist holds no capacitance")
+    # summed in sorted order, so that the sum's last bits don't hang on Magic's order either
+    summed = {pair: sum(sorted(values)) for pair, values in pairs.items()}
+    kept = [(a, b, farad) for (a, b), farad in sorted(summed.items()) if farad > 0]
     return kept, total
 
 

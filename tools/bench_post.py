@@ -48,8 +48,8 @@ def expected_levels(mode, ftw=stimulus.FTW):
                      for c in stimulus.judged_cycles(mode)])
 
 
-def tone(folder, ftw=stimulus.FTW):
-    """SFDR, amplitude and sample error of the tone whose phase steps by ftw each clock."""
+def tone_figures(folder, ftw=stimulus.FTW):
+    """SFDR (dBc), amplitude (V) and sample error (LSB) of the tone whose phase steps by ftw each clock."""
     periods = stimulus.tone_cycles(ftw)
     t, v = measure.read_wrdata(folder / "tone.dat")[0]
     cycles = stimulus.judged_cycles("tone")
@@ -57,6 +57,12 @@ def tone(folder, ftw=stimulus.FTW):
     sfdr, amplitude = measure.sfdr(t, v, start, stimulus.PERIOD, stimulus.TONE_SAMPLES, periods)
     samples = levels_at(t, v, np.array([stimulus.output_time(c) for c in cycles]))
     error, _ = measure.sample_error(samples, expected_levels("tone", ftw))
+    return sfdr, amplitude, error
+
+
+def tone(folder, ftw=stimulus.FTW):
+    """Prints the tone's figures."""
+    sfdr, amplitude, error = tone_figures(folder, ftw)
     print(f"sfdr_dbc = {sfdr:.3f}")
     print(f"vpp_diff = {2 * amplitude:.5f}")
     print(f"sample_error_lsb = {error:.4f}")

@@ -115,11 +115,70 @@ def fourier_pwl(t, v, t0, period, harmonics):
     return out
 
 
-def sfdr(t, v, t0, clock_period, samples, cycles, fmax=None):
+OFFSET_GRID = 1e-15  # s: times within a clock period closer than this count as one offset in fourier_pwl_clocked
+
+
+def fourier_pwl_clocked(t, v, t0, clock_period, samples, harmonics):
+    """The coefficients of fourier_pwl over [t0, t0 + samples * clock_period], summed by clock period.
+
+    The same integral as fourier_pwl, taken by parts: each piece from a to b with slope m contributes
+    (v_b e_b - v_a e_a) / (-j w) - m (e_b - e_a) / (-j w)^2, e = exp(-j w (t - t0)). Every end point sits at an
+    offset o within its clock period n, and exp(-j w_k (n Tc + o)) = exp(-j w_k o) exp(-j 2 pi k n / samples), so
+    the terms of one offset over all periods are one FFT. A waveform whose points keep fixed offsets from the
+    clock (a model's events) then costs one FFT an offset instead of points times harmonics; offsets within
+    OFFSET_GRID are taken as one (a phase error under 1e-6 rad at 100 MHz). Harmonics must be positive."""
+    t, v = _waveform(t, v)
+    clock_period = _positive(clock_period, "clock_period")
+    if int(samples) != samples or samples < 1:
+        raise ValueError(f"samples must be a positive integer, got {samples}")
+    samples = int(samples)
+    period = samples * clock_period
+    if not math.isfinite(t0):
+        raise ValueError(f"t0 must be finite, got {t0}")
+    k = np.atleast_1d(np.asarray(harmonics, dtype=float))
+    if k.ndim != 1 or k.size == 0 or not np.all(np.isfinite(k)) or np.any(k != np.round(k)) or np.any(k < 1):
+        raise ValueError("harmonics must be a non-empty list of positive integers")
+    t1 = t0 + period
+    slack = WINDOW_SLACK * period
+    if t0 < t[0] - slack or t1 > t[-1] + slack:
+        raise ValueError(f"window [{t0:.6g}, {t1:.6g}] is not covered by the data [{t[0]:.6g}, {t[-1]:.6g}]")
+    inside = (t > t0) & (t < t1)
+    tw = np.concatenate(([t0], t[inside], [t1])) - t0
+    vw = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    dt = np.diff(tw)
+    real = dt > 0  # a jump is two points at one time: a piece of no length, which adds nothing
+    a, b = tw[:-1][real], tw[1:][real]
+    va, vb = vw[:-1][real], vw[1:][real]
+    slope = (vb - va) / dt[real]
+    # at each end point, the factor of 1 / (-j w) and the factor of 1 / (-j w)^2
+    times = np.concatenate((a, b))
+    first = np.concatenate((-va, vb))
+    second = np.concatenate((slope, -slope))
+    n = np.floor(times / clock_period + 0.5 * OFFSET_GRID / clock_period).astype(np.int64)
+    offset = times - n * clock_period
+    keys = np.round(offset / OFFSET_GRID).astype(np.int64)
+    groups, index = np.unique(keys, return_inverse=True)
+    kk = k.astype(np.int64)
+    omega = 2 * np.pi * k / period
+    out = np.zeros(k.size, dtype=complex)
+    for g in range(groups.size):
+        pick = index == g
+        where = n[pick] % samples
+        seq1 = np.bincount(where, weights=first[pick], minlength=samples)
+        seq2 = np.bincount(where, weights=second[pick], minlength=samples)
+        f1 = np.fft.fft(seq1)[kk % samples]
+        f2 = np.fft.fft(seq2)[kk % samples]
+        o = float(np.mean(offset[pick]))
+        out += np.exp(-1j * omega * o) * (f1 / (-1j * omega) + f2 / (-1j * omega) ** 2)
+    return out / period
+
+
+def sfdr(t, v, t0, clock_period, samples, cycles, fmax=None, clocked=False):
     """SFDR in dBc and fundamental amplitude over a window of `samples` clock periods from t0.
 
     The fundamental is harmonic `cycles` of the window; spurs are all other harmonics from 1 to fmax (default half
-    the clock rate), DC excluded.
+    the clock rate), DC excluded. clocked=True takes the same series through fourier_pwl_clocked, for waveforms
+    whose points sit at fixed offsets from the clock.
     """
     clock_period = _positive(clock_period, "clock_period")
     if int(samples) != samples or samples < 2:
@@ -131,7 +190,11 @@ def sfdr(t, v, t0, clock_period, samples, cycles, fmax=None):
         raise ValueError(f"cycles must be an integer from 1 to {top}, got {cycles}")
     if top < 2:
         raise ValueError("no spur harmonic below fmax")
-    c = fourier_pwl(t, v, t0, period, np.arange(1, top + 1))
+    harmonics = np.arange(1, top + 1)
+    if clocked:
+        c = fourier_pwl_clocked(t, v, t0, clock_period, int(samples), harmonics)
+    else:
+        c = fourier_pwl(t, v, t0, period, harmonics)
     mag = np.abs(c)
     fund = mag[int(cycles) - 1]
     if fund <= NEGLIGIBLE * np.max(np.abs(v)):

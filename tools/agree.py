@@ -1,0 +1,96 @@
+"""The agree bench: the tone at 10.94 MHz on transistors and on the real-number model at the same stimulus, both
+from scratch at the run's corner, and the difference of their SFDR.
+
+Side by side, one thread each: the whole macro in ngspice with the tone deck of benches/tone.sp (the decode in
+Icarus through d_cosim, the extracted array where the sign-off has one), and the model's characterisation
+(tools/model_char.py) followed by the model at phase increment 56 over the tone's 128 samples. The tone is
+periodic in 128 samples, so both windows hold the same 7 cycles. Prints transistor_sfdr_dbc, model_sfdr_dbc and
+sfdr_delta_db (the absolute difference).
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench_post  # noqa: E402
+import dcsweep  # noqa: E402
+import model_char  # noqa: E402
+import model_run  # noqa: E402
+import stimulus  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+TONE_BENCH = ROOT / "benches" / "tone.sp"
+
+
+def tone_deck(folder, header, netlist, stdcells, bench_text):
+    """The tone deck with the sign-off's header and cells in place of the deck bench's own includes."""
+    lines = bench_text.splitlines()
+    start = next((k for k, line in enumerate(lines) if line.startswith(".option")), None)
+    if start is None:
+        raise ValueError(f"{TONE_BENCH.name} has no .option line")
+    # the comment block above .option stays with it
+    while start > 0 and lines[start - 1].startswith("*"):
+        start -= 1
+    return "\n".join([
+        "rivane agree bench: the tone on transistors, FTW 56, 128 samples at 200 MS/s",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{stdcells}"',
+        f'.model stimulus d_source(input_file="{ROOT}/build/stim/tone.txt")',
+        f'.include "{ROOT}/benches/macro_bench.spice"',
+        f'.include "{folder}/rivane_decode_rtl.spice"',
+        "",
+        *lines[start:],
+    ]) + "\n"
+
+
+def decode_loaded(log):
+    """A decode that Icarus could not load leaves the drivers' inputs still and the tone a flat line, which would
+    read as a figure: the run fails instead."""
+    text = Path(log).read_text(errors="replace")
+    for sign in ("Unable to open input file", "mismatched XSPICE/co-simulator"):
+        if sign in text:
+            raise ValueError(f"the decode did not run in the transistor tone: '{sign}' in {Path(log).name}")
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        corner, seed = os.environ.get("SIGNOFF_CORNER", "tt"), os.environ.get("SIGNOFF_SEED", "").strip()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+        stdcells = f"{os.environ['PDK_ROOT']}/{model_char.STDCELLS}"
+    except (KeyError, ValueError) as error:
+        print(f"error: the sign-off's environment is incomplete: {error}", file=sys.stderr)
+        return 1
+    try:
+        # the decode's view names its Icarus build relative to the run folder, so the tone runs there
+        dcsweep.view(folder)
+        (folder / "tone.sp").write_text(tone_deck(folder, header, netlist, stdcells, TONE_BENCH.read_text()))
+        log = open(folder / "run.log", "w")
+        transistors = subprocess.Popen(["ngspice", "-b", "tone.sp"], cwd=folder, stdout=log, stderr=log)
+        text, _ = model_char.characterise(folder, header, netlist, corner, seed, vdd, vddd)
+        (folder / "model.params").write_text(text)
+        model = model_run.sfdr_of(folder / "model.params", [stimulus.FTW], folder / "model",
+                                  samples=stimulus.TONE_SAMPLES, vdda=vdd)[stimulus.FTW]
+        if transistors.wait():
+            raise ValueError("the transistor tone's ngspice run failed; see run.log")
+        log.close()
+        decode_loaded(folder / "run.log")
+        bench_post.operating_point_converged(folder)
+        bench_post.transient_ran_through(folder)
+        sfdr, _, _ = bench_post.tone_figures(folder)
+    except (OSError, ValueError, RuntimeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"transistor_sfdr_dbc = {sfdr:.3f}")
+    print(f"model_sfdr_dbc = {model:.3f}")
+    print(f"sfdr_delta_db = {abs(model - sfdr):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,370 @@
+"""The model bench: block simulations at the run's corner and mismatch sample give the real-number model
+(model/rivane_dac.sv) its parameters, then the model plays every tone up to 40 MHz.
+
+Two ngspice runs, each through the sign-off's header and cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
+
+- cells.sp, at DC: the bias, the unit array (its extracted netlist where the sign-off has one) and the 39 cells,
+  each cell's two drains on their own zero-volt sources, the outputs held at VREF. A DC sweep of the held output
+  by +-50 mV gives each cell's current and its output conductance; an AC run at 100 MHz gives the capacitance
+  that the cells and the load hang on each output, and the load's resistance comes from its own instance held
+  0.1 V under VDDA. At DC a driver holds its switch gates at VDDA (through its pull-up, drawing nothing) and at
+  VSS, so the gates are tied there.
+- edges.sp, a transient: the circuit of benches/driver_cell.sp (one driver and cell of every weight, 0.5 to 64
+  LSB, on the real load with the rest of the array held at mid-scale). For each weight and both edges, the
+  current each output takes from the cell after CLK falls gives the delay (mean 50% point of the side that takes
+  the current and the side that loses it), the ramp (10 to 90% time over 0.8) and the charge beyond an ideal
+  step at that delay on either side, gate feedthrough included: the charge the output sees.
+
+The parameter file joins each cell's own current and conductance with its weight's delay, ramp and charges;
+tools/model_run.py then runs the model and prints sfdr_min_dbc and the increment where it is worst.
+"""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import rivane_table  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+EDGE_BENCH = ROOT / "benches" / "driver_cell.sp"
+WAKE_BENCH = ROOT / "benches" / "bias_wake.sp"
+WEIGHT_TAGS = {0.5: "05", 1: "1", 2: "2", 4: "4", 6: "6", 8: "8", 16: "16", 32: "32", 64: "64"}
+VREF_DROP = 0.11  # V under VDDA: the outputs at mid-scale, 1.023 mA on about 108 ohm
+DC_STEP = 0.05  # V either side of VREF for the output conductance
+LOAD_DROP = 0.1  # V across the load instance for its resistance
+C_BENCH = 1e-12  # F per output, the 1 pF of every bench
+AC_FREQ = 100e6
+EDGES = (23e-9, 33e-9)  # CLK falls after these times with the data at 1 (to OUTP), then at 0 (to OUTN)
+SETTLED = (3.0e-9, 4.0e-9)  # after CLK falls: the window whose mean is the settled current
+BEFORE = (-1.0e-9, -0.1e-9)  # before CLK falls: the window whose mean is the current before the edge
+
+
+def cell_names():
+    return list(rivane_table.CONTROL_NAMES)
+
+
+def cells_deck(header, netlist, vdd, vref):
+    """The DC and AC deck of every cell's current, conductance and output capacitance."""
+    names, weights = cell_names(), rivane_table.WEIGHTS
+    cells = []
+    for name, weight in zip(names, weights):
+        cells.append(f"xc_{name} {name} vbc vdda 0 op_{name} on_{name} 0 rivane_cell units={weight:g}")
+        cells.append(f"vop_{name} outp op_{name} 0")
+        cells.append(f"von_{name} outn on_{name} 0")
+    currents = " ".join(f"i(vop_{n})" for n in names)
+    return f"""rivane model characterisation: each cell's current and output conductance at DC
+.include "{header}"
+.include "{netlist}"
+
+* SUPPLY AND REFERENCE
+vdda vdda 0 {vdd}
+* 50 uA pushed into IREF from the reference's own supply, with its output impedance
+iref 0 iref 50u
+rref iref 0 1meg
+cref iref 0 1p
+xb iref 0 vbn vbc vdda 0 rivane_bias
+
+* EVERY SOURCE AND CELL; GATES AS THE DRIVERS HOLD THEM AT DC (EACH CELL ON OUTP)
+xarray vbn 0 {' '.join(names)} rivane_unit_array
+{chr(10).join(cells)}
+voutp outp 0 dc {vref:.6f} ac 1
+voutn outn 0 dc {vref:.6f} ac 0
+
+* THE LOAD, EACH SIDE HELD {LOAD_DROP} V UNDER VDDA
+xl vdda lp ln 0 rivane_load
+vlp lp 0 dc {vdd - LOAD_DROP:.6f} ac 1
+vln ln 0 dc {vdd - LOAD_DROP:.6f} ac 0
+
+.option reltol=1e-6 abstol=1e-15 vntol=1e-9
+.control
+set num_threads=1
+set numdgt=12
+dc voutp {vref - DC_STEP:.6f} {vref + DC_STEP:.6f} {DC_STEP:.6f}
+wrdata cells_dc.dat {currents} i(vlp) i(vln)
+ac lin 1 {AC_FREQ:g} {AC_FREQ:g}
+let yp = i(voutp)
+let ylp = i(vlp)
+print imag(yp) real(ylp) imag(ylp) > cells_acp.txt
+alter voutp ac = 0
+alter voutn ac = 1
+alter vlp ac = 0
+alter vln ac = 1
+ac lin 1 {AC_FREQ:g} {AC_FREQ:g}
+let yn = i(voutn)
+let yln = i(vln)
+print imag(yn) real(yln) imag(yln) > cells_acn.txt
+.endc
+.end
+"""
+
+
+def edges_deck(header, netlist, stdcells, bench_text):
+    """The transient of benches/driver_cell.sp's circuit, writing the currents each output takes from each cell."""
+    lines = bench_text.splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.lower().startswith((".option", ".control", ".end")):
+            break
+        body.append(line)
+    if not any(line.startswith("xd64 ") for line in body):
+        raise ValueError(f"{EDGE_BENCH.name} holds no driver of 64 LSB")
+    vectors = " ".join(f"i(vop{t}) i(von{t})" for t in WEIGHT_TAGS.values())
+    return f"""rivane model characterisation: delay, ramp and charge of each weight's edges at the outputs
+.include "{header}"
+.include "{netlist}"
+.include "{stdcells}"
+{chr(10).join(body)}
+.option method=gear
+.control
+set num_threads=1
+set numdgt=12
+save v(clk) {vectors}
+tran 10p 38n
+wrdata edges.dat v(clk) {vectors}
+.endc
+.end
+"""
+
+
+def wake_deck(header, netlist, bench_text):
+    """benches/bias_wake.sp as it stands (PD released into the bias, the array, the 39 cells and the load), with
+    the sign-off's header and cells."""
+    lines = bench_text.splitlines()
+    if not any(line.startswith('echo "t_wake_us') for line in lines):
+        raise ValueError(f"{WAKE_BENCH.name} prints no t_wake_us")
+    return "\n".join([f"rivane model characterisation: wake-up of the bias and the array ({WAKE_BENCH.name})",
+                      f'.include "{header}"', f'.include "{netlist}"', *lines[1:]]) + "\n"
+
+
+def read_wake(path):
+    """The wake-up time (s) that the wake deck printed."""
+    for line in Path(path).read_text(errors="replace").splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() == "t_wake_us":
+            try:
+                value = float(words[1]) * 1e-6
+            except ValueError:
+                raise ValueError(f"{path}: not a number: {line!r}") from None
+            if not value > 0:
+                raise ValueError(f"{path}: the wake-up time is {value:.4g} s")
+            return value
+    raise ValueError(f"{path}: no t_wake_us")
+
+
+def read_cells_dc(path, names):
+    """Each cell's current at VREF and its conductance, and the load's two resistances, from the DC sweep."""
+    pairs = measure.read_wrdata(path)
+    if len(pairs) != len(names) + 2:
+        raise ValueError(f"{path}: {len(pairs)} vectors, expected {len(names) + 2}")
+    cells = {}
+    for name, (v, i) in zip(names, pairs):
+        if v.size != 3:
+            raise ValueError(f"{path}: {v.size} sweep points, expected 3")
+        if not i[1] > 0:
+            raise ValueError(f"cell {name} draws {i[1]:.4g} A at VREF")
+        cells[name] = (float(i[1]), float((i[2] - i[0]) / (v[2] - v[0])))
+    loads = []
+    for _, i in pairs[-2:]:
+        # the load's current leaves it into its holding source's positive terminal
+        if not i[1] > 0:
+            raise ValueError(f"{path}: the load carries {i[1]:.4g} A the wrong way")
+        loads.append(LOAD_DROP / float(i[1]))
+    return cells, loads
+
+
+def read_ac(path, names):
+    """The values an ngspice 'print' of one AC point wrote as 'name = number' lines, in the order of names."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() in names:
+            try:
+                values[words[0].strip()] = float(words[1])
+            except ValueError:
+                raise ValueError(f"{path}: not a number: {line!r}") from None
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise ValueError(f"{path}: no value of {', '.join(missing)}")
+    return [values[n] for n in names]
+
+
+def crossing(t, x, level, start, rising):
+    """First time after start at which x crosses level in the given direction, interpolated."""
+    after = t >= start
+    tt, xx = t[after], x[after]
+    above = xx >= level if rising else xx <= level
+    hits = np.nonzero(above[1:] & ~above[:-1])[0]
+    if hits.size == 0:
+        raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} after {start:.4g} s")
+    k = hits[0]
+    return float(tt[k] + (level - xx[k]) * (tt[k + 1] - tt[k]) / (xx[k + 1] - xx[k]))
+
+
+def window_mean(t, x, a, b):
+    inside = (t >= a) & (t <= b)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two points in [{a:.4g}, {b:.4g}] s")
+    return float(np.trapezoid(x[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def integral(t, x, a, b):
+    inside = (t >= a) & (t <= b)
+    tt = np.concatenate(([a], t[inside], [b]))
+    xx = np.concatenate(([np.interp(a, t, x)], x[inside], [np.interp(b, t, x)]))
+    return float(np.trapezoid(xx, tt))
+
+
+def edge_figures(t, clk, i_on, i_off, t_after, vddd):
+    """One edge of one cell: CLK fall time, and for the side taking the current and the side losing it the
+    50% time, 10-90% time, and the currents before and after."""
+    t_fall = crossing(t, clk, vddd / 2, t_after, rising=False)
+    out = {"t_fall": t_fall}
+    for side, i, rising in (("on", i_on, True), ("off", i_off, False)):
+        before = window_mean(t, i, t_fall + BEFORE[0], t_fall + BEFORE[1])
+        after = window_mean(t, i, t_fall + SETTLED[0], t_fall + SETTLED[1])
+        step = after - before
+        if (step > 0) != rising or abs(step) == 0:
+            raise ValueError(f"the {side} side's current moves the wrong way ({step:.4g} A)")
+        x = (i - before) / step
+        t50 = crossing(t, x, 0.5, t_fall, rising=True)
+        t10 = crossing(t, x, 0.1, t_fall, rising=True)
+        t90 = crossing(t, x, 0.9, t_fall, rising=True)
+        out[side] = {"before": before, "after": after, "t50": t50, "ramp": (t90 - t10) / 0.8}
+    return out
+
+
+def charge(t, i, before, after, t_step, a, b):
+    """Charge beyond an ideal step from `before` to `after` at t_step, over [a, b]."""
+    ideal = before * (t_step - a) + after * (b - t_step)
+    return integral(t, i, a, b) - ideal
+
+
+def weight_figures(t, clk, i_p, i_n, vddd):
+    """Delay, ramp and the two charges of one weight, from its edge to OUTP and its edge to OUTN."""
+    edges = [edge_figures(t, clk, i_p, i_n, EDGES[0], vddd), edge_figures(t, clk, i_n, i_p, EDGES[1], vddd)]
+    delays = [e[s]["t50"] - e["t_fall"] for e in edges for s in ("on", "off")]
+    delay = float(np.mean(delays))
+    ramp = float(np.mean([e[s]["ramp"] for e in edges for s in ("on", "off")]))
+    q_on, q_off = [], []
+    for e, (i_take, i_lose) in zip(edges, ((i_p, i_n), (i_n, i_p))):
+        a, b = e["t_fall"] + BEFORE[0], e["t_fall"] + SETTLED[1]
+        t_step = e["t_fall"] + delay
+        q_on.append(charge(t, i_take, e["on"]["before"], e["on"]["after"], t_step, a, b))
+        q_off.append(charge(t, i_lose, e["off"]["before"], e["off"]["after"], t_step, a, b))
+    return {"delay": delay, "ramp": ramp, "q_on": float(np.mean(q_on)), "q_off": float(np.mean(q_off)),
+            "delay_spread": float(max(delays) - min(delays))}
+
+
+def read_edges(path, vddd):
+    pairs = measure.read_wrdata(path)
+    if len(pairs) != 1 + 2 * len(WEIGHT_TAGS):
+        raise ValueError(f"{path}: {len(pairs)} vectors, expected {1 + 2 * len(WEIGHT_TAGS)}")
+    t, clk = pairs[0]
+    figures = {}
+    for k, weight in enumerate(WEIGHT_TAGS):
+        (_, i_p), (_, i_n) = pairs[1 + 2 * k], pairs[2 + 2 * k]
+        try:
+            figures[weight] = weight_figures(t, clk, i_p, i_n, vddd)
+        except ValueError as error:
+            raise ValueError(f"weight {weight:g}: {error}") from None
+    return figures
+
+
+def parameters(corner, seed, vdd, vref, cells, loads, c_out, edges, t_wake):
+    """The model's parameter file, as text."""
+    names, weights = cell_names(), rivane_table.WEIGHTS
+    # Each output carries, whatever the code, about half the cells' drains on and half off, so both see the mean
+    # of the all-on and all-off capacitance; the two loads differ by well under 1 %, a fraction of a picosecond
+    # of tau, so one tau for both keeps the model's ramps on shared instants (half the events to simulate).
+    tau = [float(np.mean(loads) * np.mean(c_out))] * 2
+    lines = [
+        "# rivane model parameters: written by tools/model_char.py from block simulations; do not edit",
+        f"corner {corner}",
+        *([f"seed {seed}"] if seed else []),
+        f"source transistors at {corner}, VDDA {vdd:g} V, " + (f"mismatch seed {seed}" if seed else "no mismatch"),
+        f"vref {vref:.6g}",
+        "iref 5e-05",
+        f"rload_p {loads[0]:.6g}",
+        f"rload_n {loads[1]:.6g}",
+        f"tau_p {tau[0]:.6g}",
+        f"tau_n {tau[1]:.6g}",
+        f"t_wake {t_wake:.6g}",
+        "# name weight current(A) conductance(S) delay(s) ramp(s) q_on(C) q_off(C)",
+    ]
+    for name, weight in zip(names, weights):
+        current, conductance = cells[name]
+        e = edges[weight]
+        lines.append(f"cell {name} {weight:g} {current:.8e} {conductance:.4e} {e['delay']:.5e} {e['ramp']:.5e} "
+                     f"{e['q_on']:.4e} {e['q_off']:.4e}")
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder, deck_name):
+    with open(folder / (deck_name + ".log"), "w") as log:
+        code = subprocess.run(["ngspice", "-b", deck_name + ".sp"], cwd=folder, stdout=log, stderr=log).returncode
+    text = (folder / (deck_name + ".log")).read_text(errors="replace")
+    if code or "Timestep too small" in text or "doAnalyses" in text:
+        raise ValueError(f"the ngspice run {deck_name}.sp failed; see {deck_name}.log")
+
+
+def characterise(folder, header, netlist, corner, seed, vdd, vddd):
+    vref = vdd - VREF_DROP
+    (folder / "cells.sp").write_text(cells_deck(header, netlist, vdd, vref))
+    stdcells = f"{os.environ['PDK_ROOT']}/{STDCELLS}"
+    (folder / "edges.sp").write_text(edges_deck(header, netlist, stdcells, EDGE_BENCH.read_text()))
+    (folder / "wake.sp").write_text(wake_deck(header, netlist, WAKE_BENCH.read_text()))
+    run_ngspice(folder, "cells")
+    run_ngspice(folder, "wake")
+    run_ngspice(folder, "edges")
+    cells, loads = read_cells_dc(folder / "cells_dc.dat", cell_names())
+    c_out = []
+    for side in ("p", "n"):
+        # a holding source's current is the admittance it drives, negated
+        y_out, _, y_load = read_ac(folder / f"cells_ac{side}.txt",
+                                   [f"imag(y{side})", f"real(yl{side})", f"imag(yl{side})"])
+        c = -(y_out + y_load) / (2 * math.pi * AC_FREQ)
+        if not c > 0:
+            raise ValueError(f"the output {side} shows {c:.4g} F")
+        c_out.append(c + C_BENCH)
+    edges = read_edges(folder / "edges.dat", vddd)
+    t_wake = read_wake(folder / "wake.log")
+    return parameters(corner, seed, vdd, vref, cells, loads, c_out, edges, t_wake), edges
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--increments", default="1-204", help="phase increments of the tones (default 1-204)")
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        corner, seed = os.environ.get("SIGNOFF_CORNER", "tt"), os.environ.get("SIGNOFF_SEED", "").strip()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+    except (KeyError, ValueError) as error:
+        print(f"error: the sign-off's environment is incomplete: {error}", file=sys.stderr)
+        return 1
+    try:
+        text, edges = characterise(folder, header, netlist, corner, seed, vdd, vddd)
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    (folder / "model.params").write_text(text)
+    for weight, e in edges.items():
+        print(f"# weight {weight:g}: delay {e['delay'] * 1e12:.1f} ps, ramp {e['ramp'] * 1e12:.1f} ps, "
+              f"charge {e['q_on'] * 1e15:.2f} / {e['q_off'] * 1e15:.2f} fC, edges {e['delay_spread'] * 1e12:.1f} ps apart")
+    run = subprocess.run([sys.executable, str(ROOT / "tools" / "model_run.py"), str(folder / "model.params"),
+                          "--increments", args.increments, "--out", str(folder / "model"), "--vdda", f"{vdd:g}"])
+    return run.returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -39,6 +39,7 @@ PHASE[9:0] -> [decode, SystemVerilog: fold, table, thermometer, partial products
 | load | `spice/rivane_load.spice` | rppd, W = 4 um, L = 1.275 um, 100 ohm per side at typical |
 | levels above | `spice/rivane_offset_dac.spice`, `spice/rivane_vernier.spice`, `spice/rivane_top.spice` | 20 and 19 driver-cell pairs, the macro |
 | decode | `rtl/rivane_decode.sv` | phase register, fold, segment table, thermometer, partial products, sign complement, output register |
+| real-number model | `model/rivane_dac.sv` | the macro's ports and its own decode, each of the 39 cells' current, output conductance, delay, ramp and switching charge as seen at the outputs, the loads' RC, PD and wake-up, from a parameter file that `tools/model_char.py` writes from block simulations at one corner and mismatch sample; Icarus runs it |
 
 ## Results
 
@@ -177,6 +178,9 @@ builds, runs the tests and signs off every configuration in `signoff/`.
 | `make offset-inl-full` | every offset code 0 to 959 at tt beside offset_inl, both without mismatch, into `doc/records.md` (about 2.5 hours) |
 | `make offset-inl-yield` | offset_inl at tt with 200 seeds, yield and worst margin into `doc/records.md` (about 19 CPU-hours) |
 | `make sim BENCH=name CORNER=ss_cold` | any bench of `signoff/rivane.toml` at one corner |
+| `make model` | the model's characterisation at `CORNER` without mismatch and every tone from increment 1 to 204 (about 4 minutes) |
+| `make model-ideal` | the model on ideal parameters: the table's own spectrum, 64.5 dBc worst at increment 64 |
+| `make datasheet RUN_NAME="..."` | `doc/datasheet.md`'s electrical table and curves from the sign-off run in `build/signoff/rivane`, with the README's plots |
 | `make logic` | self-checking decode bench and reset test in Icarus |
 | `make test` | pytest over the measurement code, table and converters |
 | `make signoff` | `signoff run` on every configuration |
@@ -189,9 +193,10 @@ builds, runs the tests and signs off every configuration in `signoff/`.
 | `spice/` | one subcircuit a block: bias, unit array, cell, driver, clock buffer, load, and the levels above |
 | `layout/` | the unit array's Magic script and its PNG renderer |
 | `rtl/` | the decode, its generated table and the co-simulation wrapper |
+| `model/` | the real-number model and its tone bench |
 | `tb/` | the decode's self-checking bench |
 | `benches/` | ngspice decks run by `signoff` |
-| `tools/` | table generator, stimulus, measurement code, gate-netlist converter, the array's netlist as drawn, recorders of the runs made outside CI |
+| `tools/` | table generator, stimulus, measurement code, gate-netlist converter, the array's netlist as drawn, the model's characterisation and runner, the agree bench, the datasheet's generator, recorders of the runs made outside CI |
 | `signoff/` | the locked limits, the project's configuration and `pending` |
-| `doc/` | review table, design notes, records of the runs made outside CI (`tones.md`, `crossings.md`, `records.md`), plots |
+| `doc/` | datasheet, review table, design notes, records of the runs made outside CI (`tones.md`, `crossings.md`, `records.md`), plots |
 | `tests/` | pytest suites, `cases/` for inputs the project writes, `faults/` for planted bugs |

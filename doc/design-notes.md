@@ -92,7 +92,16 @@ Figures are from the schematic at the corner named.
   same deck at reltol 1e-4 had run through on the netlist of another `make layout-pex`: Magic's coupling
   capacitors come out in another order and split between builds (the totals agree), which moves the solver's
   path. At reltol 1e-5 the deck did not finish in the bench's 30 minutes on a loaded machine (sim of
-  2026-12-23), so it stays at 1e-4; the stop is not mended yet.
+  2026-12-23), so it stays at 1e-4.
+- Array's netlist, every build: `tools/array_pex.py` now sums Magic's capacitors between each pair of ports into
+  one, drops those at zero and sorts them by the pair's names, so one GDS always gives one netlist (two builds of
+  2026-12-23 byte for byte the same, where Magic's own two netlists differed). On it the pd stop at ff_hot with
+  VDDD 1.32 V came back at 107.5 ns (node xbp9_low.net1), where the clock is stopped and the phase inputs still
+  toggle: it was the deck, not the build. Trials from the same run folder to 130 ns: abstol 1e-13 (default
+  1e-12) and a 1 ns step cap each ran past it in about 18.5 minutes; reltol 5e-5 had not got there by then. The
+  pd deck now runs at abstol 1e-13: both VDDD runs go through at ff_hot, 2.274 uA from VDDA, 0 unresolved
+  decode outputs (sim of 2026-12-23, extracted array); dcsweep at ss_cold (0.890 LSB, 0.111 LSB) and the
+  wake-up at the three corners (0.81, 0.81, 0.84 us) also run through on the deterministic netlist.
 
 ## Bias, unit array, cell and load
 
@@ -248,3 +257,32 @@ Figures are from the schematic at the corner named.
   rising one: 3.66 fC, but a 31 mV dip, 56 % more cascode charge and 19.6 ps of spread. Not kept.
 - driver_cell, tt (tail charge, third attempt): pull-down at 0.7, crossing at 1.149 V, which holds the tail: dip
   7.1 mV, cascode charge -5 %, 4.67 fC. Not kept. Now 4.77 fC with the kept driver (unmet, listed).
+- driver_cell, driver_arrival, driver_pd: the sources under the test cells and the held cells were fingers of
+  1.1 x 10 um, the array as first planned, while the array is drawn with 1.5 x 10 um fingers: every cell in
+  these benches ran at 0.73 of its current. It showed in the model's characterisation, whose edge currents came
+  out 27 % under the same cells' DC currents on the drawn array. The benches now carry the array's finger
+  (1.5 um, 0.51 pF of diffusion). At tt (sim of 2026-12-23, schematic): tail charge 4.00 fC (4.77 before),
+  crossing spread 8.52 ps (8.06), tail dip 20.3 mV (18.0), 64-LSB driver 9.96 uA, clock buffer 82.6 uA, arrival
+  shift 0.15 ps, driver power-down current 0.18 nA.
+
+## Real-number model
+
+- model, characterisation (sim of 2026-12-23, tt): the edge bench's currents came out 27 % under the same cells'
+  DC currents on the drawn array. The driver benches' sources were 1.1 um fingers (see the drivers' notes); they
+  are 1.5 um now, and the model's edges are taken on them.
+- model, characterisation: a 50 ps or 100 ps step cap in the edge transient (it runs at the 10 ps print step)
+  would halve its 2 minutes, but moved the per-weight delays by 25 to 30 ps and the 64-LSB charges by 15 to 25 %
+  against the run at 10 ps. Kept at 10 ps.
+- model, run time: the first whole sweep (increments 1 to 204, 1024 samples each) took 6.7 minutes a parameter
+  file: 205 s in Icarus for 10.3 million points and 187 s in the Fourier series (points times 512 harmonics).
+  The series is now summed clock period by clock period (`measure.fourier_pwl_clocked`: the model's points keep
+  fixed offsets from the clock, so the terms of one offset over all periods are one FFT; the same integral,
+  within 1e-8 of `fourier_pwl` in its tests), 1.6 s; and both outputs take one tau (the mean load on the mean of
+  the all-on and all-off capacitance; the loads differ by well under 1 %), which halves the model's events: 110 s
+  a sweep. A sample of the model bench now costs about 4 minutes: 2 minutes of edge transient and 2 of model.
+- model, planted driver fault: the first candidate, the driver's pull-up alone left unscaled, moved the 64-LSB
+  cells 77 ps late against the 0.5-LSB ones but only about 8 ps against the 32-LSB ones, and the model gave 62.9
+  dBc (tt, no mismatch): not a fault the model row sees. The sensitivity, from a parameter file of tt: the 64-LSB
+  cells 50 ps late give 56.7 dBc, 150 ps late 48.8 dBc (seven increments). The planted fault is now the driver's
+  whole scale typed as its fixed share (`sc = u0`): the 64-LSB cells about 400 ps late, 46.5 dBc at tt. A slip in
+  the trim's sign (64 + u0 + sc) gave 52.5 dBc.
