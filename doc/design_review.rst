@@ -22,7 +22,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R2
      - one driver for switch loads 128:1 apart
      - ``driver_cell``: row ``crossing_spread`` (<= 10 ps at tt)
-     - met at tt: 8.52 ps on the array's 1.5 um fingers (sim of 2026-12-23; 8.06 ps on the earlier 1.1 um fingers, CI run of 2026-12-22), 17.2 ps at ss_cold and 6.19 ps at ff_hot (the row is judged at tt). At the crossings it is 12.31 ps at tt, 85 C, 1.08 V and 15.98 ps at ss, 85 C (``doc/crossings.md``, listed under ``crossings``). The delays, ramps and charges per weight as seen at the outputs now feed the real-number model (``model`` bench): worst model SFDR to 40 MHz without mismatch 63.93 dBc at tt, 63.93 at ss_cold, 63.86 at ff_hot, and 61.5 and 63.2 dBc for two mismatch samples at tt (sims of 2026-12-23; the 10 samples a corner run in CI). The planted driver fault (the driver's scale without its switch width) puts the 64-LSB cells about 400 ps behind and gives 46.5 dBc; the row ``model_sfdr_nominal`` (>= 55 dBc at tt) catches it.
+     - met at tt: 8.52 ps on the array's 1.5 um fingers (sim of 2026-12-23; 8.06 ps on the earlier 1.1 um fingers, CI run of 2026-12-22), 17.2 ps at ss_cold and 6.19 ps at ff_hot (the row is judged at tt). At the crossings it is 12.95 ps at tt, 85 C, 1.08 V and 16.83 ps at ss, 85 C (``doc/crossings.md``, listed under ``crossings``). The delays, ramps and charges per weight as seen at the outputs now feed the real-number model (``model`` bench): worst model SFDR to 40 MHz over 10 mismatch samples a corner 61.5 to 64.6 dBc at tt, 57.0 to 64.3 at ss_cold, 61.3 to 64.2 at ff_hot, 63.9 dBc at tt without mismatch (row ``model_sfdr_40m``, >= 55, met; CI run of 2026-12-23, 08:06). The planted driver fault (the driver's scale without its switch width) puts the 64-LSB cells about 400 ps behind and gives 46.5 dBc; the row ``model_sfdr_nominal`` (>= 55 dBc at tt) catches it.
    * - R3
      - hand-off from the decode not retimed
      - ``driver_arrival``: data from -300 ps to +2 ns around CLK rising, row ``arrival_shift`` (<= 2 ps)
@@ -38,7 +38,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R6
      - the stack does not fit at ss_cold
      - ``headroom`` at the peak and zero codes: rows ``headroom_margin`` (>= 50 mV) and ``vbc_margin`` (>= 0)
-     - met at every corner, temperature and supply: least margin 53.1 mV at ss, 85 C, 1.08 V (``headroom_margin``, 18 points a corner, CI run of 2026-12-22); VBC at least 161 mV under VDDA - 0.15 V. The transient cascode margin of the 0.5-LSB cell in ``driver_cell`` stays positive (49 mV at ss, 85 C, 1.08 V; ``doc/crossings.md``).
+     - met at every corner, temperature and supply: least margin 53.1 mV at ss, 85 C, 1.08 V (``headroom_margin``, 18 points a corner, CI run of 2026-12-22); VBC at least 161 mV under VDDA - 0.15 V. The transient cascode margin of the 0.5-LSB cell in ``driver_cell`` stays positive (40.7 mV at ss, 85 C, 1.08 V on the 1.5 um fingers; ``doc/crossings.md``).
    * - R7
      - wake-up from IREF alone misses 2 us
      - PD-gated 0.4 mA VBN master; ``bias_wake`` with the VBN line at 1.3 times its estimate: row ``bias_wake`` (<= 1 us); whole-macro ``wakeup``
@@ -62,7 +62,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R12
      - power-down current does not close
      - PD header on drivers and clock buffer, gates held low, IREF shunted: ``driver_pd``, ``bias_wake``, ``pd`` at ff_hot
-     - driver 15.7 nA (worst weight), clock buffer 39.6 nA, bias 0.13 uA; whole macro on the extracted array 2.27 uA at ff_hot with VDDD 1.08 V (CI run of 2026-12-23, 02:11) and 2.27 uA with VDDD 1.32 V, clock stopped low and high (sim of 2026-12-23, ``make pd-bare-op``'s sequenced run); limit 5 uA. In that CI run the VDDD 1.32 V run stopped at 107.5 ns; the array's netlist is now the same on every build and the pd deck runs at abstol 1e-13, which goes through at both VDDD: 2.274 uA, 0 unresolved decode outputs (sim of 2026-12-23, extracted array; design notes).
+     - driver 15.7 nA (worst weight), clock buffer 39.6 nA, bias 0.13 uA; whole macro on the extracted array 2.27 uA at ff_hot with VDDD 1.08 V (CI run of 2026-12-23, 02:11) and 2.27 uA with VDDD 1.32 V, clock stopped low and high (sim of 2026-12-23, ``make pd-bare-op``'s sequenced run); limit 5 uA. In that CI run the VDDD 1.32 V run stopped at 107.5 ns; the array's netlist is now the same on every build and the pd deck runs at abstol 1e-13, which goes through at both VDDD: 2.274 uA, 0 unresolved decode outputs (CI run of 2026-12-23, 08:06, extracted array; design notes).
    * - R13
      - the power table did not add up
      - ``driver_cell`` (64-LSB driver, clock buffer), ``headroom`` (bias), ``power`` (tone VDDA plus the decode from OpenSTA)
@@ -82,7 +82,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R15
      - The full-scale current follows VDDA (26 %/V, 1.90 to 2.22 mA), so with wcs rppd at ff, 85 C, 1.32 V the amplitude reaches 0.479 V.
      - A DC row on the full-scale current within 3 % over supply and temperature; the rppd crossings through ``rsh_rppd``.
-     - Fixed on the schematic: self-cascode reference and PMOS mirrors, the VBN master cascoded at the array's VDS. ``full_scale_hold`` (1.94 to 2.06 mA, 18 points a corner): 1.977 to 2.041 mA. ``rsh_rppd`` set through ``at`` moves the load (headroom prints it: 91.7 ohm at 234 ohm/sq, 108.5 ohm at 286): swing 0.442 V at ff_hot with 286 ohm/sq and 0.364 V at ss_cold with 234 (rows ``rppd_wcs_swing``, ``rppd_bcs_swing``, 0.34 to 0.46 V); the switch keeps 42.1 mV at ff_hot with 286 ohm/sq against 50 (``rppd_wcs_headroom``, pending, one attempt).
+     - Fixed on the schematic: self-cascode reference and PMOS mirrors, the VBN master cascoded at the array's VDS. ``full_scale_hold`` (1.94 to 2.06 mA, 18 points a corner): 1.977 to 2.041 mA. ``rsh_rppd`` set through ``at`` moves the load (headroom prints it: 91.7 ohm at 234 ohm/sq, 108.5 ohm at 286): swing 0.442 V at ff_hot with 286 ohm/sq and 0.364 V at ss_cold with 234 (rows ``rppd_wcs_swing``, ``rppd_bcs_swing``, 0.34 to 0.46 V); the switch keeps 42.4 mV at ff_hot with 286 ohm/sq against 50 on the extracted array (``rppd_wcs_headroom``, pending): three recorded attempts, each trading it against the cascodes' margin at ss, 85 C, 1.08 V (design notes).
    * - R16
      - No row fails for a dead small cell (a dead 0.5-LSB cell gives 1.22 LSB of deviation, every row passes).
      - ``tone.sample_error_lsb`` <= 0.25 LSB at every corner, the dcsweep's worst level against the table's, a ratio row on a series 0.5-LSB pair, and a planted dead 0.5-LSB cell.
@@ -90,7 +90,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R17
      - CI is 2.6 times its aim (77 minutes on 8 cores) before half the parts exist.
      - A table of each bench's CPU and wall time from the final CI run; CI under 60 minutes.
-     - Power from a short deck (the tone's first 32 judged clocks, 3.99 mW). CI run of 2026-12-23 (02:11, commit 9ba8849): sign-off 4085 s for ``signoff/rivane.toml`` (68 minutes) and 71 minutes with the array's own configuration, over the 60-minute bound; per-bench wall times in the README. The crossing rows moved to the head of the project's rows still started at 37 and 44 minutes (design notes). Not met: pending (``ci_budget``).
+     - Power from a short deck (the tone's first 32 judged clocks, 3.99 mW). CI run of 2026-12-23 (08:06, commit acd7d02), with the model's 31 runs and the agree bench added: sign-off 5181 s for both configurations (86 minutes), the whole CI 87 minutes and 589 CPU minutes, over the 60-minute bound; per-bench wall times in the README. The crossing rows moved to the head of the project's rows did not start first (design notes). Not met: pending (``ci_budget``).
    * - R18
      - The transient stops with 'timestep too small' at ordinary conditions: tones at VDDA 1.32 V, a 39 MHz tone at ss_cold, offset_inl seeds 7, 11 and 20, the VDDA-high crossing.
      - All 20 offset_inl seeds; the crossing rows; ``make tones`` at several increments up to 40 MHz.
@@ -110,7 +110,7 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
    * - R22
      - The switching charge the model needs includes the gate feedthrough (21 fC at 64 LSB) that driver_cell subtracts.
      - The model's characterisation per weight as seen at the output; model against transistors within 3 dB.
-     - Done: ``tools/model_char.py`` takes each weight's delay, ramp and the charge beyond an ideal step on each output from the currents the outputs give the cell (gate feedthrough and tail included), on the circuit of ``driver_cell``; each cell's current and output conductance at DC on the drawn array; the loads' resistance and the outputs' capacitance. 64-LSB cell at tt: delay 985 ps after CLK falls, charges -9.5 and +4.3 fC on the taking and losing output (sim of 2026-12-23). Agreement with the transistors at 10.94 MHz: row ``model_agreement`` (``agree`` bench); figures in the README.
+     - Done: ``tools/model_char.py`` takes each weight's delay, ramp and the charge beyond an ideal step on each output from the currents the outputs give the cell (gate feedthrough and tail included), on the circuit of ``driver_cell``; each cell's current and output conductance at DC on the drawn array; the loads' resistance and the outputs' capacitance. 64-LSB cell at tt: delay 985 ps after CLK falls, charges -9.5 and +4.3 fC on the taking and losing output (sim of 2026-12-23). Agreement with the transistors at 10.94 MHz (``agree``, tt): model 68.18 dBc, transistors 66.77 dBc, 1.41 dB apart against 3 (row ``model_agreement``, met; CI run of 2026-12-23, 08:06).
    * - R23
      - Two documentation folders with two review tables.
      - None needed.

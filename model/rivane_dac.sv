@@ -78,28 +78,15 @@ module rivane_dac (
 
   // CELL NAMES AND WEIGHTS OF THE CONTROL WORD, MOST SIGNIFICANT FIRST
   // u1..u14 at 64 LSB, b5..b0, the vernier products v<k>_<i> at 2^(k+i-4) LSB for k + i >= 3, anc at 6 LSB.
-  // Vernier cell index (20..37) to its gain bit k and residue bit i, counted in the decode's order.
-  function automatic int vernier_k(input int index);
+  // Vernier cell index (20..37) to k * 4 + i, its gain bit k and residue bit i, counted in the decode's order.
+  function automatic int vernier_ki(input int index);
     int n, found;
     n = 20;
     found = 0;
     for (int k = 0; k < 6; k++)
       for (int i = 0; i < 4; i++)
         if (k + i >= 3) begin
-          if (n == index) found = k;
-          n++;
-        end
-    return found;
-  endfunction
-
-  function automatic int vernier_i(input int index);
-    int n, found;
-    n = 20;
-    found = 0;
-    for (int k = 0; k < 6; k++)
-      for (int i = 0; i < 4; i++)
-        if (k + i >= 3) begin
-          if (n == index) found = i;
+          if (n == index) found = k * 4 + i;
           n++;
         end
     return found;
@@ -108,14 +95,14 @@ module rivane_dac (
   function automatic string cell_name(input int index);
     if (index < 14) return $sformatf("u%0d", index + 1);
     if (index < 20) return $sformatf("b%0d", 19 - index);
-    if (index < 38) return $sformatf("v%0d_%0d", vernier_k(index), vernier_i(index));
+    if (index < 38) return $sformatf("v%0d_%0d", vernier_ki(index) / 4, vernier_ki(index) % 4);
     return "anc";
   endfunction
 
   function automatic real cell_weight(input int index);
     if (index < 14) return 64.0;
     if (index < 20) return 2.0 ** (19 - index);
-    if (index < 38) return 2.0 ** (vernier_k(index) + vernier_i(index) - 4);
+    if (index < 38) return 2.0 ** (vernier_ki(index) / 4 + vernier_ki(index) % 4 - 4);
     return 6.0;
   endfunction
 

@@ -317,3 +317,19 @@ def test_a_garbled_wake_waveform_fails(tmp_path):
     (run / "spec" / "wakeup" / "tt" / "wake.dat").write_text("0 0\n1e-9 zero\n")
     with pytest.raises(datasheet.DatasheetError, match="wake.dat:2"):
         generate(run, out)
+
+
+def test_a_reported_row_with_a_value_is_written_as_reported(tmp_path):
+    # a row with no limit that has a value: the sign-off calls it "measured"
+    run, out = make_run(tmp_path)
+    table = run / "spec" / "table.md"
+    table.write_text(table.read_text().replace(
+        "| Decode leakage in power-down | no limit |  | uA |  |  |  | not measured (stretch) |",
+        "| Decode leakage in power-down | no limit | 1.7938 | uA | ff_hot | 1.4691 | 1.7938 | measured on the schematic (stretch) |"))
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text() + "pd_logic_leakage,ff_hot vddd=1.08,1.4691,uA,schematic\n"
+                      "pd_logic_leakage,ff_hot,1.7938,uA,schematic\n")
+    generate(run, out)
+    line = table_line((out / "datasheet.md").read_text(), "pd_logic_leakage")
+    assert line[3] == "1.4691 (ff_hot vddd=1.08)" and line[5] == "1.7938 (ff_hot)"
+    assert line[8] == "reported; stretch row, gates nothing"

@@ -160,7 +160,7 @@ def test_clocked_sfdr_equals_the_plain_one_with_a_glitch():
 @pytest.mark.parametrize("harmonics, samples_, t0, message", [
     ([0, 1], 64, 0.0, "positive"),
     ([-1], 64, 0.0, "positive"),
-    ([1.5], 64, 0.0, "positive"),
+    ([1.5], 64, 0.0, "integers"),
     ([1], 0, 0.0, "samples"),
     ([1], 64, 1e-6, "not covered"),
 ])

@@ -145,3 +145,20 @@ def test_wake_time_is_read_in_seconds(tmp_path):
     path.write_text("t_wake_13_us = 1.1\n")
     with pytest.raises(ValueError, match="no t_wake_us"):
         model_char.read_wake(path)
+
+
+def test_signoff_run_reads_the_environment(monkeypatch, tmp_path):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "c.spice"),
+                        ("SIGNOFF_CORNER", "ss_cold"), ("SIGNOFF_SEED", "7"), ("SIGNOFF_VDD", "1.08"),
+                        ("SIGNOFF_VDDD", "1.32")):
+        monkeypatch.setenv(name, value)
+    run = model_char.signoff_run()
+    assert run == {"folder": tmp_path, "header": "h.spice", "netlist": "c.spice", "corner": "ss_cold", "seed": "7",
+                   "vdd": 1.08, "vddd": 1.32}
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    monkeypatch.delenv("SIGNOFF_VDDD")
+    run = model_char.signoff_run()
+    assert run["seed"] == "" and run["vddd"] == 1.08  # no mismatch; VDDD follows VDDA when the corner sets none
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(KeyError):
+        model_char.signoff_run()

@@ -57,22 +57,19 @@ def decode_loaded(log):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner, seed = os.environ.get("SIGNOFF_CORNER", "tt"), os.environ.get("SIGNOFF_SEED", "").strip()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+        run = model_char.signoff_run()
         stdcells = f"{os.environ['PDK_ROOT']}/{model_char.STDCELLS}"
     except (KeyError, ValueError) as error:
         print(f"error: the sign-off's environment is incomplete: {error}", file=sys.stderr)
         return 1
+    folder, header, netlist, vdd = run["folder"], run["header"], run["netlist"], run["vdd"]
     try:
         # the decode's view names its Icarus build relative to the run folder, so the tone runs there
         dcsweep.view(folder)
         (folder / "tone.sp").write_text(tone_deck(folder, header, netlist, stdcells, TONE_BENCH.read_text()))
         log = open(folder / "run.log", "w")
         transistors = subprocess.Popen(["ngspice", "-b", "tone.sp"], cwd=folder, stdout=log, stderr=log)
-        text, _ = model_char.characterise(folder, header, netlist, corner, seed, vdd, vddd)
+        text, _ = model_char.characterise(**run)
         (folder / "model.params").write_text(text)
         model = model_run.sfdr_of(folder / "model.params", [stimulus.FTW], folder / "model",
                                   samples=stimulus.TONE_SAMPLES, vdda=vdd)[stimulus.FTW]

@@ -53,7 +53,8 @@ LOGIC_BENCHES = {"logic": "decode RTL, Icarus", "flow": "routed decode, OpenROAD
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-STATUS = re.compile(r"^(?P<verdict>met|missed|not measured)(?: on the [a-z ]+?)?(?P<stretch> \(stretch\))?$")
+# "measured": a reported row with no limit
+STATUS = re.compile(r"^(?P<verdict>met|missed|not measured|measured)(?: on the [a-z ]+?)?(?P<stretch> \(stretch\))?$")
 TONES_HEADER = "| FTW | MHz | condition | SFDR dBc | Vpp diff V | sample error LSB | wall s | result |"
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:orange"}
@@ -181,7 +182,8 @@ def table_cells(line, where):
 
 
 def read_table(path):
-    """The run's table.md as a list of {row, limit, worst, unit, where, least, greatest, verdict, stretch}."""
+    """The run's table.md as a list of {row, limit, worst, unit, where, least, greatest, verdict, stretch}; the
+    verdict is met, missed, not measured, or measured (a reported row with no limit)."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -283,7 +285,7 @@ def join(rows, values, table, report):
             worst = entry["worst_value"]
             if not any(abs(worst - v) <= 1e-4 * max(abs(v), 1e-12) for _, _, v in found):
                 raise DatasheetError(f"{entry['line']}: worst {entry['worst']} of {row.name} is none of values.csv's")
-            result = "met" if entry["verdict"] == "met" else "not met"
+            result = {"met": "met", "measured": "reported"}.get(entry["verdict"], "not met")
         if row.stretch:
             result += "; stretch row, gates nothing"
         out.append((row, found, result))

@@ -83,11 +83,9 @@ def _piece_weights(x):
     return re0, im0, re1, im1
 
 
-def fourier_pwl(t, v, t0, period, harmonics):
-    """Complex Fourier coefficients c_k over [t0, t0 + period] of the piecewise-linear signal through (t, v).
-
-    The convention is c_k = (1/period) * integral of v exp(-j 2 pi k (t - t0) / period), so A cos is A/2 at k = +-1.
-    """
+def _window(t, v, t0, period, harmonics):
+    """The checked waveform cut to [t0, t0 + period] with its ends interpolated, times from t0, and the harmonics
+    as floats: (times, values, harmonics)."""
     t, v = _waveform(t, v)
     period = _positive(period, "period")
     if not math.isfinite(t0):
@@ -102,6 +100,16 @@ def fourier_pwl(t, v, t0, period, harmonics):
     inside = (t > t0) & (t < t1)
     tw = np.concatenate(([t0], t[inside], [t1])) - t0
     vw = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return tw, vw, k
+
+
+def fourier_pwl(t, v, t0, period, harmonics):
+    """Complex Fourier coefficients c_k over [t0, t0 + period] of the piecewise-linear signal through (t, v).
+
+    The convention is c_k = (1/period) * integral of v exp(-j 2 pi k (t - t0) / period), so A cos is A/2 at k = +-1.
+    """
+    period = _positive(period, "period")
+    tw, vw, k = _window(t, v, t0, period, harmonics)
     dt = np.diff(tw)
     va, vb, ta = vw[:-1], vw[1:], tw[:-1]
     step = np.exp(-2j * np.pi * ta / period)
@@ -127,24 +135,14 @@ def fourier_pwl_clocked(t, v, t0, clock_period, samples, harmonics):
     the terms of one offset over all periods are one FFT. A waveform whose points keep fixed offsets from the
     clock (a model's events) then costs one FFT an offset instead of points times harmonics; offsets within
     OFFSET_GRID are taken as one (a phase error under 1e-6 rad at 100 MHz). Harmonics must be positive."""
-    t, v = _waveform(t, v)
     clock_period = _positive(clock_period, "clock_period")
     if int(samples) != samples or samples < 1:
         raise ValueError(f"samples must be a positive integer, got {samples}")
     samples = int(samples)
     period = samples * clock_period
-    if not math.isfinite(t0):
-        raise ValueError(f"t0 must be finite, got {t0}")
-    k = np.atleast_1d(np.asarray(harmonics, dtype=float))
-    if k.ndim != 1 or k.size == 0 or not np.all(np.isfinite(k)) or np.any(k != np.round(k)) or np.any(k < 1):
+    tw, vw, k = _window(t, v, t0, period, harmonics)
+    if np.any(k < 1):
         raise ValueError("harmonics must be a non-empty list of positive integers")
-    t1 = t0 + period
-    slack = WINDOW_SLACK * period
-    if t0 < t[0] - slack or t1 > t[-1] + slack:
-        raise ValueError(f"window [{t0:.6g}, {t1:.6g}] is not covered by the data [{t[0]:.6g}, {t[-1]:.6g}]")
-    inside = (t > t0) & (t < t1)
-    tw = np.concatenate(([t0], t[inside], [t1])) - t0
-    vw = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
     dt = np.diff(tw)
     real = dt > 0  # a jump is two points at one time: a piece of no length, which adds nothing
     a, b = tw[:-1][real], tw[1:][real]

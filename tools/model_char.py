@@ -315,6 +315,16 @@ def run_ngspice(folder, deck_name):
         raise ValueError(f"the ngspice run {deck_name}.sp failed; see {deck_name}.log")
 
 
+def signoff_run():
+    """The run's folder, header, cells, corner, seed (empty without mismatch) and supplies, from the sign-off's
+    environment; a missing entry raises KeyError."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    return {"folder": Path(os.environ["SIGNOFF_DIR"]), "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"], "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+            "seed": os.environ.get("SIGNOFF_SEED", "").strip(), "vdd": vdd,
+            "vddd": float(os.environ.get("SIGNOFF_VDDD", vdd))}
+
+
 def characterise(folder, header, netlist, corner, seed, vdd, vddd):
     vref = vdd - VREF_DROP
     (folder / "cells.sp").write_text(cells_deck(header, netlist, vdd, vref))
@@ -344,16 +354,13 @@ def main(argv=None):
     parser.add_argument("--increments", default="1-204", help="phase increments of the tones (default 1-204)")
     args = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner, seed = os.environ.get("SIGNOFF_CORNER", "tt"), os.environ.get("SIGNOFF_SEED", "").strip()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+        run = signoff_run()
     except (KeyError, ValueError) as error:
         print(f"error: the sign-off's environment is incomplete: {error}", file=sys.stderr)
         return 1
+    folder, vdd = run["folder"], run["vdd"]
     try:
-        text, edges = characterise(folder, header, netlist, corner, seed, vdd, vddd)
+        text, edges = characterise(**run)
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -361,9 +368,9 @@ def main(argv=None):
     for weight, e in edges.items():
         print(f"# weight {weight:g}: delay {e['delay'] * 1e12:.1f} ps, ramp {e['ramp'] * 1e12:.1f} ps, "
               f"charge {e['q_on'] * 1e15:.2f} / {e['q_off'] * 1e15:.2f} fC, edges {e['delay_spread'] * 1e12:.1f} ps apart")
-    run = subprocess.run([sys.executable, str(ROOT / "tools" / "model_run.py"), str(folder / "model.params"),
-                          "--increments", args.increments, "--out", str(folder / "model"), "--vdda", f"{vdd:g}"])
-    return run.returncode
+    model = subprocess.run([sys.executable, str(ROOT / "tools" / "model_run.py"), str(folder / "model.params"),
+                            "--increments", args.increments, "--out", str(folder / "model"), "--vdda", f"{vdd:g}"])
+    return model.returncode
 
 
 if __name__ == "__main__":

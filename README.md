@@ -46,39 +46,43 @@ PHASE[9:0] -> [decode, SystemVerilog: fold, table, thermometer, partial products
 Each figure says what it simulated. "Extracted array" means the unit array as drawn (`make layout-pex`: its
 87 devices on the VSS mesh of the drawing, 460 resistors, with Magic's capacitance extraction of the GDS), every
 other block as kit transistors from its schematic, and the decode in the loop; "schematic" means no block from
-its layout. The whole-macro benches and the headroom and bias_wake benches simulate the extracted array; the
-driver benches hold no array. "CI run A" is the `.ci/run` of 2026-12-23 at 02:11 on a clean clone of commit
-9ba8849 (sign-off 4251 s); it ended SIGNOFF FAIL, because the wake-up at ss_cold and the power-down rows gave
-no value (below); the wake-up deck is mended, the pd deck's stop is not (listed as `pd_deck_stop`). The
-real-number model is not built. The full list of open items is `signoff/pending`.
+its layout; "model" means the real-number model (`model/rivane_dac.sv`) on parameters that the `model` bench
+takes from block simulations at the same corner and mismatch sample. The whole-macro benches and the headroom
+and bias_wake benches simulate the extracted array; the driver benches hold no array. "CI run C" is the
+`.ci/run` of 2026-12-23 at 08:06 on a clean clone of commit acd7d02 with an empty HOME: 87 minutes, SIGNOFF OPEN
+for `signoff/rivane.toml` (41 of 43 rows met; `tail_charge` and `rppd_wcs_headroom` open) and SIGNOFF PASS for
+`signoff/rivane_unit_array.toml`, all four planted faults caught. The full list of open items is
+`signoff/pending`; the datasheet (`doc/datasheet.md`) has every row with its least, typical and greatest value.
 
 | row | limit | tt | ss_cold | ff_hot | netlist, run |
 |---|---|---|---|---|---|
-| SFDR at 10.94 MHz (tone) | >= 50 dBc | 66.8 | 64.3 | 67.5 | extracted array, CI run A |
-| worst settled sample against the table (tone) | <= 2 LSB at tt; project row <= 0.25 at every corner | 0.080 | 0.094 | 0.073 | extracted array, CI run A |
-| differential amplitude (tone) | 0.34 to 0.46 V | 0.400 | 0.426 | 0.371 | extracted array, CI run A |
-| tone with VDDA 1.32 V, VDDD 1.08 V (function_vdda_high, sfdr_vdda_high) | <= 2 LSB, >= 50 dBc | | 0.079, 67.7 dBc | | extracted array, CI run A |
-| tone at ss, 85 C, 1.08 V (sfdr_ss_hot, sample_error_ss_hot) | >= 50 dBc, <= 0.25 LSB | | 63.1 dBc, 0.109 | | extracted array, CI run A |
-| deviation over 1024 codes (dcsweep) | <= 1.5 LSB (1 LSB stretch at tt) | 0.887 | 0.890 | 0.888 | extracted array, CI run A; the table alone gives 0.857 |
-| worst DC level against the table (dcsweep) | <= 0.25 LSB | 0.082 | 0.111 | 0.071 | extracted array, CI run A |
-| offset-DAC INL, 20 seeds (offset_inl) | <= 0.5 LSB | 0.288 (all 20 seeds, 0.111 to 0.288) | | | extracted array, vernier loaded, CI run A |
-| wake-up to 1 LSB (wakeup) | <= 2 us | | 0.81 | | extracted array, sim of 2026-12-23 with the mended deck; CI run A gave no value at ss_cold (operating point failed); schematic, CI of 2026-12-22: 0.80, 0.77, 0.84 |
-| power-down current, VDDA (pd) | <= 5 uA at ff_hot | | | 2.27 with VDDD 1.08 V (CI run A); 2.27 with VDDD 1.32 V (sim) | extracted array; CI run A stopped at 107.5 ns with VDDD 1.32 V |
-| decode current in power-down, VDDD (pd) | reported | | | 1.79 | extracted array, sim of 2026-12-23 (`make pd-bare-op`'s sequenced run) |
-| power at 200 MS/s (power, short deck) | <= 6 mW at tt | 3.99 | | | extracted array, CI run A (decode from OpenSTA) |
-| model SFDR to 40 MHz, model agreement | >= 55 dBc, <= 3 dB | | | | not built |
-| decode bench, reset test (logic) | 0 failures, 0 unknown | 0, 0 | | | CI run A |
-| routed decode (flow) | slack >= 0, 0 violations | setup 1.339 ns, hold 0.078 ns, 0 | | | CI run A |
+| SFDR at 10.94 MHz (tone) | >= 50 dBc | 66.8 | 64.3 | 67.5 | extracted array, CI run C |
+| worst settled sample against the table (tone) | <= 2 LSB at tt; project row <= 0.25 at every corner | 0.080 | 0.091 | 0.073 | extracted array, CI run C |
+| differential amplitude (tone) | 0.34 to 0.46 V | 0.400 | 0.426 | 0.371 | extracted array, CI run C |
+| tone with VDDA 1.32 V, VDDD 1.08 V (function_vdda_high, sfdr_vdda_high) | <= 2 LSB, >= 50 dBc | | 0.079, 67.7 dBc | | extracted array, CI run C |
+| tone at ss, 85 C, 1.08 V (sfdr_ss_hot, sample_error_ss_hot) | >= 50 dBc, <= 0.25 LSB | | 63.1 dBc, 0.109 | | extracted array, CI run C |
+| deviation over 1024 codes (dcsweep) | <= 1.5 LSB (1 LSB stretch at tt) | 0.887 | 0.890 | 0.888 | extracted array, CI run C; the table alone gives 0.857 |
+| worst DC level against the table (dcsweep) | <= 0.25 LSB | 0.082 | 0.112 | 0.071 | extracted array, CI run C |
+| offset-DAC INL, 20 seeds (offset_inl) | <= 0.5 LSB | 0.288 (all 20 seeds, 0.111 to 0.288) | | | extracted array, vernier loaded, CI run C |
+| wake-up to 1 LSB (wakeup) | <= 2 us | 0.81 | 0.81 | 0.84 | extracted array, CI run C |
+| power-down current, VDDA (pd) | <= 5 uA at ff_hot | | | 2.27 (VDDD 1.32 V and 1.08 V) | extracted array, CI run C |
+| decode current in power-down, VDDD (pd) | reported | | | 1.79 | extracted array, CI run C |
+| decode outputs unresolved in power-down (pd_latches) | 0 | | | 0 | extracted array, CI run C |
+| power at 200 MS/s (power, short deck) | <= 6 mW at tt | 3.99 | | | extracted array, CI run C (decode from OpenSTA) |
+| model SFDR to 40 MHz, 10 mismatch samples a corner (model) | >= 55 dBc | 61.5 to 64.6 | 57.0 to 64.3 | 61.3 to 64.2 | model, CI run C |
+| model SFDR to 40 MHz without mismatch (model_sfdr_40m_tt stretch, model_sfdr_nominal) | >= 60 dBc stretch; project row >= 55 | 63.9 | | | model, CI run C |
+| model against transistors at 10.94 MHz (agree) | <= 3 dB | 1.41 (model 68.18, transistors 66.77 dBc) | | | model and extracted array, CI run C |
+| decode bench, reset test (logic) | 0 failures, 0 unknown | 0, 0 | | | CI run C |
+| routed decode (flow) | slack >= 0, 0 violations | setup 1.339 ns, hold 0.078 ns, 0 | | | CI run C |
 
-In CI run A the wake-up deck's operating point, which starts powered down, failed at ss_cold on the drawn
-array (gmin and source stepping), and the pd deck stopped with 'timestep too small' at 107.5 ns at ff_hot with
-VDDD 1.32 V; the same pd deck had run through on another build of the array's netlist (Magic's capacitors
-come out in another order and split between builds). The wake-up deck now has 1 Gohm node shunts; the pd
-deck at reltol 1e-5 did not finish in its 30 minutes, so it stays at 1e-4 and its stop is not mended (design notes). The decode's VDDD current in power-down, 1.79 uA at ff_hot, is 8.6 times the
-kit's hot (slow, 1.35 V, 125 C) Liberty leakage of the same netlist (273 nW by OpenSTA); the kit has no fast,
-hot library.
+The model's worst tone is at increment 192 (37.5 MHz) or 64 (12.5 MHz) in every run; on ideal parameters (the
+table's own spectrum, `make model-ideal`) it is 64.5 dBc at increment 64. The planted driver fault (the
+driver's scale without its switch width, `tests/faults/driver_scale_unscaled.patch`) puts the 64-LSB cells about
+400 ps behind the small ones and gives 46.5 dBc on the model at tt (sim of 2026-12-23), caught by
+`model_sfdr_nominal`. The decode's VDDD current in power-down, 1.79 uA at ff_hot, is 8.6 times the kit's hot
+(slow, 1.35 V, 125 C) Liberty leakage of the same netlist (273 nW by OpenSTA); the kit has no fast, hot library.
 
-The project's own rows on the block benches (CI run A; headroom and the full-scale current over -20, 27 and
+The project's own rows on the block benches (CI run C; headroom and the full-scale current over -20, 27 and
 85 C and VDDA 1.08 and 1.32 V at each corner, the least of the six shown):
 
 | row | limit | tt | ss_cold | ff_hot | netlist |
@@ -91,49 +95,52 @@ The project's own rows on the block benches (CI run A; headroom and the full-sca
 | series 0.5-LSB pair over half a finger | 0.98 to 1.02 | 1.0015 | 1.0038 | 1.0003 | extracted array |
 | bias current (greatest) | <= 550 uA | 478 | 470 | 483 | extracted array |
 | bias wake-up, VBN line x1.3 | <= 1 us | 0.89 | 0.86 | 0.94 | extracted array; 1.036 us at ss, 85 C, 1.08 V (crossing, listed) |
-| tail dip at a transition | <= 50 mV | 18.0 | 20.4 | 14.4 | schematic |
-| extra tail charge per transition | <= 1 fC at tt | 4.77 (not met) | | | schematic |
-| switch crossing spread, 0.5 to 64 LSB | <= 10 ps at tt | 8.06 | | | schematic; 12.3 to 17.1 ps at the crossings (listed) |
-| shift of the crossing with data arrival | <= 2 ps | 0.15 | 0.13 | 0.17 | schematic |
-| 64-LSB driver current | <= 15 uA at tt | 9.9 | | | schematic |
+| tail dip at a transition | <= 50 mV | 20.3 | 22.3 | 16.3 | schematic |
+| extra tail charge per transition | <= 1 fC at tt | 4.00 (not met) | | | schematic |
+| switch crossing spread, 0.5 to 64 LSB | <= 10 ps at tt | 8.52 | | | schematic; 11.5 to 18.0 ps at the crossings (listed) |
+| shift of the crossing with data arrival | <= 2 ps | 0.15 | 0.14 | 0.17 | schematic |
+| 64-LSB driver current | <= 15 uA at tt | 9.96 | | | schematic |
 | clock buffer current | <= 83.3 uA at tt | 82.6 | | | schematic; 89.7 uA at ff, VDDA 1.32 V, VDDD 1.08 V (crossing, listed) |
 | driver current in power-down | <= 25 nA at ff_hot | | | 16.5 | schematic |
 
-The drawn unit array (`signoff run signoff/rivane_unit_array.toml`, CI run A: SIGNOFF PASS): 1,260 fingers of
-1.5 x 10 um in 65 sites and a dummy ring, 80,723 um2, DRC clean in the kit's KLayout deck, LVS matched
-against `spice/rivane_unit_array.spice`, 6.1 pF of extracted wiring; each cell's current against its weight
-on Magic's RC extraction (array_currents, <= 0.1 LSB): 0.065 at tt, 0.074 at ss_cold, 0.056 at ff_hot
-(CI of 2026-12-22, the same drawing); on the macro's netlist of it 0.027 at tt (design notes). Finger
-matching (finger_match, sim, 20 samples of 100 fingers): 0.765 % at tt and 0.866 % at ss_cold, against 0.8
-and 0.9 %.
+The driver benches now carry the array's 1.5 um fingers under their cells (they had 1.1 um fingers, the array's
+first plan; design notes). The drawn unit array (`signoff run signoff/rivane_unit_array.toml`, CI run C:
+SIGNOFF PASS): 1,260 fingers of 1.5 x 10 um in 65 sites and a dummy ring, 80,723 um2, DRC clean in the kit's
+KLayout deck, LVS matched against `spice/rivane_unit_array.spice`, 6.1 pF of extracted wiring; each cell's
+current against its weight on Magic's RC extraction (array_currents, <= 0.1 LSB): 0.065 at tt, 0.074 at ss_cold,
+0.056 at ff_hot (CI of 2026-12-22, the same drawing); on the macro's netlist of it 0.027 at tt (design notes).
+Finger matching (finger_match, sim, 20 samples of 100 fingers): 0.765 % at tt and 0.866 % at ss_cold, against
+0.8 and 0.9 %. `tools/array_pex.py` sums Magic's capacitors per pair of ports and sorts them, so every build of
+the GDS gives the same netlist.
 
-Runs made outside CI, each with its make target and record: the tone at 4.7 to 39 MHz (`doc/tones.md`, 13
-runs, all through, SFDR 58.0 to 71.0 dBc, extracted array), each block bench at the crossings of temperature,
-supply and rppd (`doc/crossings.md`, 18 of 27 cases met, misses listed), and the review's R3, R8 and R11 runs
-(`doc/records.md`: per-bit delays +0.05 dB, met; the bare operating point resolves every latch, so R8's guard
-is not shown tripping; the full offset sweep 0.023 LSB from offset_inl, against 0.02).
+Runs made outside CI, each with its make target and record: the tone at 4.7 to 39 MHz (`doc/tones.md`, 13 runs,
+all through, SFDR 58.0 to 71.0 dBc, extracted array), each block bench at the crossings of temperature, supply
+and rppd (`doc/crossings.md`, 18 of 27 cases met, misses listed), and the review's R3, R8 and R11 runs
+(`doc/records.md`: per-bit delays +0.05 dB, met; the bare operating point resolves every latch, so R8's guard is
+not shown tripping; the full offset sweep 0.023 LSB from offset_inl, against 0.02).
 
 ![Unit array](doc/unit_array_layout.png)
 
-Bench times in CI run A (wall minutes summed over each bench's runs, from each run's deck and log times, one
-thread a run; dcsweep runs four ngspice at once per run, so up to 20 processes shared the 8 cores and a
-run's wall time is up to about twice its CPU):
+Bench times in CI run C (wall minutes summed over each bench's runs, from each run's folder times, one thread a
+run; dcsweep runs four ngspice at once and agree two, so up to about 17 processes shared the 8 cores and a run's
+wall time is up to about twice its CPU):
 
 | bench | runs | wall minutes, summed | longest run |
 |---|---|---|---|
-| offset_inl | 20 | 185 | 13.8 |
-| tone | 5 | 128 | 28.4 |
-| dcsweep (4 ngspice a run) | 3 | 71 | 24 |
-| pd | 2 | 36 | 18.9 (stopped at 107.5 ns) |
-| wakeup | 3 | 31 | 14.1 |
-| power | 1 | 8 | 8.3 |
-| driver_cell, driver_arrival | 6 | 10 | 1.8 |
-| headroom (23 runs), bias_wake, driver_pd | 27 | 1.3 | 0.1 |
+| offset_inl | 20 | 189 | 14.9 |
+| tone | 5 | 110 | 23.8 |
+| model (10 samples at 3 corners and tt without mismatch) | 31 | 103 | 3.6 |
+| dcsweep (4 ngspice a run) | 3 | 77 | 26.1 |
+| wakeup | 3 | 36 | 12.6 |
+| pd | 2 | 31 | 16.2 |
+| agree (tone and characterisation side by side) | 1 | 22 | 22.1 |
+| power | 1 | 7 | 7.1 |
+| driver_cell, driver_arrival, driver_pd | 7 | 9 | 1.6 |
+| headroom (23 runs), bias_wake, flow, logic | 28 | 2.3 | 1.3 |
 
-The sign-off of `signoff/rivane.toml` took 68 minutes (4085 s) on 8 cores, and both configurations 71
-minutes, over the 60-minute bound and the 30-minute aim (listed as `ci_budget`). The tone's crossing rows,
-moved to the head of the project's rows, still started at 37 and 44 minutes: the sign-off does not start its
-runs in row order.
+The sign-off took 86 minutes (5181 s) for both configurations on 8 cores and the whole CI 87 minutes, over the
+60-minute bound and the 30-minute aim (listed as `ci_budget`); the user CPU was 589 minutes. The model's samples
+take 2 minutes of edge transient and 2 of model each (design notes).
 
 ![Tone spectrum at typical](doc/tone_spectrum_tt.png)
 
@@ -141,7 +148,7 @@ runs in row order.
 
 The spectrum is the exact Fourier series of the simulated differential output over the 128 samples; the
 deviation is each code's settled level against the ideal sine after the gain and offset fit. Both are drawn
-by `tools/plots.py` (`make plots`) from the run folders of CI run A at tt, extracted array.
+by `tools/plots.py` (`make plots`) from the run folders of CI run C at tt, extracted array.
 
 ## Use
 

@@ -160,6 +160,12 @@ Figures are from the schematic at the corner named.
 - rppd crossing, ff_hot with rsh_rppd 286 ohm/sq: the load is 108.5 ohm and the switch keeps 42.1 mV (row 50).
   Narrowing the switch for more VGS takes the same millivolts from the cascode at ss, 85 C, 1.08 V, which has
   3 mV to spare. Listed (`rppd_wcs_headroom`); the swing there is 0.442 V (row 0.34 to 0.46).
+- rppd crossing, second and third attempts (headroom sims of 2026-12-23, extracted array): a switch of L = 0.15 um
+  (for 0.2) keeps 72.9 mV at the crossing, but the cascodes of the 2- and 4-LSB cells fall to 21.8 mV at ss,
+  85 C, 1.08 V (53.2 before); a cascode of 1.5 um per LSB (for 1.0) with a switch of L = 0.17 um keeps 59.4 mV at
+  the crossing and 17.6 mV at ss, 85 C, 1.08 V. With the gate at VDDA and the load's drop fixed, the switch's VGS
+  sets both margins, one up as the other goes down, and the cascode's width does not buy the difference back. Not
+  kept; listed with its three attempts.
 - unit array drawn (Magic): the kit's generator always draws at the origin (`mos_draw` sets `box values
   0 0 0 0`), so 1,260 calls drew one finger and LVS saw no devices. Fix: draw once into the cell `rivane_finger`
   and place it with `getcell`.
