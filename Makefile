@@ -26,10 +26,14 @@ $(BUILD)/rtl/rivane_decode.vvp: rtl/rivane_decode.sv rtl/rivane_decode_cosim.sv 
 	iverilog -g2012 -I rtl -o $@ rtl/rivane_decode_cosim.sv rtl/rivane_decode.sv
 
 # BENCH STIMULUS
-stim: $(BUILD)/stim/tone.txt
+# tone_ftw200.txt: the agree_39m bench's tone at 39.06 MHz
+stim: $(BUILD)/stim/tone.txt $(BUILD)/stim/tone_ftw200.txt
 
 $(BUILD)/stim/tone.txt: tools/stimulus.py
 	$(PYTHON) tools/stimulus.py $(BUILD)/stim
+
+$(BUILD)/stim/tone_ftw200.txt: tools/stimulus.py
+	$(PYTHON) tools/stimulus.py $(BUILD)/stim --ftw 200
 
 # PYTHON PACKAGES
 deps:
@@ -73,15 +77,15 @@ tones: deps all
 # tone-delays: the tone with a fixed-seed random 0 to 300 ps delay on each decode output, at tt.
 # offset-inl-full: every offset code in turn at tt without mismatch, beside offset_inl without mismatch; about
 # 2.5 hours on one thread.
-# offset-inl-yield: offset_inl at tt with 200 fixed-seed samples, YIELD_JOBS at a time (about 19 CPU-hours);
-# yield and worst margin from the run's spec/values.csv.
+# offset-inl-yield: the offset DAC's INL at tt over 200 fixed-seed samples from the DC of the array and cells
+# (offset_yield, seconds a sample), YIELD_JOBS at a time; yield and worst margin from each sample's log.
 RECORDS := $(BUILD)/work_records
-YIELD_JOBS ?= 6
+YIELD_JOBS ?= 2
 
 offset-inl-yield: deps all
 	mkdir -p $(RECORDS)
-	signoff sim $(CONFIG) offset_inl --corner tt --samples 200 -j $(YIELD_JOBS) --out $(RECORDS)/offset_inl_yield > $(RECORDS)/offset_inl_yield.log 2>&1; \
-	status=$$?; $(PYTHON) tools/records.py yield $(RECORDS)/offset_inl_yield/spec/values.csv doc/records.md --samples 200 && exit $$status
+	signoff sim $(CONFIG) offset_yield --corner tt --samples 200 -j $(YIELD_JOBS) --out $(RECORDS)/offset_inl_yield > $(RECORDS)/offset_inl_yield.log 2>&1; \
+	status=$$?; $(PYTHON) tools/records.py yield $(RECORDS)/offset_inl_yield doc/records.md --samples 200 && exit $$status
 
 offset-inl-full: deps all
 	mkdir -p $(BUILD)/cfg $(RECORDS)

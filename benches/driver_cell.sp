@@ -169,55 +169,54 @@ xi29 0 ck ckb pdin gpi29 gni29 vddai vddd 0 rivane_driver units=0.5
 .option method=gear
 .control
 set num_threads=1
-save v(clk) v(vddd) i(vd64) i(vck) i(vckw) i(vidl)
+save v(clk) v(vddd) v(vbc) i(vd64) i(vck) i(vckw) i(vidl)
 foreach s 05 1 2 4 6 8 16 32 64
-  save v(gp$s) v(gn$s) v(xc{$s}.tail) i(vop$s) i(von$s) i(vgp$s) i(vgn$s) v(s$s) @n.xc{$s}.xcas.nsg13_lv_nmos[vdss]
+  save v(gp$s) v(gn$s) v(xc{$s}.tail) v(s$s) @n.xc{$s}.xcas.nsg13_lv_nmos[vdss]
+  save @n.xc{$s}.xcas.nsg13_lv_nmos[ids] @n.xc{$s}.xcas.nsg13_lv_nmos[cdd] @n.xc{$s}.xcas.nsg13_lv_nmos[cjd]
+  save @n.xc{$s}.xcas.nsg13_lv_nmos[cgdol] @n.xc{$s}.xcas.nsg13_lv_nmos[cdg] @n.xc{$s}.xcas.nsg13_lv_nmos[cds]
 end
 tran 10p 44n
+* CHARGE THROUGH THE TAIL (tools/bench_post.py driver_cell)
+* The switch sources feed the cascode's drain and the tail wire. The kit device shows no terminal current, so
+* the drain's is its channel current plus its charge: cdd + cjd + cgdol on the tail, cdg + cgdol on VBC, cds on
+* the source node (within 0.1 % of a series probe on a lone device).
+foreach s 05 1 2 4 6 8 16 32 64
+  let icas$s = @n.xc{$s}.xcas.nsg13_lv_nmos[ids]
+  let cw$s = @c.xc{$s}.xctail.c1[capacitance]
+  let ctd$s = @n.xc{$s}.xcas.nsg13_lv_nmos[cdd] + @n.xc{$s}.xcas.nsg13_lv_nmos[cjd] + @n.xc{$s}.xcas.nsg13_lv_nmos[cgdol] + cw$s
+  let ctg$s = @n.xc{$s}.xcas.nsg13_lv_nmos[cdg] + @n.xc{$s}.xcas.nsg13_lv_nmos[cgdol]
+  let cts$s = @n.xc{$s}.xcas.nsg13_lv_nmos[cds]
+  let vt$s = v(xc{$s}.tail)
+  let vs$s = v(s$s)
+end
+wrdata tail.dat v(clk) v(vbc) icas05 ctd05 ctg05 cts05 vt05 vs05 icas1 ctd1 ctg1 cts1 vt1 vs1 icas2 ctd2 ctg2 cts2 vt2 vs2 icas4 ctd4 ctg4 cts4 vt4 vs4 icas6 ctd6 ctg6 cts6 vt6 vs6 icas8 ctd8 ctg8 cts8 vt8 vs8 icas16 ctd16 ctg16 cts16 vt16 vs16 icas32 ctd32 ctg32 cts32 vt32 vs32 icas64 ctd64 ctg64 cts64 vt64 vs64
 let hv = v(vddd)[0]/2
 let dipmax = 0
 let spreadmax = 0
 let lvl = 10
-let qmax = 0
 let mgmin = 1e9
 foreach edge 23n 33n
   let tlo = 1e9
   let thi = -1e9
   meas tran tref when v(clk)=$&hv fall=1 td=$edge
-  let tpre = tref - 1n
   let tend = tref + 3n
   foreach s 05 1 2 4 6 8 16 32 64
     meas tran tx when v(gp$s)=v(gn$s) td=$&tref
     meas tran vx find v(gp$s) at=$&tx
     meas tran base find v(xc{$s}.tail) at=$&tref
     meas tran vlow min v(xc{$s}.tail) from=$&tref to=$&tend
-    * charge through the tail: output currents less what the switch gates push into the cell
-    let isum = i(vop$s) + i(von$s) + i(vgp$s) + i(vgn$s)
-    meas tran i0 avg isum from=$&tpre to=$&tref
-    let iex = isum - i0
-    let iexp = (abs(iex) + iex)/2
-    let iexn = (abs(iex) - iex)/2
-    meas tran qp integ iexp from=$&tref to=$&tend
-    meas tran qn integ iexn from=$&tref to=$&tend
     * cascode vds - vdsat
     let mgc = v(xc{$s}.tail) - v(s$s) - @n.xc{$s}.xcas.nsg13_lv_nmos[vdss]
     meas tran mg min mgc from=$&tref to=$&tend
     let dly = (tx - tref)*1e12
     let dip = (base - vlow)*1e3
-    let q = qp*1e15
-    if qn > qp
-      let q = qn*1e15
-    end
     let mgmv = mg*1e3
-    echo "cell $s edge $edge: crossing $&dly ps at $&vx V, dip $&dip mV, extra charge $&q fC, cascode margin $&mgmv mV"
+    echo "cell $s edge $edge: crossing $&dly ps at $&vx V, dip $&dip mV, cascode margin $&mgmv mV"
     if dip > dipmax
       let dipmax = dip
     end
     if vx < lvl
       let lvl = vx
-    end
-    if q > qmax
-      let qmax = q
     end
     if mgmv < mgmin
       let mgmin = mgmv
@@ -249,7 +248,6 @@ echo "cross_level_v = $&lvl"
 echo "iclkbuf_ua = $&ick"
 echo "iclkbuf_wire_only_ua = $&ickw"
 echo "ivdda_idle_driver_ua = $&iidl"
-echo "extra_charge_fc = $&qmax"
 echo "cascode_sat_margin_mv = $&mgmin"
 .endc
 .end

@@ -8,11 +8,13 @@ rivane tone bench: FTW 56, 128 samples at 200 MS/s
 * at once, 0.3 ns after ck rising, ss_cold with VDDA 1.32 V), Newton fails there and the step falls to the
 * floor ('timestep too small'); at 1e-4 the same flips (full swing 0.36 ns after ck) pass in 8 to 47 ps steps.
 .option method=gear reltol=1e-4
+* the kit's rppd sheet resistance (ohm/sq) as a node voltage, printed beside the tone
+vrsh rsh_probe 0 {rsh_rppd}
 .control
 set num_threads=1
 set xtrtol=7
 set numdgt=12
-save outp outn i(vdda) i(vddd)
+save outp outn i(vdda) i(vddd) rsh_probe
 tran 100p 703.0n
 let vdiff = v(outp) - v(outn)
 wrdata tone.dat vdiff
@@ -21,5 +23,6 @@ meas tran ivddd_avg avg i(vddd) from=60n to=703.0n
 let ivdda_ma = -ivdda_avg * 1000
 echo "ivdda_ma = $&ivdda_ma"
 echo "ivdda_ma = $&ivdda_ma" > supply.txt
+meas tran rsh_rppd_ohm_sq avg v(rsh_probe) from=60n to=703.0n
 .endc
 .end

@@ -3,7 +3,7 @@ Design review
 
 Every finding of the design reviews, with the test or run that covers it and its result now. R1 to R13
 are from the review of the plan, S1 and S2 from its second reading, R14 to R23 from the review of the
-first whole circuit. Figures are from the schematic unless marked otherwise; a run is named as
+first whole circuit, R24 to R33 from the review of the corners, the drawn array and the model. Figures are from the schematic unless marked otherwise; a run is named as
 ``BENCH @ CORNER`` for ``signoff sim signoff/rivane.toml BENCH --corner CORNER``, or as the CI run of
 ``signoff run``. What is open stands in ``signoff/pending``.
 
@@ -115,3 +115,43 @@ first whole circuit. Figures are from the schematic unless marked otherwise; a r
      - Two documentation folders with two review tables.
      - None needed.
      - Done: one folder, ``doc/``, and this one table.
+   * - R24
+     - The switch leaves its 50 mV margin at ff, 85 C, 1.08 V: 23.6 mV on 286 ohm/sq, 39.2 mV on 260; no locked corner pairs ff with the high sheet.
+     - Rows ``rppd_hot_headroom_ff`` and ``rppd_hot_headroom_tt`` (headroom at 85 C, 1.08 V on 260 and 286 ohm/sq, >= 50 mV); the tone there as rows ``sfdr_ff_hot_rppd_wcs`` and ``sample_error_ff_hot_rppd_wcs``; the ``rppd_wcs_headroom`` reason corrected.
+     - tt met: 69.1 and 69.2 mV. ff not met: 23.6 mV on 286 and 39.2 mV on 260 ohm/sq, the 0.5-LSB switch (headroom sims of 2026-12-23, extracted array); five sizing attempts in the design notes, none kept. The tone at ff, 85 C, 1.08 V on 286 ohm/sq: 66.07 dBc, 0.103 LSB, 0.433 V (tone sim of 2026-12-23, extracted array), met. Pending (``rppd_hot_headroom_ff``, ``rppd_wcs_headroom``): the remedy is a gate-high level that tracks process (R31), not built.
+   * - R25
+     - ``tail_charge`` counts the switches' gate-to-bulk charge as tail charge.
+     - ``driver_cell`` takes the current from the switch sources into the tail (the cascode's channel and the charge on its drain and the tail wire); ``tests/test_tail_charge.py``: a bulk-only current reads 0, a 1 fC step into the tail reads 1 fC.
+     - Measured on the tail: 1.247 fC at 64 LSB at tt (driver_cell sim of 2026-12-23, schematic, with the drivers' latch wire loads), against 4.00 fC as counted before; 0.86 fC of it is the charge on the cascode's own drain as the tail swings 14 mV. Not met: pending (``tail_charge``).
+   * - R26
+     - Headroom is judged without mismatch, with about 3 mV spare at ss, 85 C, 1.08 V against 7 to 13 mV of sigma(VT).
+     - Row ``headroom_mismatch``: 20 fixed seeds at ss_cold and at ff_hot, 85 C, 1.08 V, 286 ohm/sq, least margin over seeds and devices (>= 50 mV).
+     - Not met: 20.6 mV at ss (a 0.5-LSB cascode) and -5.1 mV at ff (a 0.5-LSB switch), no seed holds 50 mV (headroom sims of 2026-12-23, extracted array). Small cells sized for matching hold all 20 seeds at ss (52.9 mV) but take ff to -34.2 mV; not kept (design notes). Pending (``headroom_mismatch``).
+   * - R27
+     - The VBN master's cascode is in triode at ff, 85 C, 1.08 V against its comment.
+     - Headroom's bias figures at that point.
+     - No width saturates it while the master's fingers keep the sources' VDS (51 um saturates it but full scale goes to 2.162 mA); the comment in ``rivane_bias`` now gives the figures (96.5 mV against a vdsat of 161 mV, a 1-LSB cell at 1.0044 times a master finger's current).
+   * - R28
+     - CI takes 87 to 93 minutes.
+     - The per-bench CPU table from the landing's CI run; ``ci_budget`` while over 60 minutes.
+     - The drivers' latch nodes now carry their wire load, and offset_inl runs at the default tolerance with gear: 20 of 20 seeds run through, 5,449 against 12,660 time points on the power deck (design notes). The tone, power and pd decks keep reltol 1e-4 (a tone still stopped at ss_cold with VDDA 1.32 V). CI figures in the README; pending (``ci_budget``).
+   * - R29
+     - The model is 4.7 to 6.4 dB optimistic from 17 to 39 MHz.
+     - ``make tones`` with the model beside each transistor tone; row ``model_agreement_39m`` (``agree_39m``, increment 200 at tt, <= 3 dB).
+     - Mechanism from the transistors (FTW 200, tt): the settled samples agree, the error is in the transitions, a timing shift of 20.6 ps per unit of the level after a step times its sign: a switch that takes its current into the lower output does so later. The model now carries each cell's switching charge with its slope against the outputs' difference, and each cell's capacitance on and off with its voltage slope (AC runs). ``agree_39m`` at tt: transistors 60.54, model 62.44 dBc, 1.9 dB (sim of 2026-12-23), met. ``doc/tones.md``: within 2 dB at 56 and 200 at tt, not at 24, 88, 136 at tt nor at ss_cold. Pending (``model_tones_agreement``).
+   * - R30
+     - The 40-MHz loss with mismatch is not the crossing spread.
+     - The worst ss_cold sample split on the model: its currents with nominal timing, its timing with nominal currents (``tools/model_run.py --combine``).
+     - On the corrected model at ss_cold, sample 9 (53.5 dBc): currents alone 57.9 dBc, timing alone 53.7 dBc, so the drivers' timing mismatch is the loss. The edge bench has one driver a weight, so the 14 unary cells share one draw. ``model_sfdr_40m`` at ss_cold: 4 of 10 samples under 55 dBc (sim of 2026-12-23). Pending (``model_sfdr_40m``); the circuit is not mended yet.
+   * - R31
+     - A tracking gate rail would need its own budget: the sign flip moves the crossing about 0.3 ps a mV, 90 pF of decoupling, off in PD.
+     - A driver-row bench, one cell against the sign flip, with the rail.
+     - Not built: the rail is the remedy R24 and R26 now need (about 0.11 V under VDDA at ff and 0.06 V at tt, VDDA at ss, within about 5 mV, from an ideal-source trial in a scratch bench). Listed under ``rppd_hot_headroom_ff``.
+   * - R32
+     - Drawn rails and loads eat the two tightest rppd rows.
+     - Headroom and rppd rows on the extracted switch row and load.
+     - Not built: the switch row and the loads are not drawn yet.
+   * - R33
+     - The 200-seed yield was planned on transistors (19 CPU-hours).
+     - ``make offset-inl-yield``: each seed's cell currents from the DC of the array with mismatch (``offset_yield`` bench), the INL over the decode's states.
+     - 200 of 200 seeds at or under 0.5 LSB, worst 0.336 LSB (seed 51), mean 0.183 LSB, sigma 0.056 (``doc/records.md``, 2026-12-23, extracted array, model DC). With the mismatch draws aligned to the offset_inl deck, six seeds agree with the transistors within 0.04 LSB.

@@ -6,39 +6,57 @@
 // Cell k carries I_k (A) to the output its retimed control selects (1: OUTP), or to the other output when its
 // weight is given negative (output pair swapped). When its control changes at a CLK fall t_f, on each output s:
 //   ramp   the current moves linearly over W_sk = RAMP_k + 2 tau_s, centred at c_sk = t_f + DELAY_k + tau_s;
-//   charge Q_ON_k on the output that takes the current, Q_OFF_k on the one that loses it, drawn as a triangle
-//          of current of base W_sk centred at c_sk (peak 2 Q / W_sk);
-//   conductance G_k moves to the taking output at c_sk.
-// The load's first-order RC is folded into the ramp: a ramp centred at c convolved with exp(-t/tau)/tau keeps
-// its area and has its centroid at c + tau, so the model centres the ramp at c + tau and widens it by 2 tau.
-// This is right to first order in area (the spectrum to first order in f tau); the RC's exponential tail
-// itself is not drawn.
+//   charge Q_ON_k + QV_ON_k d on the output that takes the current, Q_OFF_k + QV_OFF_k d on the one that loses
+//          it, d = v_take - v_lose at t_f, drawn as a triangle of current of base W_sk centred at c_sk (peak
+//          2 Q / W_sk);
+//   conductance G_k and capacitance move to the taking output at c_sk.
+// The charge is taken beyond an ideal step at DELAY_k, so a switch that takes its current later into a lower output
+// shows as charge: QV_k is the slope of the charge with the outputs' difference at the fall, from the edges of
+// each weight at mid-scale and with the held array split 800 / 90 LSB (tools/model_char.py). The outputs' sum
+// is fixed by full scale, so their difference is all there is to fit.
+// The load's first-order RC at the mean capacitance is folded into the ramp: a ramp centred at c convolved with
+// exp(-t/tau)/tau keeps its area and has its centroid at c + tau, so the model centres the ramp at c + tau and
+// widens it by 2 tau. This is right to first order in area (the spectrum to first order in f tau); the RC's
+// exponential tail itself is not drawn.
 //   I_s(t) = a (sum of the ramps and triangles on s),  G_s(t) = a (sum of G_k of the cells on s)
 //   a = IREF / iref * w,  w = 1 - exp(-(t_f - t_r) / tau_w),  tau_w = t_wake / ln(1023)
 // with t_r the fall of PD and w = 1 when the macro never was powered down; w and IREF are taken at each CLK
 // fall. G takes the factor a as well: a source's output conductance follows its current (gds ~ I_D), and with
 // a = 0 the outputs sit at VDDA.
-// Node s, load R_s to VDDA, conductances linearised at vref (measured from VSS):
-//   (VDDA - v_s) / R_s = I_s + G_s (v_s - VSS - vref)
-//   v_s = (VDDA / R_s - I_s + G_s (VSS + vref)) / (1 / R_s + G_s)
-//       = VDDA - R_s (I_s + G_s (VDDA - VSS - vref)) / (1 + R_s G_s)
+// Node s, load R_s to VDDA, conductances linearised at vref (measured from VSS), on the folded ramps:
+//   (VDDA - v0_s) / R_s = I_s + G_s (v0_s - VSS - vref)
+//   v0_s = VDDA - R_th (I_s + G_s (VDDA - VSS - vref)),  R_th = R_s / (1 + R_s G_s)
+// Capacitance. Each output holds C_s = c_fixed_s + sum over the cells of C_ON_k + CV_ON_k u_s where the cell's
+// current is on s and C_OFF_k + CV_OFF_k u_s where it is not, u_s = v_s - VSS - vref. C_ON_k is the cell's
+// admittance at 100 MHz on the output that has its current, Im(Y) / 2 pi f: its drain junction and gate-drain
+// capacitance and, through the on switch, its tail; C_OFF_k the off switch's drain; CV the slopes over
+// vref +- 50 mV; c_fixed_s the bench's load and the load resistor's own (tools/model_char.py, AC runs of the
+// cells and the load at three output voltages). The ramps carry tau_s = R_s c_mean_s, c_mean_s = tau_s / R_s;
+// the rest of C_s moves the node to first order in it:
+//   v_s = v0_s - R_th (C_s(u0_s) - c_mean_s) dv0_s/dt
+// v0_s is linear between instants, so v_s is too. The rest of the admittance at 100 MHz, its real part (12 uS
+// for all 39 cells at tt), is left out: it is under 0.2 % of the load's conductance.
 // PD high: every current off, v_s = VDDA, at once.
-//
+
 // EVENTS
 // No time step. Every ramp start, centre and end has a fixed offset from its CLK fall, so the offsets are
 // sorted once after the parameter file is read. At each fall the process walks the instants of the cells that
-// switch: I_s is linear between them and G_s steps only at them, so v_s is linear between instants and the
-// points written at each instant describe the waveform exactly. A step of G_s or of a at an instant is written
-// as two points at the same time. Every transition must end before the next CLK fall.
+// switch: I_s is linear between them and G_s and C_s step only at them, so v_s is linear between instants and
+// the points written at each instant describe the waveform exactly; the charges' voltages are taken once a fall. A step of G_s or of a at an instant is
+// written as two points at the same time; so is every instant when some capacitance moves (C_s differs from
+// c_mean_s at some code), as dv0_s/dt then enters v_s. Every transition must end before the next CLK fall.
 //
 // PARAMETER FILE (+params=FILE)
-//   vref V, iref A, rload_p ohm, rload_n ohm, tau_p s, tau_n s, t_wake s (0: on at the first fall)
-//   cell NAME WEIGHT CURRENT CONDUCTANCE DELAY RAMP Q_ON Q_OFF   39 lines in control order, SI units, WEIGHT in
-//                                           LSB as the decode's, negative for a cell with its output pair swapped
+//   vref V, iref A, rload_p ohm, rload_n ohm, tau_p s, tau_n s, t_wake s (0: on at the first fall),
+//   c_fixed_p F, c_fixed_n F
+//   cell NAME WEIGHT CURRENT CONDUCTANCE DELAY RAMP Q_ON Q_OFF C_ON C_OFF CV_ON CV_OFF QV_ON QV_OFF
+//                                           39 lines in control order, SI units, WEIGHT in LSB as the decode's,
+//                                           negative for a cell with its output pair swapped
 //   corner X, seed N, source TEXT   recorded, not used;   # starts a comment
 // The model stops ($fatal) on a missing file, an unknown or repeated key, a missing or garbled number, a missing,
-// extra or misplaced cell, a weight not the decode's, a non-positive current, iref, load or tau, a ramp that would
-// start before CLK falls, and at run time on a transition that outlasts the clock period.
+// extra or misplaced cell, a weight not the decode's, a non-positive current, iref, load or tau, a negative
+// capacitance, a ramp that would start before CLK falls, and at run time on a transition that outlasts the clock
+// period.
 `timescale 1ps/1fs
 module rivane_dac (
   input  real         VDDA,   // V
@@ -116,12 +134,23 @@ module rivane_dac (
   real         cell_ramp [CELLS];    // s
   real         cell_qon [CELLS];     // C, extra charge drawn from the output that takes the current
   real         cell_qoff [CELLS];    // C, from the output that loses it
+  real         cell_con [CELLS];     // F at vref, the cell's drain on the output that has its current
+  real         cell_coff [CELLS];    // F at vref, on the other output
+  real         cell_cvon [CELLS];    // F/V, the slope of cell_con with the output's voltage
+  real         cell_cvoff [CELLS];   // F/V
+  real         cell_qv_on [CELLS];   // C/V, Q_ON's slope with the taking output's voltage less the losing one's
+  real         cell_qv_off [CELLS];  // C/V, Q_OFF's
+  bit          moving_q = 1'b0;      // some charge moves with the outputs' voltages
+  real         c_fixed [2];          // F on each output that no cell moves
+  real         c_mean [2];           // F, tau_s / rload_s: the capacitance already in the ramps
+  bit          moving_c = 1'b0;      // some capacitance differs from c_mean at some code
   bit   [38:0] swapped;              // the cell's output pair is connected the other way
   bit          loaded = 1'b0;
 
   // keys given once each; the first REQUIRED must be there
-  localparam int    KEYS = 9, REQUIRED = 7;
-  localparam string CELL_FIELDS = "cell NAME WEIGHT CURRENT CONDUCTANCE DELAY RAMP Q_ON Q_OFF";
+  localparam int    KEYS = 11, REQUIRED = 9;
+  localparam string CELL_FIELDS =
+    "cell NAME WEIGHT CURRENT CONDUCTANCE DELAY RAMP Q_ON Q_OFF C_ON C_OFF CV_ON CV_OFF QV_ON QV_OFF";
 
   function automatic string key_name(input int j);
     case (j)
@@ -132,7 +161,9 @@ module rivane_dac (
       4: return "tau_p";
       5: return "tau_n";
       6: return "t_wake";
-      7: return "corner";
+      7: return "c_fixed_p";
+      8: return "c_fixed_n";
+      9: return "corner";
       default: return "seed";
     endcase
   endfunction
@@ -144,7 +175,7 @@ module rivane_dac (
   task automatic read_params();
     string path, line, body, key, name, text, extra;
     int    fd, number, n, cells, seed;
-    real   x, weight, current, g, delay, ramp, qon, qoff, negative;
+    real   x, weight, current, g, delay, ramp, qon, qoff, con, coff, cvon, cvoff, qvon, qvoff, negative;
     bit    seen [KEYS];
 
     if (!$value$plusargs("params=%s", path)) $fatal(1, "rivane_dac: no +params=FILE");
@@ -172,10 +203,11 @@ module rivane_dac (
       extra = "";
       if (key == "cell") begin
         name = "";
-        n = $sscanf(body, "%s %s %f %f %f %f %f %f %f %s", key, name, weight, current, g, delay, ramp, qon,
-                    qoff, extra);
-        if (n != 9 || !finite(weight) || !finite(current) || !finite(g) || !finite(delay) || !finite(ramp)
-            || !finite(qon) || !finite(qoff))
+        n = $sscanf(body, "%s %s %f %f %f %f %f %f %f %f %f %f %f %f %f %s", key, name, weight, current, g,
+                    delay, ramp, qon, qoff, con, coff, cvon, cvoff, qvon, qvoff, extra);
+        if (n != 15 || !finite(weight) || !finite(current) || !finite(g) || !finite(delay) || !finite(ramp)
+            || !finite(qon) || !finite(qoff) || !finite(con) || !finite(coff) || !finite(cvon) || !finite(cvoff)
+            || !finite(qvon) || !finite(qvoff))
           $fatal(1, "rivane_dac: %s:%0d: a cell line is %s, got '%s'", path, number, CELL_FIELDS, body);
         if (cells >= CELLS)
           $fatal(1, "rivane_dac: %s:%0d: cell %s beyond the %0d cells", path, number, name, CELLS);
@@ -188,6 +220,8 @@ module rivane_dac (
         if (current <= 0.0)
           $fatal(1, "rivane_dac: %s:%0d: cell %s current %g is not positive", path, number, name, current);
         if (ramp < 0.0) $fatal(1, "rivane_dac: %s:%0d: cell %s ramp %g is negative", path, number, name, ramp);
+        if (con < 0.0 || coff < 0.0)
+          $fatal(1, "rivane_dac: %s:%0d: cell %s capacitance %g / %g is negative", path, number, name, con, coff);
         if (delay < ramp / 2)
           $fatal(1, "rivane_dac: %s:%0d: cell %s ramp starts before CLK falls (delay %g, ramp %g)", path, number,
                  name, delay, ramp);
@@ -201,6 +235,13 @@ module rivane_dac (
         cell_ramp[cells] = ramp;
         cell_qon[cells] = qon;
         cell_qoff[cells] = qoff;
+        cell_con[cells] = con;
+        cell_coff[cells] = coff;
+        cell_cvon[cells] = cvon;
+        cell_cvoff[cells] = cvoff;
+        cell_qv_on[cells] = qvon;
+        cell_qv_off[cells] = qvoff;
+        if (qvon != 0.0 || qvoff != 0.0) moving_q = 1'b1;
         cells++;
       end else if (key == "corner" || key == "source") begin
         text = "";
@@ -220,6 +261,8 @@ module rivane_dac (
         else if (key == "tau_p") tau[SIDE_P] = x;
         else if (key == "tau_n") tau[SIDE_N] = x;
         else if (key == "t_wake") t_wake = x;
+        else if (key == "c_fixed_p") c_fixed[SIDE_P] = x;
+        else if (key == "c_fixed_n") c_fixed[SIDE_N] = x;
         else $fatal(1, "rivane_dac: %s:%0d: unknown key %s", path, number, key);
       end
     end
@@ -232,7 +275,12 @@ module rivane_dac (
     for (int s = 0; s < 2; s++) begin
       if (rload[s] <= 0.0) $fatal(1, "rivane_dac: %s: rload %g is not positive", path, rload[s]);
       if (tau[s] <= 0.0) $fatal(1, "rivane_dac: %s: tau %g is not positive", path, tau[s]);
+      if (c_fixed[s] < 0.0) $fatal(1, "rivane_dac: %s: c_fixed %g is negative", path, c_fixed[s]);
+      c_mean[s] = tau[s] / rload[s];
+      if (c_fixed[s] != c_mean[s]) moving_c = 1'b1;
     end
+    for (int k = 0; k < CELLS; k++)
+      if (cell_con[k] != 0.0 || cell_coff[k] != 0.0 || cell_cvon[k] != 0.0 || cell_cvoff[k] != 0.0) moving_c = 1'b1;
     if (t_wake < 0.0) $fatal(1, "rivane_dac: %s: t_wake %g is negative", path, t_wake);
     // a conductance may come out slightly negative from its extraction; the node's must stay positive
     negative = 0.0;
@@ -252,7 +300,10 @@ module rivane_dac (
   // The steps of all cells switching at an instant are sums over the set bits of the changed control word, read
   // as byte-wide tables: the sum over the cells set in a 39-bit word is five table reads.
   localparam int CHUNKS = 5;                 // bytes of the 39-bit control word
-  localparam int TO_P_P = 0, TO_N_P = 1, TO_P_N = 2, TO_N_N = 3, COND_P = 4, COND_N = 5, QUANTITIES = 6;
+  // TO_X_S: the slope on output S of the cells moving to X; _UP and _UN: its parts per volt of u_p and u_n
+  localparam int TO_P_P = 0, TO_N_P = 1, TO_P_N = 2, TO_N_N = 3, COND_P = 4, COND_N = 5, CAP_P = 6, CAP_N = 7,
+                 CAPV_P = 8, CAPV_N = 9, TO_P_P_UP = 10, TO_P_P_UN = 11, TO_N_P_UP = 12, TO_N_P_UN = 13,
+                 TO_P_N_UP = 14, TO_P_N_UN = 15, TO_N_N_UP = 16, TO_N_N_UN = 17, QUANTITIES = 18;
 
   int          instants;
   real         i_offset [ENTRIES];       // s after the fall
@@ -263,6 +314,8 @@ module rivane_dac (
   int          slot_chunk [ENTRIES * CHUNKS];  // the byte of the control word a slot's table reads
   real         steps [];                 // [slot][quantity][byte]
   real         cell_sum_i [CHUNKS * 256], cell_sum_g [CHUNKS * 256];  // I_k and G_k summed over a byte's cells
+  real         cell_sum_con [CHUNKS * 256], cell_sum_coff [CHUNKS * 256];    // C_ON_k, C_OFF_k
+  real         cell_sum_cvon [CHUNKS * 256], cell_sum_cvoff [CHUNKS * 256];  // CV_ON_k, CV_OFF_k
 
   function automatic int cell_of(input int chunk, input int bit_in_byte);
     return 38 - (8 * chunk + bit_in_byte);   // control bit b belongs to cell 38 - b; none above bit 38
@@ -270,7 +323,8 @@ module rivane_dac (
 
   task automatic build_instants();
     int  order [ENTRIES], k, s, kind, j, slots, low, b;
-    real offset [ENTRIES], w, shape, ramp, q_gain, q_lose;
+    bit  moves;                           // the cell moves a conductance or capacitance at its centre
+    real offset [ENTRIES], w, shape, ramp, q_gain, q_lose, qg_t, qg_l, ql_t, ql_l;
     real coef [];                         // [instant][cell][quantity]
     // entry code k * 6 + s * 3 + kind, sorted once by offset
     for (int e = 0; e < ENTRIES; e++) begin
@@ -300,24 +354,47 @@ module rivane_dac (
         i_mask[j] = '0;
         i_cond[j] = 1'b0;
       end
-      if (kind == CENTRE && cell_g[k] != 0.0) i_cond[j] = 1'b1;
+      moves = cell_g[k] != 0.0 || cell_con[k] != cell_coff[k] || cell_cvon[k] != cell_cvoff[k];
+      if (kind == CENTRE && moves) i_cond[j] = 1'b1;
       w = cell_ramp[k] + 2 * tau[s];
       shape = kind == CENTRE ? -8.0 : 4.0;
       ramp = kind == CENTRE ? 0.0 : (kind == START ? 1.0 : -1.0) * cell_i[k] / w;
       // moving to OUTP, OUTP gains; moving to OUTN, OUTN gains
       q_gain = shape * cell_qon[k] / (w * w);
       q_lose = shape * cell_qoff[k] / (w * w);
+      qg_t = shape * cell_qv_on[k] / (w * w);     // per volt of the taking output
+      qg_l = -qg_t;                               // per volt of the losing output
+      ql_t = shape * cell_qv_off[k] / (w * w);
+      ql_l = -ql_t;
       // a centre without charge or conductance leaves the waveform straight: no point there
-      if (ramp != 0.0 || q_gain != 0.0 || q_lose != 0.0 || (kind == CENTRE && cell_g[k] != 0.0))
+      if (ramp != 0.0 || q_gain != 0.0 || q_lose != 0.0 || qg_t != 0.0 || qg_l != 0.0 || ql_t != 0.0
+          || ql_l != 0.0 || (kind == CENTRE && moves))
         i_mask[j][38 - k] = 1'b1;
       if (s == SIDE_P) begin
         coef[(j * CELLS + k) * QUANTITIES + TO_P_P] += ramp + q_gain;
         coef[(j * CELLS + k) * QUANTITIES + TO_N_P] += -ramp + q_lose;
-        if (kind == CENTRE) coef[(j * CELLS + k) * QUANTITIES + COND_P] += cell_g[k];
+        // moving to P, P takes (u_take = u_p, u_lose = u_n); moving to N, P loses (u_take = u_n, u_lose = u_p)
+        coef[(j * CELLS + k) * QUANTITIES + TO_P_P_UP] += qg_t;
+        coef[(j * CELLS + k) * QUANTITIES + TO_P_P_UN] += qg_l;
+        coef[(j * CELLS + k) * QUANTITIES + TO_N_P_UP] += ql_l;
+        coef[(j * CELLS + k) * QUANTITIES + TO_N_P_UN] += ql_t;
+        if (kind == CENTRE) begin
+          coef[(j * CELLS + k) * QUANTITIES + COND_P] += cell_g[k];
+          coef[(j * CELLS + k) * QUANTITIES + CAP_P] += cell_con[k] - cell_coff[k];
+          coef[(j * CELLS + k) * QUANTITIES + CAPV_P] += cell_cvon[k] - cell_cvoff[k];
+        end
       end else begin
         coef[(j * CELLS + k) * QUANTITIES + TO_P_N] += -ramp + q_lose;
         coef[(j * CELLS + k) * QUANTITIES + TO_N_N] += ramp + q_gain;
-        if (kind == CENTRE) coef[(j * CELLS + k) * QUANTITIES + COND_N] -= cell_g[k];
+        coef[(j * CELLS + k) * QUANTITIES + TO_P_N_UP] += ql_t;
+        coef[(j * CELLS + k) * QUANTITIES + TO_P_N_UN] += ql_l;
+        coef[(j * CELLS + k) * QUANTITIES + TO_N_N_UP] += qg_l;
+        coef[(j * CELLS + k) * QUANTITIES + TO_N_N_UN] += qg_t;
+        if (kind == CENTRE) begin
+          coef[(j * CELLS + k) * QUANTITIES + COND_N] -= cell_g[k];
+          coef[(j * CELLS + k) * QUANTITIES + CAP_N] -= cell_con[k] - cell_coff[k];
+          coef[(j * CELLS + k) * QUANTITIES + CAPV_N] -= cell_cvon[k] - cell_cvoff[k];
+        end
       end
     end
     instants = j + 1;
@@ -351,12 +428,20 @@ module rivane_dac (
     for (int c = 0; c < CHUNKS; c++) begin
       cell_sum_i[c * 256] = 0.0;
       cell_sum_g[c * 256] = 0.0;
+      cell_sum_con[c * 256] = 0.0;
+      cell_sum_coff[c * 256] = 0.0;
+      cell_sum_cvon[c * 256] = 0.0;
+      cell_sum_cvoff[c * 256] = 0.0;
       for (b = 1; b < 256; b++) begin
         low = 0;
         while (!b[low]) low++;
         k = cell_of(c, low);
         cell_sum_i[c * 256 + b] = cell_sum_i[c * 256 + (b & (b - 1))] + (k >= 0 ? cell_i[k] : 0.0);
         cell_sum_g[c * 256 + b] = cell_sum_g[c * 256 + (b & (b - 1))] + (k >= 0 ? cell_g[k] : 0.0);
+        cell_sum_con[c * 256 + b] = cell_sum_con[c * 256 + (b & (b - 1))] + (k >= 0 ? cell_con[k] : 0.0);
+        cell_sum_coff[c * 256 + b] = cell_sum_coff[c * 256 + (b & (b - 1))] + (k >= 0 ? cell_coff[k] : 0.0);
+        cell_sum_cvon[c * 256 + b] = cell_sum_cvon[c * 256 + (b & (b - 1))] + (k >= 0 ? cell_cvon[k] : 0.0);
+        cell_sum_cvoff[c * 256 + b] = cell_sum_cvoff[c * 256 + (b & (b - 1))] + (k >= 0 ? cell_cvoff[k] : 0.0);
       end
     end
   endtask
@@ -372,6 +457,20 @@ module rivane_dac (
     for (int c = 0; c < CHUNKS; c++) sum_g += cell_sum_g[c * 256 + ((word >> (8 * c)) & 8'hff)];
   endfunction
 
+  // capacitance at vref and its slope with the voltage on an output whose cells set in `on` have their current
+  // there and the others not
+  function real sum_c(input bit [38:0] on);
+    sum_c = 0.0;
+    for (int c = 0; c < CHUNKS; c++)
+      sum_c += cell_sum_con[c * 256 + ((on >> (8 * c)) & 8'hff)] + cell_sum_coff[c * 256 + ((~on >> (8 * c)) & 8'hff)];
+  endfunction
+
+  function real sum_cv(input bit [38:0] on);
+    sum_cv = 0.0;
+    for (int c = 0; c < CHUNKS; c++)
+      sum_cv += cell_sum_cvon[c * 256 + ((on >> (8 * c)) & 8'hff)] + cell_sum_cvoff[c * 256 + ((~on >> (8 * c)) & 8'hff)];
+  endfunction
+
   initial begin
     read_params();
     build_instants();
@@ -381,13 +480,20 @@ module rivane_dac (
   // OUTPUT NODES
   event        point;                    // every written point: a breakpoint of the waveform
   real         cur [2], slope [2], cond [2];
+  real         cap [2], capv [2];        // the output's capacitance at vref and its slope with the voltage
   real         a = 1.0;                  // IREF / iref times the wake factor
   bit          powered_down = 1'b0, waking = 1'b0, busy = 1'b0, started = 1'b0;
   real         t_rise;                   // s, PD falling
   bit   [38:0] on_p;                     // 1: the cell's current is on OUTP
 
+  // v0: the node on the folded ramps; the capacitance beyond c_mean takes R_th dC dv0/dt from it
   function real node(input int s);
-    return VDDA - rload[s] * a * (cur[s] + cond[s] * (VDDA - VSS - vref)) / (1.0 + rload[s] * a * cond[s]);
+    real r_th, v0, dv0;
+    r_th = rload[s] / (1.0 + rload[s] * a * cond[s]);
+    v0 = VDDA - r_th * a * (cur[s] + cond[s] * (VDDA - VSS - vref));
+    if (!moving_c) return v0;
+    dv0 = -r_th * a * slope[s];
+    return v0 - r_th * (cap[s] + capv[s] * (v0 - VSS - vref) - c_mean[s]) * dv0;
   endfunction
 
   task write_point();
@@ -402,6 +508,10 @@ module rivane_dac (
     cur[SIDE_N] = sum_i(~word);
     cond[SIDE_P] = sum_g(word);
     cond[SIDE_N] = sum_g(~word);
+    cap[SIDE_P] = c_fixed[SIDE_P] + sum_c(word);
+    cap[SIDE_N] = c_fixed[SIDE_N] + sum_c(~word);
+    capv[SIDE_P] = sum_cv(word);
+    capv[SIDE_N] = sum_cv(~word);
     slope[SIDE_P] = 0.0;
     slope[SIDE_N] = 0.0;
   endtask
@@ -426,7 +536,8 @@ module rivane_dac (
 
   // ONE CLOCK PERIOD
   always @(falls) begin : period
-    real         tf_ps, gain, t_last, d_slope_p, d_slope_n, d_cond_p, d_cond_n;
+    real         tf_ps, gain, t_last, d_slope_p, d_slope_n, d_cond_p, d_cond_n, d_cap_p, d_cap_n, d_capv_p, d_capv_n;
+    real         u_p, u_n;             // the outputs' voltages from vref at the fall
     bit   [38:0] target, changed, to_p, to_n;
     int          base, bp, bn, byte_p [CHUNKS], byte_n [CHUNKS];
     if (!loaded) $fatal(1, "rivane_dac: CLK falling before the parameter file is read");
@@ -458,12 +569,18 @@ module rivane_dac (
         byte_n[c] = (to_n >> (8 * c)) & 8'hff;
       end
       t_last = 0.0;
+      u_p = node(SIDE_P) - VSS - vref;
+      u_n = node(SIDE_N) - VSS - vref;
       for (int j = 0; j < instants; j++) begin
         if ((i_mask[j] & changed) == '0) continue;
         d_slope_p = 0.0;
         d_slope_n = 0.0;
         d_cond_p = 0.0;
         d_cond_n = 0.0;
+        d_cap_p = 0.0;
+        d_cap_n = 0.0;
+        d_capv_p = 0.0;
+        d_capv_n = 0.0;
         for (int slot = i_slots[j]; slot < i_slots[j + 1]; slot++) begin
           bp = byte_p[slot_chunk[slot]];
           bn = byte_n[slot_chunk[slot]];
@@ -472,29 +589,58 @@ module rivane_dac (
           if (bp != 0) begin
             d_slope_p += steps[base + TO_P_P * 256 + bp];
             d_slope_n += steps[base + TO_P_N * 256 + bp];
+            if (moving_q) begin
+              d_slope_p += u_p * steps[base + TO_P_P_UP * 256 + bp] + u_n * steps[base + TO_P_P_UN * 256 + bp];
+              d_slope_n += u_p * steps[base + TO_P_N_UP * 256 + bp] + u_n * steps[base + TO_P_N_UN * 256 + bp];
+            end
           end
           if (bn != 0) begin
             d_slope_p += steps[base + TO_N_P * 256 + bn];
             d_slope_n += steps[base + TO_N_N * 256 + bn];
+            if (moving_q) begin
+              d_slope_p += u_p * steps[base + TO_N_P_UP * 256 + bn] + u_n * steps[base + TO_N_P_UN * 256 + bn];
+              d_slope_n += u_p * steps[base + TO_N_N_UP * 256 + bn] + u_n * steps[base + TO_N_N_UN * 256 + bn];
+            end
           end
           if (i_cond[j]) begin
             d_cond_p += steps[base + COND_P * 256 + bp] - steps[base + COND_P * 256 + bn];
             d_cond_n += steps[base + COND_N * 256 + bp] - steps[base + COND_N * 256 + bn];
+            if (moving_c) begin
+              d_cap_p += steps[base + CAP_P * 256 + bp] - steps[base + CAP_P * 256 + bn];
+              d_cap_n += steps[base + CAP_N * 256 + bp] - steps[base + CAP_N * 256 + bn];
+              d_capv_p += steps[base + CAPV_P * 256 + bp] - steps[base + CAPV_P * 256 + bn];
+              d_capv_n += steps[base + CAPV_N * 256 + bp] - steps[base + CAPV_N * 256 + bn];
+            end
           end
         end
         #(tf_ps + i_offset_ps[j] - $realtime);
         cur[SIDE_P] += slope[SIDE_P] * (i_offset[j] - t_last);
         cur[SIDE_N] += slope[SIDE_N] * (i_offset[j] - t_last);
         t_last = i_offset[j];
-        if (d_cond_p != 0.0 || d_cond_n != 0.0) begin
+        if (moving_c) begin
+          // the slope enters the node through the capacitance: every instant is a step
           write_point();
           #0;
           cond[SIDE_P] += d_cond_p;
           cond[SIDE_N] += d_cond_n;
+          cap[SIDE_P] += d_cap_p;
+          cap[SIDE_N] += d_cap_n;
+          capv[SIDE_P] += d_capv_p;
+          capv[SIDE_N] += d_capv_n;
+          slope[SIDE_P] += d_slope_p;
+          slope[SIDE_N] += d_slope_n;
+          write_point();
+        end else begin
+          if (d_cond_p != 0.0 || d_cond_n != 0.0) begin
+            write_point();
+            #0;
+            cond[SIDE_P] += d_cond_p;
+            cond[SIDE_N] += d_cond_n;
+          end
+          write_point();
+          slope[SIDE_P] += d_slope_p;
+          slope[SIDE_N] += d_slope_n;
         end
-        write_point();
-        slope[SIDE_P] += d_slope_p;
-        slope[SIDE_N] += d_slope_n;
       end
       // the ramps have ended: the settled sums, free of the slopes' rounding
       settle_on(target);

@@ -29,7 +29,10 @@ xca a 0 cparasitic c=60f
 
 * VBN MASTER
 * 205 array fingers in a diode carry 0.4 mA, so VBN recharges the array's gates at 0.4 mA after power-down.
-* Its cascode, at the array cascodes' density and on VBC, gives it the array sources' VDS.
+* Its cascode, at the array cascodes' density and on VBC, puts the fingers near the sources' VDS.
+* Hot it is in triode (VDS 96.5 mV against a vdsat of 161 mV at ff, 85 C, 1.08 V; 35 mV short at tt, 85 C):
+* no width saturates it at the sources' VDS. The fingers sit 18 mV under the 64-LSB sources there, and a
+* 1-LSB cell carries 1.0044 times a finger's current (1.0005 at ss, 27 C, saturated).
 xmaster m1 vbn vss vss sg13_lv_nmos w=307.5u l=10u ng=205 as=58.65p ad=58.65p ps=387.3u pd=387.3u
 xmcas vbn vbc m1 vss sg13_lv_nmos w=205u l=0.5u ng=51 as=39.55p ad=39.55p ps=228.8u pd=228.8u
 

@@ -32,6 +32,10 @@ temp=85.0 vdd=1.08
 row rppd_bcs_swing, met on the schematic: 0.363334 V (at least 0.34, at most 0.46) at ss_cold rsh_rppd=234 \
 temp=85.0 vdd=1.08
 row rppd_bcs_headroom, met on the schematic: 55.745 mV (at least 50) at ss_cold rsh_rppd=234 temp=85.0 vdd=1.08
+row rppd_hot_headroom_ff, met on the schematic: 53.113 mV (at least 50) at ss_cold temp=85.0 vdd=1.08
+row rppd_hot_headroom_tt, met on the schematic: 53.113 mV (at least 50) at ss_cold temp=85.0 vdd=1.08
+row headroom_mismatch, met on the schematic: 50.412 mV (at least 50) at ss_cold temp=85.0 vdd=1.08 sample 19; \
+20 values from 50.412 to 58.871
 row bias_current, met on the schematic: 471.157 uA (at most 550) at ss_cold temp=85.0 vdd=1.08
 Not a sign-off. Schematic of rivane_bias, rivane_unit_array, rivane_cell, rivane_load; runs in build/x/spec
 """
@@ -51,14 +55,14 @@ def judge(bench, crossing, text, log="", code=0):
 def test_rows_of_each_block_bench_come_from_the_configuration():
     assert dict(ROWS["driver_arrival"]) == {"arrival_shift": "arrival_shift_ps"}
     assert dict(ROWS["driver_pd"]) == {"driver_pd_current": "ipd_driver_na"}
-    assert len(ROWS["headroom"]) == 10
+    assert len(ROWS["headroom"]) == 13
     assert ("rppd_bcs_swing", "dc_vpp_v") in ROWS["headroom"]
 
 
 def test_a_clean_run_passes_with_every_row_judged():
     runs, verdicts, failures = judge("headroom", "ss_85c", HEADROOM_SS)
     assert failures == []
-    assert len(runs) == 3 and len(verdicts) == 10
+    assert len(runs) == 3 and len(verdicts) == 13
     assert runs[0]["figures"]["min_sat_margin_mv"] == "53.113"
     wcs = [v for v in verdicts if v["row"] == "rppd_wcs_swing"][0]
     assert wcs == {"row": "rppd_wcs_swing", "status": "met", "netlist": "schematic", "value": "0.429512 V",
@@ -75,6 +79,33 @@ def test_a_missed_row_fails_and_names_the_row():
                                "row headroom_margin, missed on the schematic: 43.113")
     _, _, failures = judge("headroom", "ss_85c", text, code=1)
     assert failures == ["headroom_margin missed: 43.113 mV (at least 50) at ss_cold temp=85.0 vdd=1.08"]
+
+
+MISMATCH_RUN = """\
+headroom ss_cold temp=85.0 vdd=1.08 mismatch: vbc_margin_mv=156.48..169.4(sigma 3.64), \
+vernier_ratio=0.98732..1.0121(sigma 0.00598), half_lsb_ratio=0.98193..1.0131(sigma 0.00794), \
+full_scale_ma=1.9575..1.9991(sigma 0.0102), ivdda_bias_ua=467.14..475.77(sigma 2.27), \
+dc_vpp_v=0.42349..0.43709(sigma 0.00366), min_sat_margin_mv=20.578..49.885(sigma 7.74)
+"""
+
+
+def test_a_mismatch_run_and_a_sample_verdict_are_read():
+    text = HEADROOM_SS.replace(
+        "row headroom_mismatch, met on the schematic: 50.412 mV (at least 50) at ss_cold temp=85.0 vdd=1.08 sample 19; "
+        "20 values from 50.412 to 58.871",
+        "row headroom_mismatch, missed on the schematic: 20.578 mV (at least 50) at ss_cold temp=85.0 vdd=1.08 "
+        "sample 19; 20 values from 20.578 to 49.885, 20 outside") + MISMATCH_RUN
+    runs, verdicts, failures = judge("headroom", "ss_85c", text, code=1)
+    assert runs[-1]["figures"]["min_sat_margin_mv"] == "20.578..49.885" and runs[-1]["garbled"] == []
+    assert failures == ["headroom_mismatch missed: 20.578 mV (at least 50) at ss_cold temp=85.0 vdd=1.08 sample=19"]
+    mismatch = [v for v in verdicts if v["row"] == "headroom_mismatch"][0]
+    assert crossings.extra(mismatch["where"], "ss_85c") == "sample=19"
+
+
+def test_a_garbled_mismatch_range_fails():
+    text = HEADROOM_SS + MISMATCH_RUN.replace("20.578..49.885(sigma 7.74)", "20.578..49.885(sigma 7.7x)")
+    _, _, failures = judge("headroom", "ss_85c", text)
+    assert any("not a figure: min_sat_margin_mv=20.578..49.885(sigma 7.7x)" in f for f in failures)
 
 
 def test_a_missing_output_fails():

@@ -198,8 +198,9 @@ def test_one_change_moves_the_sfdr_as_the_equations_say(vvp, tmp_path, ideal_sfd
 
 def varied_params():
     """Charges, conductances, unequal loads and RCs, a per-cell delay and ramp, a swapped cell."""
+    # all the capacitance fixed at tau / R: the capacitance term is nil
     p = replace(IDEAL, vref=1.05, rload_p=103.0, rload_n=98.0, tau_p=90e-12, tau_n=120e-12,
-                cells=[replace(c, delay=150e-12 + 1e-12 * k, ramp=30e-12 + 2e-12 * math.log2(abs(c.weight) + 1),
+                c_fixed_p=90e-12 / 103.0, c_fixed_n=120e-12 / 98.0, cells=[replace(c, delay=150e-12 + 1e-12 * k, ramp=30e-12 + 2e-12 * math.log2(abs(c.weight) + 1),
                                conductance=abs(c.weight) * 5e-8, q_on=abs(c.weight) * 0.03e-15,
                                q_off=-abs(c.weight) * 0.01e-15)
                        for k, c in enumerate(IDEAL.cells)])
@@ -225,6 +226,123 @@ def test_waveform_follows_the_equations_piece_by_piece(vvp, tmp_path):
     # about 1 % through the conductances
     inside = (dump.t >= t0) & (dump.t <= t0 + samples * TS)
     assert np.ptp(dump.v[inside]) == pytest.approx(1.2 * 1023 * LSB_V * 2 * (103 + 98) / 200, rel=0.02)
+
+
+def capacitance_waveform(params, increment, samples, vdda=model_run.VDDA):
+    """OUTP - OUTN with the capacitance's first-order term, v_s = v0_s - R_th (C_s(u0_s) - c_mean_s) dv0_s/dt,
+    evaluated at given times; the times where the pieces meet, as in equation_waveform."""
+    m = np.arange(-3, samples + 3)
+    swapped = np.array([c.weight < 0 for c in params.cells], dtype=int)
+    on_p = CONTROLS[(m * increment) % rivane_table.CODES] ^ swapped
+    lo, hi = -TS, (samples + 1) * TS
+    currents = np.array([c.current for c in params.cells])
+    # settled outputs less vref after each fall (no conductance in these cases): the voltages the charges see
+    u = {"p": vdda - params.rload_p * (on_p @ currents) - params.vref,
+         "n": vdda - params.rload_n * ((1 - on_p) @ currents) - params.vref}
+    sides = []
+    for name, side_of, tau, r, c_fixed in (("p", lambda x: x, params.tau_p, params.rload_p, params.c_fixed_p),
+                                           ("n", lambda x: 1 - x, params.tau_n, params.rload_n, params.c_fixed_n)):
+        other = "n" if name == "p" else "p"
+        pieces = []
+        for k, c in enumerate(params.cells):
+            side = side_of(on_p[:, k])
+            i = np.flatnonzero(np.diff(side)) + 1
+            centre = m[i] * TS + c.delay + tau
+            w = c.ramp + 2 * tau
+            gains = side[i] > side[i - 1]
+            # u_take - u_lose before the fall: this output's less the other's when it takes the current
+            diff = np.where(gains, 1, -1) * (u[name][i - 1] - u[other][i - 1])
+            q = np.where(gains, c.q_on + c.qv_on * diff, c.q_off + c.qv_off * diff)
+            t = np.ravel(np.column_stack((centre - w / 2, centre, centre + w / 2)))
+            level = np.ravel(np.column_stack((side[i - 1], (side[i - 1] + side[i]) / 2, side[i]))) * c.current
+            level[1::3] += 2 * q / w
+            t = np.concatenate(([lo - 10 * TS], t, [hi + 10 * TS]))
+            level = np.concatenate(([side[0] * c.current], level, [side[-1] * c.current]))
+            state = np.concatenate(([side[0]], side[i]))
+            pieces.append((t, level, centre, state, c))
+        sides.append((pieces, r, tau / r, c_fixed))
+
+    def node(t, pieces, r, c_mean, c_fixed, dt=1e-16):
+        def v0(x):
+            current = sum(np.interp(x, tc, lc) for tc, lc, _, _, _ in pieces)
+            return vdda - r * current
+        u0 = v0(t) - params.vref
+        cap = c_fixed + sum(np.where(st[np.searchsorted(ce, t, "right")] == 1, c.c_on + c.cv_on * u0,
+                                     c.c_off + c.cv_off * u0) for _, _, ce, st, c in pieces)
+        slope = (v0(t + dt) - v0(t - dt)) / (2 * dt)
+        return v0(t) - r * (cap - c_mean) * slope
+
+    def v(t):
+        return node(t, *sides[0]) - node(t, *sides[1])
+
+    t = np.unique(np.concatenate([tc for pieces, _, _, _ in sides for tc, _, _, _, _ in pieces] + [np.array([lo, hi])]))
+    return v, t[(t >= lo) & (t <= hi)]
+
+
+def capacitance_params():
+    """Capacitance on and off in proportion to weight, falling with the voltage, unequal loads, charges that move
+    with the outputs' difference at the fall."""
+    p = replace(IDEAL, vref=1.09, rload_p=103.0, rload_n=98.0, tau_p=140e-12, tau_n=140e-12,
+                c_fixed_p=1.0e-12, c_fixed_n=1.01e-12,
+                cells=[replace(c, delay=300e-12 + 1e-12 * k, ramp=250e-12, q_on=abs(c.weight) * 0.05e-15,
+                               c_on=abs(c.weight) * 0.5e-15, c_off=abs(c.weight) * 0.3e-15,
+                               cv_on=-abs(c.weight) * 0.2e-15, cv_off=-abs(c.weight) * 0.05e-15,
+                               qv_on=abs(c.weight) * 2e-15, qv_off=-abs(c.weight) * 1.5e-15)
+                       for k, c in enumerate(IDEAL.cells)])
+    return p.with_cells(swapped, ["b2"])
+
+
+def test_capacitance_and_voltage_charges_move_the_waveform_as_the_equations_say(vvp, tmp_path):
+    params, samples = capacitance_params(), 128
+    dump = run(vvp, tmp_path, params, [200], samples, settle=6)
+    v_ref, t_ref = capacitance_waveform(params, 200, samples)
+    t_ref = t_ref[(t_ref >= 0) & (t_ref <= samples * TS)]
+    long = np.diff(t_ref) > 10e-15
+    middle = (t_ref[:-1] + t_ref[1:])[long] / 2
+    t0 = dump.records[0][1]
+    t_model = t0 + (first_fall(dump, 0) + middle - t0) % (samples * TS)
+    got = np.interp(t_model, dump.t, dump.v)
+    assert middle.size > 2000 and np.abs(got - v_ref(middle)).max() < 0.5e-6  # V
+    # the term is there and has its sign: without it the waveform is mV away during the transitions
+    # each term is there with its sign: without it the waveform is far away during the transitions
+    no_c = replace(params, cells=[replace(c, c_on=0.0, c_off=0.0, cv_on=0.0, cv_off=0.0) for c in params.cells],
+                   c_fixed_p=params.tau_p / params.rload_p, c_fixed_n=params.tau_n / params.rload_n)
+    no_qv = replace(params, cells=[replace(c, qv_on=0.0, qv_off=0.0) for c in params.cells])
+    flipped = replace(params, cells=[replace(c, qv_on=-c.qv_on, qv_off=-c.qv_off) for c in params.cells])
+    for other in (no_c, no_qv, flipped):
+        v_other, _ = capacitance_waveform(other, 200, samples)
+        assert np.abs(v_other(middle) - v_ref(middle)).max() > 1e-4
+        assert np.abs(got - v_other(middle)).max() > 1e-4
+
+
+def test_a_fixed_capacitance_beyond_the_mean_delays_the_tone_by_r_delta_c(vvp, tmp_path):
+    """All capacitance fixed and 0.2 pF over tau / R: every step arrives R 0.2 pF = 20 ps later, so the
+    fundamental's phase moves by 2 pi f 20 ps and its amplitude and SFDR stay."""
+    samples, k = 128, 200
+    cycles = k * samples // rivane_table.CODES
+    base = model_run.read_dump(model_run.run_model(vvp, write_case(tmp_path / "a", IDEAL), [k], tmp_path / "a",
+                                                   samples, 6))
+    more = replace(IDEAL, c_fixed_p=IDEAL.c_fixed_p + 0.2e-12, c_fixed_n=IDEAL.c_fixed_n + 0.2e-12)
+    late = model_run.read_dump(model_run.run_model(vvp, write_case(tmp_path / "b", more), [k], tmp_path / "b",
+                                                   samples, 6))
+    phases, amplitudes = [], []
+    for dump in (base, late):
+        t0 = dump.records[0][1]
+        c = measure.fourier_pwl(dump.t, dump.v, t0, samples * TS, np.array([cycles]))[0]
+        phases.append(np.angle(c))
+        amplitudes.append(abs(c))
+    f = cycles / (samples * TS)
+    shift = (phases[0] - phases[1]) % (2 * np.pi)
+    assert shift == pytest.approx(2 * np.pi * f * IDEAL.rload_p * 0.2e-12, rel=0.01)
+    assert amplitudes[1] == pytest.approx(amplitudes[0], rel=1e-3)
+    sfdr = [model_run.sfdr_per_increment(d, [k])[k][0] for d in (base, late)]
+    assert sfdr[1] == pytest.approx(sfdr[0], abs=0.05)
+
+
+def write_case(folder, params):
+    folder.mkdir(parents=True, exist_ok=True)
+    model_run.write_params(params, folder / "case.params")
+    return folder / "case.params"
 
 
 def test_retiming_is_on_clk_falling(vvp, tmp_path):
@@ -338,6 +456,9 @@ BAD_FILES = {
     "wrong_weight": "weight 4, the decode's is 8",
     "negative_current": "current -0.000125122 is not positive",
     "negative_conductance": "leave the node none",
+    "negative_capacitance": "cell b3 capacitance 0 / -1e-15 is negative",
+    "missing_c_fixed": "no c_fixed_n",
+    "old_cell_line": "a cell line is",
 }
 
 
@@ -410,3 +531,27 @@ def test_increments_and_record_lengths():
     assert model_run.cycles_of(56, 128) == 7
     with pytest.raises(model_run.ModelError, match="not a whole number"):
         model_run.cycles_of(7, 128)
+
+
+def test_combine_takes_the_static_part_of_one_file_and_the_timing_of_the_other(tmp_path):
+    static = replace(varied_params(), cells=[replace(c, current=c.current * 1.01, c_on=2e-15, cv_off=-1e-15)
+                                             for c in varied_params().cells])
+    timing = replace(IDEAL, rload_p=50.0, cells=[replace(c, delay=400e-12, ramp=90e-12, q_on=1e-15, q_off=-2e-15,
+                                                         qv_on=3e-15, qv_off=-4e-15, current=1e-3)
+                                                 for c in IDEAL.cells])
+    mixed = model_run.combine(static, timing)
+    for m, s, w in zip(mixed.cells, static.cells, timing.cells):
+        assert (m.current, m.conductance, m.c_on, m.cv_off) == (s.current, s.conductance, s.c_on, s.cv_off)
+        assert (m.delay, m.ramp, m.q_on, m.q_off, m.qv_on, m.qv_off) == (400e-12, 90e-12, 1e-15, -2e-15, 3e-15,
+                                                                        -4e-15)
+        assert m.weight == s.weight  # the swapped b2 stays swapped
+    assert mixed.rload_p == static.rload_p
+    # the command line writes the same file, and refuses files of other cells
+    model_run.write_params(static, tmp_path / "s.params")
+    model_run.write_params(timing, tmp_path / "t.params")
+    assert cli("--combine", tmp_path / "s.params", tmp_path / "t.params", tmp_path / "m.params").returncode == 0
+    assert model_run.read_params(tmp_path / "m.params").cells == mixed.cells
+    with pytest.raises(model_run.ModelError, match="same cells"):
+        model_run.combine(static, replace(timing, cells=timing.cells[:-1]))
+    result = cli("--combine", tmp_path / "s.params", CASES / "model_garbled_number.params", tmp_path / "x.params")
+    assert result.returncode != 0 and not (tmp_path / "x.params").exists()

@@ -107,31 +107,70 @@ def test_cells_dc_with_a_dead_cell_or_a_missing_vector_fails(tmp_path):
         model_char.read_cells_dc(tmp_path / "dc.dat", ["a", "b"])
 
 
-def test_ac_print_is_read_by_name(tmp_path):
-    path = tmp_path / "ac.txt"
-    path.write_text("imag(yp) = -3.4e-04\nreal(ylp) = -9.9e-03\nimag(ylp) = -2.8e-07\n")
-    assert model_char.read_ac(path, ["imag(yp)", "real(ylp)", "imag(ylp)"]) == [-3.4e-4, -9.9e-3, -2.8e-7]
-    path.write_text("imag(yp) = -3.4e-04\nreal(ylp) = nonsense\n")
-    with pytest.raises(ValueError):
-        model_char.read_ac(path, ["imag(yp)", "real(ylp)", "imag(ylp)"])
-    path.write_text("imag(yp) = -3.4e-04\n")
-    with pytest.raises(ValueError, match="no value"):
-        model_char.read_ac(path, ["imag(yp)", "real(ylp)"])
+def write_ac(path, admittances, freq=model_char.AC_FREQ):
+    path.write_text(" ".join(f"{freq:.12e} {y.real:.12e} {y.imag:.12e}" for y in admittances) + "\n")
+
+
+def test_ac_rows_give_each_cells_capacitance_and_slope_on_and_off(tmp_path):
+    names = ["a", "b"]
+    w = 2 * np.pi * model_char.AC_FREQ
+    # on: a 30 fF falling 0.2 fF a mV, b 1 fF flat; off: a 18 fF, b 0.8 fF, both flat; load 0.5 fF a side
+    for k, step in enumerate(model_char.AC_STEPS):
+        write_ac(tmp_path / f"cells_acp{k}.dat", [1j * w * (30e-15 - 0.2e-12 * step) + 1e-6, 1j * w * 1e-15,
+                                                  -1j * w * 0.5e-15])
+        write_ac(tmp_path / f"cells_acn{k}.dat", [1j * w * 18e-15, 1j * w * 0.8e-15, -1j * w * 0.5e-15])
+    caps, loads = model_char.capacitances(tmp_path, names)
+    assert caps["a"] == pytest.approx((30e-15, 18e-15, -0.2e-12, 0.0), abs=1e-20)
+    assert caps["b"] == pytest.approx((1e-15, 0.8e-15, 0.0, 0.0), abs=1e-20)
+    assert loads == pytest.approx([0.5e-15, 0.5e-15])
+
+
+def test_ac_rows_garbled_short_or_at_another_frequency_fail(tmp_path):
+    w = 2 * np.pi * model_char.AC_FREQ
+    path = tmp_path / "ac.dat"
+    write_ac(path, [1j * w * 1e-15, 1j * w * 2e-15])
+    assert model_char.read_ac(path, 2) == pytest.approx([1j * w * 1e-15, 1j * w * 2e-15])
+    with pytest.raises(ValueError, match="one row of 3"):
+        model_char.read_ac(path, 3)
+    write_ac(path, [1j * w * 1e-15, 1j * w * 2e-15], freq=1e9)
+    with pytest.raises(ValueError, match="not at"):
+        model_char.read_ac(path, 2)
+    path.write_text("1e8 nonsense 1e-6\n")
+    with pytest.raises(ValueError, match="not a number"):
+        model_char.read_ac(path, 1)
+    with pytest.raises(OSError):
+        model_char.read_ac(tmp_path / "missing.dat", 1)
+
+
+def test_a_negative_capacitance_fails(tmp_path):
+    w = 2 * np.pi * model_char.AC_FREQ
+    for k in range(len(model_char.AC_STEPS)):
+        write_ac(tmp_path / f"cells_acp{k}.dat", [-1j * w * 1e-15, -1j * w * 0.5e-15])
+        write_ac(tmp_path / f"cells_acn{k}.dat", [1j * w * 1e-15, -1j * w * 0.5e-15])
+    with pytest.raises(ValueError, match="negative capacitance on output p"):
+        model_char.capacitances(tmp_path, ["a"])
 
 
 def test_parameter_file_carries_every_cell_in_control_order():
     names = model_char.cell_names()
     cells = {n: (1e-6 * (k + 1), 1e-9) for k, n in enumerate(names)}
-    edges = {w: {"delay": 1.5e-10, "ramp": 4e-11, "q_on": 1e-15, "q_off": -1e-15} for w in model_char.WEIGHT_TAGS}
-    text = model_char.parameters("tt", 3, 1.2, 1.09, cells, [100.0, 101.0], [1.4e-12, 1.4e-12], edges, 0.8e-6)
+    # 39 cells: 5 fF on and 3 fF off each, 0.2 pF + 0.117 pF; 1 fF of load a side
+    caps = {n: (5e-15, 3e-15, -1e-15, -0.1e-15) for n in names}
+    edges = {w: {"delay": 1.5e-10, "ramp": 4e-11, "q_on": 1e-15, "q_off": -1e-15, "qv_on": 2e-14 * w,
+                 "qv_off": -1e-14 * w} for w in model_char.WEIGHT_TAGS}
+    text = model_char.parameters("tt", 3, 1.2, 1.09, cells, [100.0, 101.0], caps, [1e-15, 1e-15], edges, 0.8e-6)
     lines = [line.split() for line in text.splitlines() if line.startswith("cell ")]
     assert [line[1] for line in lines] == names
     assert float(lines[0][3]) == pytest.approx(1e-6) and float(lines[-1][3]) == pytest.approx(39e-6)
-    # one tau for both sides: the mean load on the mean capacitance
-    assert "tau_p 1.407e-10" in text and "tau_n 1.407e-10" in text and "t_wake 8e-07" in text
+    assert [float(x) for x in lines[5][9:]] == pytest.approx([5e-15, 3e-15, -1e-15, -0.1e-15, 64 * 2e-14, -64 * 1e-14])
+    assert len(lines[5]) == 15
+    # one tau for both sides: the mean load on the mean capacitance, 1 pF of bench and 1 fF of load a side
+    # fixed, (0.195 + 0.117) / 2 pF from the cells: 100.5 ohm on 1.157 pF
+    assert "c_fixed_p 1.001e-12" in text and "c_fixed_n 1.001e-12" in text
+    assert "tau_p 1.16278e-10" in text and "tau_n 1.16278e-10" in text and "t_wake 8e-07" in text
     assert "vdda" not in text  # the model takes VDDA from its pin
     assert "seed 3" in text and "mismatch seed 3" in text
-    nominal = model_char.parameters("tt", "", 1.2, 1.09, cells, [100.0, 101.0], [1.4e-12, 1.4e-12], edges, 0.8e-6)
+    nominal = model_char.parameters("tt", "", 1.2, 1.09, cells, [100.0, 101.0], caps, [1e-15, 1e-15], edges, 0.8e-6)
     assert "seed" not in nominal and "no mismatch" in nominal  # a run without mismatch has no seed to write
 
 
@@ -162,3 +201,73 @@ def test_signoff_run_reads_the_environment(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_VDD")
     with pytest.raises(KeyError):
         model_char.signoff_run()
+
+
+def four_edges(q_on, q_off, voltages, delay=150e-12, width=40e-12, current=125e-6):
+    """CLK falling at 23.5, 33.5, 43.5 and 53.5 ns; the cell moves to OUTP, back, to OUTP, back. q_on(u_take,
+    u_lose) and q_off(...) give each edge's charges; voltages: (v_p, v_n) held around each fall."""
+    t = np.arange(20e-9, 58e-9, DT)
+    clk = np.where(((t - 21e-9) % 5e-9) < 2.5e-9, VDDD, 0.0)
+    i_p, i_n = np.zeros_like(t), np.zeros_like(t)
+    v_p, v_n = np.zeros_like(t), np.zeros_like(t)
+    i_n[t <= 21.5e-9] = current
+    for k, fall in enumerate((23.5e-9, 33.5e-9, 43.5e-9, 53.5e-9)):
+        to_p = k % 2 == 0
+        vp, vn = voltages[k]
+        near = (t > fall - 2.5e-9) & (t <= fall + 2.5e-9)
+        v_p[near], v_n[near] = vp, vn
+        u_take, u_lose = (vp, vn) if to_p else (vn, vp)
+        u_take, u_lose = u_take - 1.09, u_lose - 1.09
+        on = current * ramp(t, fall + delay, width) + triangle(t, fall + delay + 2 * width, width,
+                                                               q_on(u_take, u_lose))
+        off = current * (1 - ramp(t, fall + delay, width)) + triangle(t, fall + delay + 2 * width, width,
+                                                                      q_off(u_take, u_lose))
+        window = (t > fall - 2e-9) & (t < fall + 9e-9)
+        for side, wave in ((("p", on), ("n", off)) if to_p else (("n", on), ("p", off))):
+            (i_p if side == "p" else i_n)[window] = wave[window]
+    return t, clk, i_p, i_n, v_p, v_n
+
+
+VOLTAGES = [(1.112, 1.087), (1.087, 1.112), (1.043, 1.156), (1.016, 1.182)]
+
+
+def test_charge_slopes_recover_the_slope_with_the_outputs_difference():
+    # unequal slopes of both signs on the two sides, so that a swapped voltage or side shows
+    t, clk, i_p, i_n, v_p, v_n = four_edges(lambda ut, ul: -10e-15 + 60e-15 * (ut - ul),
+                                            lambda ut, ul: 4e-15 - 25e-15 * (ut - ul), VOLTAGES)
+    got = model_char.charge_slopes(t, clk, i_p, i_n, v_p, v_n, VDDD, 150e-12)
+    assert got["q_on"] == pytest.approx(-10e-15, rel=0.01)
+    assert got["qv_on"] == pytest.approx(60e-15, rel=0.02)
+    assert got["q_off"] == pytest.approx(4e-15, rel=0.01)
+    assert got["qv_off"] == pytest.approx(-25e-15, rel=0.02)
+
+
+def test_charge_slopes_see_a_late_edge_as_charge_against_the_nominal_step():
+    # every edge 8 ps later than the nominal delay: 125 uA x 8 ps = 1 fC less on the taking side, more on the losing
+    t, clk, i_p, i_n, v_p, v_n = four_edges(lambda ut, ul: 0.0, lambda ut, ul: 0.0, VOLTAGES, delay=158e-12)
+    got = model_char.charge_slopes(t, clk, i_p, i_n, v_p, v_n, VDDD, 150e-12)
+    assert got["q_on"] == pytest.approx(-1e-15, rel=0.03) and got["q_off"] == pytest.approx(1e-15, rel=0.03)
+    assert abs(got["qv_on"]) < 1e-16 and abs(got["qv_off"]) < 1e-16
+
+
+def test_charge_slopes_without_the_split_fail():
+    same = [(1.1, 1.09)] * 4
+    t, clk, i_p, i_n, v_p, v_n = four_edges(lambda ut, ul: 0.0, lambda ut, ul: 0.0, same)
+    with pytest.raises(ValueError, match="no voltage slope"):
+        model_char.charge_slopes(t, clk, i_p, i_n, v_p, v_n, VDDD, 150e-12)
+
+
+def test_edges_deck_splits_the_held_array_and_refuses_a_bench_without_it():
+    text = model_char.edges_deck("h", "n", "s", model_char.EDGE_BENCH.read_text())
+    lines = text.splitlines()
+    assert "xcrn srn vbc 0 vdda outp outn 0 rivane_cell units=90" in lines
+    assert "xcrm srm vbc gmp gmn outp outn 0 rivane_cell units=355" in lines
+    assert any(l.startswith("xsrm srm vbn 0 0 sg13_lv_nmos w=532.5u l=10u ng=355 ") for l in lines)
+    assert "vgmp gmp 0 pwl(0 0 3.8e-08 0 3.85e-08 {vdd})" in lines
+    assert "tran 10p 58n" in lines and lines[-3].startswith("wrdata edges.dat") and lines[-3].endswith("v(outp) v(outn)")
+    bench = model_char.EDGE_BENCH.read_text()
+    with pytest.raises(ValueError, match="xsrn"):
+        model_char.edges_deck("h", "n", "s", bench.replace("xsrn ", "xsrx "))
+    with pytest.raises(ValueError, match="NG fingers"):
+        model_char.edges_deck("h", "n", "s", bench.replace("units=445\nxsrn", "units=445\nxsrn").replace(
+            "xcrn srn vbc 0 vdda outp outn 0 rivane_cell units=445", "xcrn srn vbc 0 vdda outp outn 0 rivane_cell units=300"))

@@ -201,30 +201,36 @@ def test_full_section_against_the_states_run(tmp_path):
     assert not ok and "offset_inl's inl_lsb" in body
 
 
-def values_csv(values):
-    rows = ["row,where,value,unit,netlist"]
-    rows += [f"offset_inl,tt sample {i + 1},{v},LSB,schematic" for i, v in enumerate(values)]
-    return "\n".join(rows) + "\n"
-
-
 def test_yield_counts_each_sample_against_the_limit():
-    body, ok = tone_delays.yield_section(values_csv([0.2, 0.55, 0.1, 0.3]), 4, "2026-12-23")
+    body, ok = tone_delays.yield_section({1: 0.2, 2: 0.55, 3: 0.1, 4: 0.3}, 4, "2026-12-23")
     assert ok
     assert "| samples at or under 0.5 LSB | 3 of 4 (75.0 %) |" in body
     assert "| worst INL | 0.5500 LSB (sample 2) |" in body and "| worst margin | -0.0500 LSB |" in body
+    assert "| mean and sigma | 0.2875 and 0.1931 LSB |" in body
     # the worst is found wherever it stands
-    body, _ = tone_delays.yield_section(values_csv([0.55, 0.2, 0.1, 0.3]), 4, "2026-12-23")
+    body, _ = tone_delays.yield_section({1: 0.55, 2: 0.2, 3: 0.1, 4: 0.3}, 4, "2026-12-23")
     assert "(sample 1)" in body
-    body, _ = tone_delays.yield_section(values_csv([0.2, 0.1, 0.3, 0.45]), 4, "2026-12-23")
+    body, _ = tone_delays.yield_section({1: 0.2, 2: 0.1, 3: 0.3, 4: 0.45}, 4, "2026-12-23")
     assert "4 of 4 (100.0 %)" in body and "(sample 4)" in body and "+0.0500 LSB" in body
 
 
-def test_yield_fails_a_missing_or_garbled_sample():
-    body, ok = tone_delays.yield_section(values_csv([0.2, 0.3, 0.1]), 4, "2026-12-23")
+def test_yield_fails_a_missing_or_garbled_sample(tmp_path):
+    body, ok = tone_delays.yield_section({1: 0.2, 2: 0.3, 4: 0.1}, 4, "2026-12-23")
     assert not ok and "1 of 4 samples missing" in body
-    body, ok = tone_delays.yield_section("", 4, "2026-12-23")
+    body, ok = tone_delays.yield_section({}, 4, "2026-12-23")
     assert not ok
+    body, ok = tone_delays.yield_section({1: 0.2, 2: 0.3, 3: 0.1}, 2, "2026-12-23")
+    assert not ok
+    # each sample's log: one figure, a number; a log without it or with two leaves the sample out
+    run = tmp_path / "run"
+    logs = {1: "# seed 1\ninl_lsb = 0.2\ninl_code = 40\n", 2: "inl_lsb = 0.3\ninl_lsb = 0.3\n", 3: "error: x\n"}
+    for n, text in logs.items():
+        folder = run / "spec" / "offset_yield" / f"tt_sample_{n}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    assert tone_delays.sample_figures(run, 4) == {1: 0.2}
+    body, ok = tone_delays.yield_section(tone_delays.sample_figures(run, 4), 4, "2026-12-23")
+    assert not ok and "3 of 4 samples missing" in body
+    (run / "spec" / "offset_yield" / "tt_sample_3" / "command.log").write_text("inl_lsb = 0.1x\n")
     with pytest.raises(ValueError):
-        tone_delays.yield_section(values_csv([0.2, 0.3]).replace("0.3", "x"), 2, "2026-12-23")
-    with pytest.raises(ValueError):
-        tone_delays.yield_section(values_csv([0.2, 0.3]) + "offset_inl,tt sample 1,0.2,LSB,schematic\n", 2, "2026-12-23")
+        tone_delays.sample_figures(run, 4)

@@ -1,13 +1,15 @@
-"""The agree bench: the tone at 10.94 MHz on transistors and on the real-number model at the same stimulus, both
-from scratch at the run's corner, and the difference of their SFDR.
+"""The agree bench: a tone (10.94 MHz unless --ftw says) on transistors and on the real-number model at the same
+stimulus, both from scratch at the run's corner, and the difference of their SFDR.
 
 Side by side, one thread each: the whole macro in ngspice with the tone deck of benches/tone.sp (the decode in
 Icarus through d_cosim, the extracted array where the sign-off has one), and the model's characterisation
-(tools/model_char.py) followed by the model at phase increment 56 over the tone's 128 samples. The tone is
-periodic in 128 samples, so both windows hold the same 7 cycles. Prints transistor_sfdr_dbc, model_sfdr_dbc and
-sfdr_delta_db (the absolute difference).
+(tools/model_char.py) followed by the model at the same phase increment over the tone's 128 samples. The tone
+is periodic in 128 samples, so both windows hold the same cycles (7 at increment 56, 25 at 200). The stimulus of
+an increment other than 56 is build/stim/tone_ftwN.txt (make all). Prints transistor_sfdr_dbc, model_sfdr_dbc
+and sfdr_delta_db (the absolute difference).
 """
 
+import argparse
 import os
 import subprocess
 import sys
@@ -24,7 +26,14 @@ ROOT = Path(__file__).resolve().parents[1]
 TONE_BENCH = ROOT / "benches" / "tone.sp"
 
 
-def tone_deck(folder, header, netlist, stdcells, bench_text):
+def stimulus_file(ftw):
+    """The tone's stimulus as make all writes it."""
+    stimulus.tone_cycles(ftw)
+    name = "tone.txt" if ftw == stimulus.FTW else f"tone_ftw{ftw}.txt"
+    return ROOT / "build" / "stim" / name
+
+
+def tone_deck(folder, header, netlist, stdcells, bench_text, ftw=stimulus.FTW):
     """The tone deck with the sign-off's header and cells in place of the deck bench's own includes."""
     lines = bench_text.splitlines()
     start = next((k for k, line in enumerate(lines) if line.startswith(".option")), None)
@@ -34,11 +43,11 @@ def tone_deck(folder, header, netlist, stdcells, bench_text):
     while start > 0 and lines[start - 1].startswith("*"):
         start -= 1
     return "\n".join([
-        "rivane agree bench: the tone on transistors, FTW 56, 128 samples at 200 MS/s",
+        f"rivane agree bench: the tone on transistors, FTW {ftw}, 128 samples at 200 MS/s",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{stdcells}"',
-        f'.model stimulus d_source(input_file="{ROOT}/build/stim/tone.txt")',
+        f'.model stimulus d_source(input_file="{stimulus_file(ftw)}")',
         f'.include "{ROOT}/benches/macro_bench.spice"',
         f'.include "{folder}/rivane_decode_rtl.spice"',
         "",
@@ -55,7 +64,17 @@ def decode_loaded(log):
             raise ValueError(f"the decode did not run in the transistor tone: '{sign}' in {Path(log).name}")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--ftw", type=int, default=stimulus.FTW, help=f"phase increment (default {stimulus.FTW})")
+    args = parser.parse_args(argv)
+    try:
+        stim = stimulus_file(args.ftw)
+    except ValueError as error:
+        parser.error(str(error))
+    if not stim.is_file():
+        print(f"error: no stimulus {stim} (make all writes it)", file=sys.stderr)
+        return 1
     try:
         run = model_char.signoff_run()
         stdcells = f"{os.environ['PDK_ROOT']}/{model_char.STDCELLS}"
@@ -66,20 +85,21 @@ def main():
     try:
         # the decode's view names its Icarus build relative to the run folder, so the tone runs there
         dcsweep.view(folder)
-        (folder / "tone.sp").write_text(tone_deck(folder, header, netlist, stdcells, TONE_BENCH.read_text()))
+        (folder / "tone.sp").write_text(tone_deck(folder, header, netlist, stdcells, TONE_BENCH.read_text(),
+                                                  args.ftw))
         log = open(folder / "run.log", "w")
         transistors = subprocess.Popen(["ngspice", "-b", "tone.sp"], cwd=folder, stdout=log, stderr=log)
         text, _ = model_char.characterise(**run)
         (folder / "model.params").write_text(text)
-        model = model_run.sfdr_of(folder / "model.params", [stimulus.FTW], folder / "model",
-                                  samples=stimulus.TONE_SAMPLES, vdda=vdd)[stimulus.FTW]
+        model = model_run.sfdr_of(folder / "model.params", [args.ftw], folder / "model",
+                                  samples=stimulus.TONE_SAMPLES, vdda=vdd)[args.ftw]
         if transistors.wait():
             raise ValueError("the transistor tone's ngspice run failed; see run.log")
         log.close()
         decode_loaded(folder / "run.log")
         bench_post.operating_point_converged(folder)
         bench_post.transient_ran_through(folder)
-        sfdr, _, _ = bench_post.tone_figures(folder)
+        sfdr, _, _ = bench_post.tone_figures(folder, args.ftw)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

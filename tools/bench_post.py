@@ -16,6 +16,11 @@ import stimulus  # noqa: E402
 LSB_VOLTS = 2e-3 / 1023 * 100 * 2  # one code step of the differential output on 100 ohm loads
 WAKE_OFF_VOLTS = 0.02  # differential output in power-down, both sides near VDDA
 WAKE_PEAK_VOLTS = 0.15  # the peak code is about 0.2 V differential
+TAIL_WEIGHTS = ("0.5", "1", "2", "4", "6", "8", "16", "32", "64")  # the cells of driver_cell.sp, in tail.dat's order
+TAIL_VECTORS = 6  # a weight's vectors in tail.dat: ids, c_tail, c_gate, c_source, v_tail, v_source
+TAIL_EDGES = (23e-9, 33e-9)  # CLK falls after these times with the data at 1, then at 0
+TAIL_BEFORE = 1e-9  # s before CLK falls: the steady current's window
+TAIL_AFTER = 3e-9  # s after CLK falls: the transition's window
 
 
 def operating_point_converged(folder):
@@ -90,6 +95,46 @@ def wakeup(folder):
     print(f"t_wake_us = {settle * 1e6:.4f}")
 
 
+def tail_current(t, ids, c_tail, c_gate, c_source, v_tail, v_gate, v_source):
+    """Current from the switch sources into the tail: the cascode's channel current plus the charge of its drain and
+    the tail wire (c_tail on the tail, c_gate on VBC, c_source on the cascode's source node)."""
+    def slope(v):
+        return np.gradient(v, t)
+    return ids + c_tail * slope(v_tail) - c_gate * slope(v_gate) - c_source * slope(v_source)
+
+
+def driver_cell(folder):
+    """The worst charge through a cell's tail at a transition: the current from the switch sources into the tail
+    above or below its value before CLK falls, after each of the two falls that switch the cells, over every
+    weight. The switches' gate-to-bulk charge leaves through the bulk and never passes the tail."""
+    pairs = measure.read_wrdata(folder / "tail.dat")
+    if len(pairs) != 2 + TAIL_VECTORS * len(TAIL_WEIGHTS):
+        raise ValueError(f"tail.dat: {len(pairs)} vectors, expected {2 + TAIL_VECTORS * len(TAIL_WEIGHTS)}")
+    t, clk = pairs[0]
+    v_gate = pairs[1][1]
+    for k, (scale, values) in enumerate(pairs):
+        if scale.size != t.size or np.any(scale != t) or not np.all(np.isfinite(values)):
+            raise ValueError(f"tail.dat: vector {k + 1} is not a number on the record's time points")
+    level = (np.max(clk) + np.min(clk)) / 2
+    worst, where = -1.0, None
+    for start in TAIL_EDGES:
+        fall = measure.falling_crossing(t, clk, level, start)
+        for n, weight in enumerate(TAIL_WEIGHTS):
+            ids, c_tail, c_gate, c_source, v_tail, v_source = (pairs[2 + TAIL_VECTORS * n + k][1]
+                                                               for k in range(TAIL_VECTORS))
+            if not np.all(c_tail > 0):
+                raise ValueError(f"tail.dat: the {weight}-LSB tail shows no capacitance")
+            i = tail_current(t, ids, c_tail, c_gate, c_source, v_tail, v_gate, v_source)
+            above, below = measure.excess_charge(t, i, fall, TAIL_BEFORE, TAIL_AFTER)
+            channel = max(measure.excess_charge(t, ids, fall, TAIL_BEFORE, TAIL_AFTER))
+            print(f"# cell {weight} LSB, CLK falling at {fall * 1e9:.3f} ns: {above * 1e15:.3f} fC above, "
+                  f"{below * 1e15:.3f} fC below; the cascode's channel alone {channel * 1e15:.3f} fC")
+            if max(above, below) > worst:
+                worst, where = max(above, below), (weight, fall)
+    print(f"# worst: {where[0]} LSB at {where[1] * 1e9:.3f} ns")
+    print(f"extra_charge_fc = {worst * 1e15:.4f}")
+
+
 def figure(text, name, source):
     """The one value printed as 'name = number' in text."""
     values = [line.split("=", 1)[1].strip() for line in text.splitlines() if line.startswith(f"{name} = ")]
@@ -115,7 +160,8 @@ def power(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["tone", "offset_inl", "offset_inl_full", "wakeup", "power", "pd"])
+    parser.add_argument("bench", choices=["tone", "offset_inl", "offset_inl_full", "wakeup", "power", "pd",
+                                          "driver_cell"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--ftw", type=int, default=stimulus.FTW, help="the tone's phase increment (tone only)")
     args = parser.parse_args(argv)
@@ -126,7 +172,7 @@ def main(argv=None):
         transient_ran_through(Path(args.folder))
         {"tone": lambda folder: tone(folder, args.ftw), "offset_inl": offset_inl,
          "offset_inl_full": lambda folder: offset_inl(folder, full=True), "wakeup": wakeup, "power": power,
-         "pd": lambda folder: None}[args.bench](Path(args.folder))
+         "pd": lambda folder: None, "driver_cell": driver_cell}[args.bench](Path(args.folder))
     except (OSError, ValueError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -42,10 +42,13 @@ CROSSINGS = {
 }
 STOP = re.compile(r"timestep too small[^\n]*?time\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
 # signoff sim prints each run as "BENCH CORNER name=value ...: figure=value, figure=value, ..." and each row it
-# judges as "row NAME, met on the schematic: VALUE UNIT (at least A, at most B) at CORNER name=value ..."
+# judges as "row NAME, met on the schematic: VALUE UNIT (at least A, at most B) at CORNER name=value ...", the
+# worst run's where followed by "sample N" for a mismatch sample and "; K values from A to B" for several runs.
+# A row with samples adds a run "BENCH CORNER name=value ... mismatch: figure=A..B(sigma S), ...".
 ROW = re.compile(r"^row (?P<row>[\w.-]+), (?P<status>\w+)(?P<netlist>[^:]*): (?P<body>.*) at (?P<where>\S[^()]*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^(\w+)=({NUMBER}(?:\.\.{NUMBER})?)$")
+FIGURE = re.compile(rf"^(\w+)=({NUMBER}(?:\.\.{NUMBER})?)(?:\(sigma {NUMBER}\))?$")
+SAMPLE = re.compile(r" sample (\d+)$")
 
 
 def bench_rows(config=CONFIG, root=None):
@@ -158,10 +161,10 @@ def parse_output(text, bench):
         if match:
             body = match.group("body")
             value, _, limit = body.partition(" (")
+            where = SAMPLE.sub(r" sample=\1", match.group("where").partition(";")[0].strip())
             verdicts.append({"row": match.group("row"), "status": match.group("status"),
                              "netlist": match.group("netlist").replace(" on the ", "").strip(),
-                             "value": value.strip(), "limit": limit.rstrip(")").strip(),
-                             "where": match.group("where").strip()})
+                             "value": value.strip(), "limit": limit.rstrip(")").strip(), "where": where})
     return runs, verdicts
 
 

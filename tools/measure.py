@@ -275,6 +275,56 @@ def settling_time(t, v, t_start, tolerance, final=None):
     return float(tt[i] + (tt[i + 1] - tt[i]) * (e[i] - edge) / (e[i] - e[i + 1]) - t_start)
 
 
+def falling_crossing(t, v, level, start):
+    """First time after start at which v falls through level, interpolated."""
+    t, v = _waveform(t, v)
+    after = t >= start
+    tt, vv = t[after], v[after]
+    hits = np.nonzero((vv[1:] <= level) & (vv[:-1] > level))[0]
+    if hits.size == 0:
+        raise ValueError(f"no fall through {level:.4g} after {start:.4g} s")
+    k = hits[0]
+    return float(tt[k] + (vv[k] - level) * (tt[k + 1] - tt[k]) / (vv[k] - vv[k + 1]))
+
+
+def _clipped_integral(t, x, a, b):
+    """Integral over [a, b] of x linear between points, split where it changes sign."""
+    inside = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[inside], [b]))
+    xx = np.concatenate(([np.interp(a, t, x)], x[inside], [np.interp(b, t, x)]))
+    above = below = 0.0
+    for k in range(tt.size - 1):
+        t0, t1, x0, x1 = tt[k], tt[k + 1], xx[k], xx[k + 1]
+        if x0 * x1 < 0:
+            tz = t0 + x0 * (t1 - t0) / (x0 - x1)
+            pieces = ((t0, tz, x0, 0.0), (tz, t1, 0.0, x1))
+        else:
+            pieces = ((t0, t1, x0, x1),)
+        for u0, u1, y0, y1 in pieces:
+            area = 0.5 * (y0 + y1) * (u1 - u0)
+            if area > 0:
+                above += area
+            else:
+                below -= area
+    return above, below
+
+
+def excess_charge(t, i, t_edge, before, after):
+    """Charge (C) of a current beyond its steady value after an edge: the steady value is its time mean over
+    [t_edge - before, t_edge]; the charge above it and the charge below it over [t_edge, t_edge + after]."""
+    t, i = _waveform(t, i)
+    before, after = _positive(before, "before"), _positive(after, "after")
+    slack = WINDOW_SLACK * (before + after)
+    if not (t[0] <= t_edge - before + slack and t_edge + after <= t[-1] + slack):
+        raise ValueError(f"the window {t_edge - before:.4g} to {t_edge + after:.4g} s leaves the record")
+    a = t_edge - before
+    inside = (t > a) & (t < t_edge)
+    tt = np.concatenate(([a], t[inside], [t_edge]))
+    ii = np.concatenate(([np.interp(a, t, i)], i[inside], [np.interp(t_edge, t, i)]))
+    steady = float(np.trapezoid(ii, tt) / before)
+    return _clipped_integral(t, i - steady, t_edge, t_edge + after)
+
+
 def read_wrdata(path):
     """Vectors of an ngspice wrdata file, as a list of (scale, values) pairs."""
     rows = []

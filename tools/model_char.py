@@ -5,15 +5,20 @@ Two ngspice runs, each through the sign-off's header and cells ($SIGNOFF_HEADER,
 
 - cells.sp, at DC: the bias, the unit array (its extracted netlist where the sign-off has one) and the 39 cells,
   each cell's two drains on their own zero-volt sources, the outputs held at VREF. A DC sweep of the held output
-  by +-50 mV gives each cell's current and its output conductance; an AC run at 100 MHz gives the capacitance
-  that the cells and the load hang on each output, and the load's resistance comes from its own instance held
-  0.1 V under VDDA. At DC a driver holds its switch gates at VDDA (through its pull-up, drawing nothing) and at
-  VSS, so the gates are tied there.
+  by +-50 mV gives each cell's current and its output conductance; AC runs at 100 MHz with both outputs held at
+  VREF - 50 mV, VREF and VREF + 50 mV give each cell's admittance on the output that has its current (its drain
+  and, through the switch, its tail) and on the other (the off switch's drain), and the load's own; the load's
+  resistance comes from its own instance held 0.1 V under VDDA. At DC a driver holds its switch gates at VDDA
+  (through its pull-up, drawing nothing) and at VSS, so the gates are tied there.
 - edges.sp, a transient: the circuit of benches/driver_cell.sp (one driver and cell of every weight, 0.5 to 64
   LSB, on the real load with the rest of the array held at mid-scale). For each weight and both edges, the
   current each output takes from the cell after CLK falls gives the delay (mean 50% point of the side that takes
   the current and the side that loses it), the ramp (10 to 90% time over 0.8) and the charge beyond an ideal
-  step at that delay on either side, gate feedthrough included: the charge the output sees.
+  step at that delay on either side, gate feedthrough included: the charge the output sees. Then 355 LSB of the
+  held array move from OUTN to OUTP (OUTP about 1.04 V, OUTN 1.16 V at tt) and the cells switch to OUTP and back
+  again: the four edges' charges, each beyond the same ideal step, against the voltages of the taking and the
+  losing output at the fall give each charge's slope with either voltage (a switch turning on into a low output
+  takes its current later). The transient is 58 ns where 38 would do for the first two edges.
 
 The parameter file joins each cell's own current and conductance with its weight's delay, ramp and charges;
 tools/model_run.py then runs the model and prints sfdr_min_dbc and the increment where it is worst.
@@ -22,6 +27,7 @@ tools/model_run.py then runs the model and prints sfdr_min_dbc and the increment
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -42,7 +48,12 @@ DC_STEP = 0.05  # V either side of VREF for the output conductance
 LOAD_DROP = 0.1  # V across the load instance for its resistance
 C_BENCH = 1e-12  # F per output, the 1 pF of every bench
 AC_FREQ = 100e6
+AC_STEPS = (-0.05, 0.0, 0.05)  # V from VREF: both outputs held there for each AC run
 EDGES = (23e-9, 33e-9)  # CLK falls after these times with the data at 1 (to OUTP), then at 0 (to OUTN)
+SPLIT_EDGES = (43e-9, 53e-9)  # the same with the held array split 800 / 90 LSB
+SPLIT_TIME = 38e-9  # s, the held array's 355 moving LSB go from OUTN to OUTP over 0.5 ns
+HELD_MOVING = 355  # LSB of the held OUTN side that move
+EDGE_STOP = 58e-9
 SETTLED = (3.0e-9, 4.0e-9)  # after CLK falls: the window whose mean is the settled current
 BEFORE = (-1.0e-9, -0.1e-9)  # before CLK falls: the window whose mean is the current before the edge
 
@@ -60,6 +71,13 @@ def cells_deck(header, netlist, vdd, vref):
         cells.append(f"vop_{name} outp op_{name} 0")
         cells.append(f"von_{name} outn on_{name} 0")
     currents = " ".join(f"i(vop_{n})" for n in names)
+    ac = []
+    for k, step in enumerate(AC_STEPS):
+        ac += [f"alter voutp dc = {vref + step:.6f}", f"alter voutn dc = {vref + step:.6f}"]
+        for side, on, off in (("p", ("voutp", "vlp"), ("voutn", "vln")), ("n", ("voutn", "vln"), ("voutp", "vlp"))):
+            ac += [f"alter {s} ac = 1" for s in on] + [f"alter {s} ac = 0" for s in off]
+            ac.append(f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}")
+            ac.append(f"wrdata cells_ac{side}{k}.dat " + " ".join(f"i(vo{side}_{n})" for n in names) + f" i(vl{side})")
     return f"""rivane model characterisation: each cell's current and output conductance at DC
 .include "{header}"
 .include "{netlist}"
@@ -89,18 +107,7 @@ set num_threads=1
 set numdgt=12
 dc voutp {vref - DC_STEP:.6f} {vref + DC_STEP:.6f} {DC_STEP:.6f}
 wrdata cells_dc.dat {currents} i(vlp) i(vln)
-ac lin 1 {AC_FREQ:g} {AC_FREQ:g}
-let yp = i(voutp)
-let ylp = i(vlp)
-print imag(yp) real(ylp) imag(ylp) > cells_acp.txt
-alter voutp ac = 0
-alter voutn ac = 1
-alter vlp ac = 0
-alter vln ac = 1
-ac lin 1 {AC_FREQ:g} {AC_FREQ:g}
-let yn = i(voutn)
-let yln = i(vln)
-print imag(yn) real(yln) imag(yln) > cells_acn.txt
+{chr(10).join(ac)}
 .endc
 .end
 """
@@ -116,22 +123,56 @@ def edges_deck(header, netlist, stdcells, bench_text):
         body.append(line)
     if not any(line.startswith("xd64 ") for line in body):
         raise ValueError(f"{EDGE_BENCH.name} holds no driver of 64 LSB")
-    vectors = " ".join(f"i(vop{t}) i(von{t})" for t in WEIGHT_TAGS.values())
+    body = split_held(body)
+    vectors = " ".join(f"i(vop{t}) i(von{t})" for t in WEIGHT_TAGS.values()) + " v(outp) v(outn)"
     return f"""rivane model characterisation: delay, ramp and charge of each weight's edges at the outputs
 .include "{header}"
 .include "{netlist}"
 .include "{stdcells}"
 {chr(10).join(body)}
-.option method=gear
+* a 1 Tohm shunt on every node: at some mismatch samples (ss_cold) the operating point failed every stepping
+* and its transient fallback stopped at the clock buffer's inner node
+.option method=gear rshunt=1e12
 .control
 set num_threads=1
 set numdgt=12
 save v(clk) {vectors}
-tran 10p 38n
+tran 10p {EDGE_STOP * 1e9:g}n
 wrdata edges.dat v(clk) {vectors}
 .endc
 .end
 """
+
+
+def split_held(body):
+    """The bench's held OUTN side (xsrn fingers, xcrn cell) split into a part that stays and HELD_MOVING LSB whose
+    gates a bench source moves from OUTN to OUTP at SPLIT_TIME."""
+    source = [k for k, line in enumerate(body) if line.startswith("xsrn ")]
+    cell = [k for k, line in enumerate(body) if line.startswith("xcrn ")]
+    if len(source) != 1 or len(cell) != 1:
+        raise ValueError(f"{EDGE_BENCH.name}: expected one xsrn and one xcrn line, the held OUTN side")
+    m = re.fullmatch(r"xsrn srn vbn 0 0 sg13_lv_nmos w=\S+ l=(\S+) ng=(\d+) .*", body[source[0]])
+    c = re.fullmatch(r"xcrn srn vbc 0 vdda outp outn 0 rivane_cell units=(\d+)", body[cell[0]])
+    if not m or not c or m.group(2) != c.group(1) or int(c.group(1)) <= HELD_MOVING:
+        raise ValueError(f"{EDGE_BENCH.name}: the held OUTN side is not NG fingers under a cell of NG units")
+    held = int(c.group(1))
+
+    def fingers(node, count):
+        # the bench's own finger geometry: 1.5 um wide, 0.51 p of diffusion and 3.68 um of perimeter a finger
+        return (f"{node} {node[1:]} vbn 0 0 sg13_lv_nmos w={1.5 * count:g}u l={m.group(1)} ng={count} "
+                f"as={0.51 * count:g}p ad={0.51 * count:g}p ps={3.68 * count:g}u pd={3.68 * count:g}u")
+    stay = held - HELD_MOVING
+    on, off = SPLIT_TIME, SPLIT_TIME + 0.5e-9
+    out = list(body)
+    out[source[0]] = "\n".join([fingers("xsrn", stay), fingers("xsrm", HELD_MOVING),
+                                "xcsrm srm 0 cparasitic c=200f"])
+    out[cell[0]] = "\n".join([
+        f"xcrn srn vbc 0 vdda outp outn 0 rivane_cell units={stay}",
+        f"* {HELD_MOVING} LSB of the held OUTN side move to OUTP at {SPLIT_TIME * 1e9:g} ns",
+        f"xcrm srm vbc gmp gmn outp outn 0 rivane_cell units={HELD_MOVING}",
+        f"vgmp gmp 0 pwl(0 0 {on:.4g} 0 {off:.4g} {{vdd}})",
+        f"vgmn gmn 0 pwl(0 {{vdd}} {on:.4g} {{vdd}} {off:.4g} 0)"])
+    return out
 
 
 def wake_deck(header, netlist, bench_text):
@@ -180,20 +221,43 @@ def read_cells_dc(path, names):
     return cells, loads
 
 
-def read_ac(path, names):
-    """The values an ngspice 'print' of one AC point wrote as 'name = number' lines, in the order of names."""
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split("=")
-        if len(words) == 2 and words[0].strip() in names:
-            try:
-                values[words[0].strip()] = float(words[1])
-            except ValueError:
-                raise ValueError(f"{path}: not a number: {line!r}") from None
-    missing = [n for n in names if n not in values]
-    if missing:
-        raise ValueError(f"{path}: no value of {', '.join(missing)}")
-    return [values[n] for n in names]
+def read_ac(path, count):
+    """The complex currents of one AC point that wrdata wrote (frequency, real, imaginary a vector), in order."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(x) for x in line.split()])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number: {line[:60]!r}") from None
+    if len(rows) != 1 or len(rows[0]) != 3 * count:
+        raise ValueError(f"{path}: expected one row of {count} complex vectors, got {len(rows)} rows of "
+                         f"{len(rows[0]) if rows else 0} numbers")
+    row = np.array(rows[0])
+    if np.any(np.abs(row[0::3] - AC_FREQ) > 1e-6 * AC_FREQ):
+        raise ValueError(f"{path}: not at {AC_FREQ:g} Hz")
+    return row[1::3] + 1j * row[2::3]
+
+
+def capacitances(folder, names):
+    """Each cell's capacitance at VREF on the output with its current and on the other, their slopes (F/V), and
+    what the load hangs on each output, from the AC runs: C = Im(Y) / (2 pi f).
+
+    A cell's current through its drain's source is Y V into the cell; the load's source delivers -Y V."""
+    w = 2 * math.pi * AC_FREQ
+    c = {}
+    for side in ("p", "n"):
+        runs = [read_ac(folder / f"cells_ac{side}{k}.dat", len(names) + 1) for k in range(len(AC_STEPS))]
+        cells = np.array([r[:-1].imag / w for r in runs])  # [step][cell]
+        load = np.array([-r[-1].imag / w for r in runs])
+        mid = AC_STEPS.index(0.0)
+        if np.any(cells < 0) or np.any(load < 0):
+            raise ValueError(f"a negative capacitance on output {side}: {cells.min():.4g} F, load {load.min():.4g} F")
+        slope = (cells[-1] - cells[0]) / (AC_STEPS[-1] - AC_STEPS[0])
+        c[side] = (cells[mid], slope, float(load[mid]))
+    return {name: (float(c["p"][0][k]), float(c["n"][0][k]), float(c["p"][1][k]), float(c["n"][1][k]))
+            for k, name in enumerate(names)}, [c["p"][2], c["n"][2]]
 
 
 def crossing(t, x, level, start, rising):
@@ -263,27 +327,56 @@ def weight_figures(t, clk, i_p, i_n, vddd):
             "delay_spread": float(max(delays) - min(delays))}
 
 
+def charge_slopes(t, clk, i_p, i_n, v_p, v_n, vddd, delay):
+    """Each side's charge beyond an ideal step at `delay` after CLK falls, at the four edges (to OUTP and back at
+    mid-scale, then with the held array split), fitted as Q + QV (u_take - u_lose), u the outputs' voltages at the
+    fall: {q_on, qv_on, q_off, qv_off}. The outputs' sum stays put, in this bench as in the macro (their currents
+    sum to full scale), so only their difference is told apart."""
+    rows, q_on, q_off = [], [], []
+    for after, to_p in ((EDGES[0], True), (EDGES[1], False), (SPLIT_EDGES[0], True), (SPLIT_EDGES[1], False)):
+        take, lose, v_take, v_lose = (i_p, i_n, v_p, v_n) if to_p else (i_n, i_p, v_n, v_p)
+        e = edge_figures(t, clk, take, lose, after, vddd)
+        a, b = e["t_fall"] + BEFORE[0], e["t_fall"] + SETTLED[1]
+        step = e["t_fall"] + delay
+        q_on.append(charge(t, take, e["on"]["before"], e["on"]["after"], step, a, b))
+        q_off.append(charge(t, lose, e["off"]["before"], e["off"]["after"], step, a, b))
+        rows.append([1.0, float(np.interp(e["t_fall"], t, v_take) - np.interp(e["t_fall"], t, v_lose))])
+    a = np.array(rows)
+    # the split must move the outputs apart by tens of mV both ways, or there is no slope to take
+    if np.ptp(a[:, 1]) < 0.1:
+        raise ValueError(f"the edges' outputs differ by {a[:, 1]} V only: no voltage slope to take")
+    on, *_ = np.linalg.lstsq(a, np.array(q_on), rcond=None)
+    off, *_ = np.linalg.lstsq(a, np.array(q_off), rcond=None)
+    return {"q_on": float(on[0]), "qv_on": float(on[1]), "q_off": float(off[0]), "qv_off": float(off[1])}
+
+
 def read_edges(path, vddd):
     pairs = measure.read_wrdata(path)
-    if len(pairs) != 1 + 2 * len(WEIGHT_TAGS):
-        raise ValueError(f"{path}: {len(pairs)} vectors, expected {1 + 2 * len(WEIGHT_TAGS)}")
+    if len(pairs) != 3 + 2 * len(WEIGHT_TAGS):
+        raise ValueError(f"{path}: {len(pairs)} vectors, expected {3 + 2 * len(WEIGHT_TAGS)}")
     t, clk = pairs[0]
+    v_p, v_n = pairs[-2][1], pairs[-1][1]
     figures = {}
     for k, weight in enumerate(WEIGHT_TAGS):
         (_, i_p), (_, i_n) = pairs[1 + 2 * k], pairs[2 + 2 * k]
         try:
-            figures[weight] = weight_figures(t, clk, i_p, i_n, vddd)
+            f = weight_figures(t, clk, i_p, i_n, vddd)
+            f.update(charge_slopes(t, clk, i_p, i_n, v_p, v_n, vddd, f["delay"]))
+            figures[weight] = f
         except ValueError as error:
             raise ValueError(f"weight {weight:g}: {error}") from None
     return figures
 
 
-def parameters(corner, seed, vdd, vref, cells, loads, c_out, edges, t_wake):
+def parameters(corner, seed, vdd, vref, cells, loads, caps, c_loads, edges, t_wake):
     """The model's parameter file, as text."""
     names, weights = cell_names(), rivane_table.WEIGHTS
-    # Each output carries, whatever the code, about half the cells' drains on and half off, so both see the mean
-    # of the all-on and all-off capacitance; the two loads differ by well under 1 %, a fraction of a picosecond
-    # of tau, so one tau for both keeps the model's ramps on shared instants (half the events to simulate).
+    # The ramps carry the mean RC: each output holds about half the cells' drains on and half off, so the mean of
+    # the all-on and all-off capacitance; the model moves the rest with the code and the voltage. The two loads
+    # differ by well under 1 %, a fraction of a picosecond of tau, so one tau for both keeps the model's ramps on
+    # shared instants (half the events to simulate).
+    c_fixed = [C_BENCH + c for c in c_loads]
+    c_out = [c_fixed[0] + sum(caps[n][0] for n in names), c_fixed[1] + sum(caps[n][1] for n in names)]
     tau = [float(np.mean(loads) * np.mean(c_out))] * 2
     lines = [
         "# rivane model parameters: written by tools/model_char.py from block simulations; do not edit",
@@ -297,13 +390,18 @@ def parameters(corner, seed, vdd, vref, cells, loads, c_out, edges, t_wake):
         f"tau_p {tau[0]:.6g}",
         f"tau_n {tau[1]:.6g}",
         f"t_wake {t_wake:.6g}",
-        "# name weight current(A) conductance(S) delay(s) ramp(s) q_on(C) q_off(C)",
+        f"c_fixed_p {c_fixed[0]:.6g}",
+        f"c_fixed_n {c_fixed[1]:.6g}",
+        "# name weight current(A) conductance(S) delay(s) ramp(s) q_on(C) q_off(C) c_on(F) c_off(F) cv_on(F/V) "
+        "cv_off(F/V) qv_on(C/V) qv_off(C/V)",
     ]
     for name, weight in zip(names, weights):
         current, conductance = cells[name]
         e = edges[weight]
+        c_on, c_off, cv_on, cv_off = caps[name]
         lines.append(f"cell {name} {weight:g} {current:.8e} {conductance:.4e} {e['delay']:.5e} {e['ramp']:.5e} "
-                     f"{e['q_on']:.4e} {e['q_off']:.4e}")
+                     f"{e['q_on']:.4e} {e['q_off']:.4e} {c_on:.4e} {c_off:.4e} {cv_on:.4e} {cv_off:.4e} "
+                     f"{e['qv_on']:.4e} {e['qv_off']:.4e}")
     return "\n".join(lines) + "\n"
 
 
@@ -335,18 +433,10 @@ def characterise(folder, header, netlist, corner, seed, vdd, vddd):
     run_ngspice(folder, "wake")
     run_ngspice(folder, "edges")
     cells, loads = read_cells_dc(folder / "cells_dc.dat", cell_names())
-    c_out = []
-    for side in ("p", "n"):
-        # a holding source's current is the admittance it drives, negated
-        y_out, _, y_load = read_ac(folder / f"cells_ac{side}.txt",
-                                   [f"imag(y{side})", f"real(yl{side})", f"imag(yl{side})"])
-        c = -(y_out + y_load) / (2 * math.pi * AC_FREQ)
-        if not c > 0:
-            raise ValueError(f"the output {side} shows {c:.4g} F")
-        c_out.append(c + C_BENCH)
+    caps, c_loads = capacitances(folder, cell_names())
     edges = read_edges(folder / "edges.dat", vddd)
     t_wake = read_wake(folder / "wake.log")
-    return parameters(corner, seed, vdd, vref, cells, loads, c_out, edges, t_wake), edges
+    return parameters(corner, seed, vdd, vref, cells, loads, caps, c_loads, edges, t_wake), edges
 
 
 def main(argv=None):

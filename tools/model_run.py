@@ -34,7 +34,7 @@ IREF = 50e-6  # A
 VDDA = 1.2  # V
 SETTLE = 8  # clocks from the accumulator's reset to the record
 MIN_SETTLE = 5  # two decode registers, the retiming fall, one period for the last transition of the tone before
-HEADER = ("vref", "iref", "rload_p", "rload_n", "tau_p", "tau_n", "t_wake")
+HEADER = ("vref", "iref", "rload_p", "rload_n", "tau_p", "tau_n", "t_wake", "c_fixed_p", "c_fixed_n")
 LABELS = ("corner", "seed", "source")
 
 
@@ -52,6 +52,12 @@ class Cell:
     ramp: float  # s
     q_on: float  # C
     q_off: float  # C
+    c_on: float = 0.0  # F at vref, the drain on the output that has the cell's current
+    c_off: float = 0.0  # F at vref, the drain on the other output
+    cv_on: float = 0.0  # F/V, slope of c_on with the output's voltage
+    cv_off: float = 0.0  # F/V
+    qv_on: float = 0.0  # C/V, slope of q_on with the taking output's voltage less the losing one's at the fall
+    qv_off: float = 0.0  # C/V, of q_off
 
 
 @dataclass
@@ -63,6 +69,8 @@ class Params:
     tau_p: float
     tau_n: float
     t_wake: float
+    c_fixed_p: float
+    c_fixed_n: float
     cells: list = field(default_factory=list)
     labels: dict = field(default_factory=dict)
 
@@ -82,12 +90,13 @@ class Params:
 
 
 def ideal_params(delay=150e-12, ramp=40e-12, rload=100.0, tau=100e-12):
-    """Every cell at weight x 2 mA / 1023 for 50 uA of IREF, no conductance, equal timing, no charge."""
+    """Every cell at weight x 2 mA / 1023 for 50 uA of IREF, no conductance, equal timing, no charge, and all
+    the capacitance fixed (tau / rload)."""
     lsb = FULL_SCALE / rivane_table.FULL_SCALE
     cells = [Cell(n, w, w * lsb, 0.0, delay, ramp, 0.0, 0.0)
              for n, w in zip(rivane_table.CONTROL_NAMES, rivane_table.WEIGHTS)]
     return Params(vref=round(VDDA - rload * FULL_SCALE / 2, 9), iref=IREF, rload_p=rload, rload_n=rload, tau_p=tau,
-                  tau_n=tau, t_wake=0.0, cells=cells,
+                  tau_n=tau, t_wake=0.0, c_fixed_p=tau / rload, c_fixed_n=tau / rload, cells=cells,
                   labels={"corner": "ideal", "source": "tools/model_run.py --ideal"})
 
 
@@ -97,10 +106,12 @@ def write_params(params, path):
         return repr(float(x))
     lines = [f"{k} {v}" for k, v in params.labels.items()]
     lines += [f"{k} {f(getattr(params, k))}" for k in HEADER]
-    lines.append("# cell NAME WEIGHT_LSB CURRENT_A CONDUCTANCE_S DELAY_S RAMP_S Q_ON_C Q_OFF_C")
+    lines.append("# cell NAME WEIGHT_LSB CURRENT_A CONDUCTANCE_S DELAY_S RAMP_S Q_ON_C Q_OFF_C C_ON_F C_OFF_F "
+                 "CV_ON_F/V CV_OFF_F/V QV_ON_C/V QV_OFF_C/V")
     for c in params.cells:
         lines.append(f"cell {c.name} " + " ".join(f(x) for x in (c.weight, c.current, c.conductance, c.delay, c.ramp,
-                                                                 c.q_on, c.q_off)))
+                                                                 c.q_on, c.q_off, c.c_on, c.c_off, c.cv_on,
+                                                                 c.cv_off, c.qv_on, c.qv_off)))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -128,8 +139,8 @@ def read_params(path):
             continue
         key = fields[0]
         if key == "cell":
-            if len(fields) != 9:
-                raise ModelError(f"{where}: a cell line has NAME and seven numbers, got {len(fields) - 1} fields")
+            if len(fields) != 15:
+                raise ModelError(f"{where}: a cell line has NAME and thirteen numbers, got {len(fields) - 1} fields")
             cells.append(Cell(fields[1], *(_number(x, where) for x in fields[2:])))
         elif key in LABELS:
             if len(fields) < 2:
@@ -156,19 +167,39 @@ def read_params(path):
     for c, w in zip(cells, rivane_table.WEIGHTS):
         if abs(c.weight) != w:
             raise ModelError(f"{path}: cell {c.name} weight {c.weight}, the decode's is {w}")
-        if c.current <= 0 or c.ramp < 0 or c.delay < c.ramp / 2:
-            raise ModelError(f"{path}: cell {c.name} has a non-positive current, a negative ramp, "
+        if c.current <= 0 or c.ramp < 0 or c.delay < c.ramp / 2 or c.c_on < 0 or c.c_off < 0:
+            raise ModelError(f"{path}: cell {c.name} has a non-positive current, a negative ramp or capacitance, "
                              "or a ramp that starts before CLK falls")
     for k in ("iref", "rload_p", "rload_n", "tau_p", "tau_n"):
         if values[k] <= 0:
             raise ModelError(f"{path}: {k} {values[k]} is not positive")
     if values["t_wake"] < 0:
         raise ModelError(f"{path}: t_wake is negative")
+    for k in ("c_fixed_p", "c_fixed_n"):
+        if values[k] < 0:
+            raise ModelError(f"{path}: {k} {values[k]} is negative")
     negative = sum(min(c.conductance, 0.0) for c in cells)
     for k in ("rload_p", "rload_n"):
         if 1 + values[k] * negative <= 0:
             raise ModelError(f"{path}: the negative conductances leave no positive node conductance on {k}")
     return Params(**values, cells=cells, labels=labels)
+
+
+STATIC = ("current", "conductance", "c_on", "c_off", "cv_on", "cv_off")  # a cell's DC and small-signal part
+TIMING = ("delay", "ramp", "q_on", "q_off", "qv_on", "qv_off")  # its switching part
+
+
+def combine(static, timing):
+    """Parameters with each cell's current, conductance and capacitance from `static` and its delay, ramp and
+    charges from `timing`; the header (loads, RC, vref) from `static`. Splits a sample's loss into its two parts."""
+    names = [c.name for c in static.cells]
+    if names != [c.name for c in timing.cells]:
+        raise ModelError("the two parameter files do not hold the same cells")
+    cells = [replace(s, **{k: getattr(w, k) for k in TIMING}) for s, w in zip(static.cells, timing.cells)]
+    labels = dict(static.labels)
+    labels["source"] = (f"currents from {static.labels.get('source', '?')}; timing from "
+                        f"{timing.labels.get('source', '?')}")
+    return replace(static, cells=cells, labels=labels)
 
 
 def parse_increments(text):
@@ -408,8 +439,15 @@ def main(argv=None):
     parser.add_argument("--json", help="write the figures here as well")
     parser.add_argument("--keep-dump", action="store_true", help="keep the bench's dump (DIR/dump.txt)")
     parser.add_argument("--ideal", help="write an ideal parameter file here")
+    parser.add_argument("--combine", nargs=3, metavar=("STATIC", "TIMING", "OUT"),
+                        help="write OUT with the currents, conductances and capacitances of STATIC and the delays, "
+                             "ramps and charges of TIMING")
     args = parser.parse_args(argv)
     try:
+        if args.combine:
+            write_params(combine(read_params(args.combine[0]), read_params(args.combine[1])), args.combine[2])
+            if args.params is None:
+                return 0
         if args.ideal:
             write_params(ideal_params(), args.ideal)
             if args.params is None:

@@ -6,12 +6,14 @@ deck:   writes benches/tone_delays.sp: the tone deck (benches/tone.sp) whose dec
 record: reads the `signoff sim` log of pd_bare_op, tone_delays or offset_inl_full and of the plain run made
         beside it (the sequenced pd, the plain tone, offset_inl without mismatch) and writes that run's section
         of doc/records.md.
+yield:  reads each sample's INL from an offset_yield run folder and writes the yield and worst margin.
 """
 
 import argparse
 import datetime
 import random
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -213,33 +215,49 @@ def section(bench, log_text, today, run_dir, reference_text):
 
 
 INL_LIMIT_LSB = 0.5  # the specification's offset-DAC INL row
+YIELD_BENCH = "offset_yield"
 
 
-def yield_section(values_text, samples, today, limit=INL_LIMIT_LSB):
-    """The 200-seed section from spec/values.csv of an offset_inl run: (text, ok). Every sample 1 to samples must
-    appear once with a number; yield is the share at or under the limit, margin the limit less the worst."""
+def sample_figures(run_dir, samples, bench=YIELD_BENCH, name="inl_lsb", corner="tt"):
+    """The figure each sample's command printed as 'name = number' (spec/BENCH/CORNER_sample_N/command.log), by
+    sample number; a sample with no log, no such line or more than one is left out, a garbled number raises."""
     found = {}
-    for line in values_text.splitlines()[1:]:
-        parts = line.split(",")
-        if len(parts) < 3 or parts[0] != "offset_inl":
+    for number in range(1, samples + 1):
+        log = Path(run_dir) / "spec" / bench / f"{corner}_sample_{number}" / "command.log"
+        if not log.exists():
             continue
-        match = re.fullmatch(r"tt sample (\d+)", parts[1])
-        if not match:
+        values = [line.split("=", 1)[1].strip() for line in log.read_text(errors="replace").splitlines()
+                  if line.split("=", 1)[0].strip() == name and "=" in line]
+        if len(values) != 1:
             continue
-        number = int(match.group(1))
-        if number in found:
-            raise ValueError(f"sample {number} appears twice")
-        found[number] = float(parts[2])
+        try:
+            found[number] = float(values[0])
+        except ValueError:
+            raise ValueError(f"{log}: not a number: {values[0]!r}") from None
+    return found
+
+
+def yield_section(found, samples, today, limit=INL_LIMIT_LSB, where="unknown"):
+    """The 200-seed section from each sample's INL (sample number to LSB): (text, ok). Every sample 1 to samples
+    must be there; yield is the share at or under the limit, margin the limit less the worst. where: the netlists."""
     missing = [n for n in range(1, samples + 1) if n not in found]
-    lines = ["## R10: offset_inl over 200 seeds", "",
-             f"offset_inl at tt with {samples} fixed-seed mismatch samples (kit Monte Carlo), endpoint INL of the "
-             "offset DAC against the specification's 0.5 LSB.", "", f"- Date: {today}",
-             f"- Command: `make offset-inl-yield: signoff sim signoff/rivane.toml offset_inl --corner tt "
-             f"--samples {samples} --out build/work_records/offset_inl_yield`"]
-    if missing or not found:
-        lines += ["", f"Run failed: {len(missing)} of {samples} samples missing."]
+    extra = [n for n in found if not 1 <= n <= samples]
+    lines = [f"## R10, R33: offset-DAC INL over {samples} seeds", "",
+             f"Each fixed-seed mismatch sample (kit Monte Carlo) at tt: the DC of the bias, the drawn array and the 39 "
+             "cells with their drains held at the outputs' level (tools/model_char.py's cells deck), each cell's "
+             "current and output conductance summed over the offset codes the decode can set, the held vernier on "
+             "OUTN, each output on its own load (tools/offset_yield.py); endpoint INL against the specification's "
+             f"{limit} LSB. Model DC, not a transient on transistors.", "", f"- Date: {today}",
+             f"- Command: `make offset-inl-yield: signoff sim signoff/rivane.toml {YIELD_BENCH} --corner tt "
+             f"--samples {samples} -j 2 --out build/work_records/offset_inl_yield`",
+             f"- Corner: tt (VDDA and VDDD 1.2 V, 27 C, no `at`); netlists: {where}"]
+    if missing or extra or not found:
+        lines += ["", f"Run failed: {len(missing)} of {samples} samples missing"
+                      + (f", samples {extra} outside 1 to {samples}" if extra else "") + "."]
         return "\n".join(lines) + "\n", False
     values = [found[n] for n in range(1, samples + 1)]
+    if not all(v >= 0 for v in values):
+        raise ValueError("an INL below zero")
     passed = sum(v <= limit for v in values)
     worst = max(values)
     worst_sample = values.index(worst) + 1
@@ -247,7 +265,8 @@ def yield_section(values_text, samples, today, limit=INL_LIMIT_LSB):
               f"| samples at or under {limit} LSB | {passed} of {samples} ({100 * passed / samples:.1f} %) |",
               f"| worst INL | {worst:.4f} LSB (sample {worst_sample}) |",
               f"| worst margin | {limit - worst:+.4f} LSB |",
-              f"| median INL | {sorted(values)[samples // 2]:.4f} LSB |"]
+              f"| median INL | {sorted(values)[samples // 2]:.4f} LSB |",
+              f"| mean and sigma | {sum(values) / samples:.4f} and {statistics.stdev(values) if samples > 1 else 0:.4f} LSB |"]
     return "\n".join(lines) + "\n", True
 
 
@@ -324,7 +343,7 @@ def main(argv=None):
     rec.add_argument("doc")
     rec.add_argument("reference", help="signoff sim log of the plain run beside it (sequenced pd, plain tone)")
     yld = sub.add_parser("yield")
-    yld.add_argument("values", help="spec/values.csv of the offset_inl run")
+    yld.add_argument("run", help="the signoff sim folder of the offset_yield run")
     yld.add_argument("doc")
     yld.add_argument("--samples", type=int, default=200)
     args = parser.parse_args(argv)
@@ -332,9 +351,8 @@ def main(argv=None):
         write_deck(args.path)
         return 0
     if args.command == "yield":
-        values = Path(args.values)
-        text = values.read_text() if values.exists() else ""
-        body, ok = yield_section(text, args.samples, datetime.date.today().isoformat())
+        body, ok = yield_section(sample_figures(args.run, args.samples), args.samples,
+                                 datetime.date.today().isoformat(), where=netlists(Path(args.run)))
         doc = Path(args.doc)
         doc.write_text(replace_section(doc.read_text() if doc.exists() else HEADER, "offset_inl_yield", body))
         print(body)

@@ -3,6 +3,10 @@
 Each increment gets its stimulus, a copy of benches/tone.sp that reads it, and a [[bench]] in a scratch
 configuration under build/, so no row of the sign-off sees it. The runs go through signoff sim, a few at a
 time with one thread each; a run that stops ('timestep too small') or prints no figure is recorded as such.
+Beside each condition the model bench runs once at the same corner and supplies without mismatch, and the record
+gives the model's SFDR at each increment and its difference from the transistors'. A record written from the
+runs folder alone (--render) keeps the figures of the previous record for the runs that are not in the folder,
+marked as not rerun.
 """
 
 import argparse
@@ -36,6 +40,10 @@ CONDITIONS = {
 STOP = re.compile(r"timestep too small[^\n]*?time\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
 # signoff sim prints each run as "BENCH CORNER: name=value, name=value, ..."
 FIGURE = re.compile(r"\b(sfdr_dbc|vpp_diff|sample_error_lsb)\s*=\s*([-+]?(?:[0-9.]+(?:[eE][-+]?[0-9]+)?|inf))")
+MODEL_CONFIG = "signoff/rivane.toml"
+# a row of the record: FTW, MHz, condition, the three figures, then the model's columns when it has them
+ROW = re.compile(r"^\| (\d+) \| [0-9.]+ \| ([^|]+?) \| ([^|]*) \| ([^|]*) \| ([^|]*) \|")
+RUN_DATE = re.compile(r"Run of (\d{4}-\d\d-\d\d \d\d:\d\d UTC)")
 
 
 def frequency_mhz(ftw):
@@ -59,6 +67,11 @@ def tone_deck(text, ftw, stim, deck_dir):
             lines[i] = ".include " + os.path.relpath(target, deck_dir)
     if found != 1:
         raise ValueError(f"{DECK}: expected one d_source stimulus line, found {found}")
+    # each output on its own, beside the model's (tools/model_run.py --waveform)
+    writes = [i for i, line in enumerate(lines) if line.startswith("wrdata tone.dat ")]
+    if len(writes) != 1:
+        raise ValueError(f"{DECK}: expected one 'wrdata tone.dat' line, found {len(writes)}")
+    lines.insert(writes[0] + 1, "wrdata tone_se.dat v(outp) v(outn)")
     return "\n".join(lines) + "\n"
 
 
@@ -78,6 +91,86 @@ def parse_run(output, log):
         lines = [line.strip() for line in (output + "\n" + log).splitlines() if "error" in line.lower()]
         return {}, "no figure (" + ", ".join(missing) + ")" + (f": {lines[0][:80]}" if lines else "")
     return figures, ""
+
+
+def read_model_sfdr(path):
+    """{increment: SFDR dBc} from the model bench's sfdr.txt ('increment sfdr_dbc amplitude_v' lines)."""
+    out = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            increment, dbc = int(fields[0]), float(fields[1])
+            float(fields[2])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not 'increment sfdr_dbc amplitude_v': {line[:60]!r}") from None
+        if increment in out:
+            raise ValueError(f"{path}:{number}: increment {increment} twice")
+        out[increment] = dbc
+    if not out:
+        raise ValueError(f"{path}: no increment")
+    return out
+
+
+def model_command(condition, runs):
+    return ["signoff", "sim", MODEL_CONFIG, "model", *CONDITIONS[condition][0], "--samples", "0", "-j", "1",
+            "--out", (runs / f"model_{condition}").as_posix()]
+
+
+def stored_model(condition, runs):
+    """The model's SFDR by increment at one condition from its run in the runs folder, or the reason there is none."""
+    out = ROOT / runs / f"model_{condition}"
+    printed = ROOT / runs / f"model_{condition}.out"
+    if not (out / ".signoff").exists():
+        return {}, "model not run"
+    if not printed.exists():
+        return {}, "model not finished"
+    found = sorted(out.glob("spec/model/*/model/sfdr.txt"))
+    if len(found) != 1:
+        return {}, f"model: {len(found)} sfdr.txt in {out.as_posix()}"
+    try:
+        return read_model_sfdr(found[0]), ""
+    except (OSError, ValueError) as error:
+        return {}, f"model: {error}"
+
+
+def run_model(condition, runs):
+    (ROOT / runs).mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(model_command(condition, runs), cwd=ROOT, capture_output=True, text=True)
+    (ROOT / runs / f"model_{condition}.out").write_text(done.stdout + done.stderr)
+    return stored_model(condition, runs)
+
+
+def with_model(results, models):
+    """Each run's result with the model's SFDR at its increment and condition, or why there is none."""
+    out = []
+    for r in results:
+        values, failure = models.get(r["condition"], ({}, "model not run"))
+        if not failure and r["ftw"] not in values:
+            failure = f"model: no increment {r['ftw']}"
+        out.append({**r, "model": None if failure else values[r["ftw"]], "model_failure": failure})
+    return out
+
+
+def previous_rows(text):
+    """{(ftw, condition words): (sfdr, vpp, sample error, wall s, date, netlists)} of a record's rows that ran
+    through or were kept from an earlier run."""
+    date = RUN_DATE.search(text)
+    nets = re.search(r"; netlists: ([^;]+);", text)
+    rows = {}
+    for line in text.splitlines():
+        m = ROW.match(line)
+        if m and "ran through" in line or m and "not rerun" in line:
+            ftw, words, *cells = m.groups()
+            rerun = re.search(r"not rerun: the run of ([^|;)]+)", line)
+            when = rerun.group(1).strip() if rerun else (date.group(1) if date else "an earlier run")
+            wall = line.rstrip(" |").split("|")[-2].strip()
+            rows[(int(ftw), words.strip())] = (*[c.strip() for c in cells], wall, when,
+                                               nets.group(1).strip() if nets else "unknown")
+    return rows
 
 
 def run_one(config, ftw, condition, runs):
@@ -118,24 +211,37 @@ def stored_run(config, ftw, condition, runs):
     return {**result, "figures": figures, "failure": failure, "wall": wall}
 
 
-def record(results, date, jobs):
+def record(results, date, jobs, runs=Path("build/tones/runs")):
     rows = sorted(results, key=lambda r: (list(CONDITIONS).index(r["condition"]), r["ftw"]))
+    conditions = [c for c in CONDITIONS if any(r["condition"] == c for r in rows)]
     out = ["# Tones at further phase increments",
            "",
            "Generated by `tools/tones.py` (`make tones`); do not edit. Run of " + date + "; netlists: "
            + "; ".join(sorted({r.get("netlists", "unknown") for r in rows})) + ";",
            f"decode in the loop (d_cosim), the deck of `{DECK}` with each increment's stimulus, 128 samples at",
            f"200 MS/s, {jobs} runs at a time with one thread each. SFDR over DC to 100 MHz, DC excluded.",
+           "The model (`model/rivane_dac.sv`) on the model bench's parameters at the same corner and supplies,",
+           "without mismatch (`signoff sim signoff/rivane.toml model ... --samples 0`), at the same increment and",
+           "over the same 128 samples; 'model - tr.' is its SFDR less the transistors'.",
            "",
-           "| FTW | MHz | condition | SFDR dBc | Vpp diff V | sample error LSB | wall s | result |",
-           "|---|---|---|---|---|---|---|---|"]
+           "| FTW | MHz | condition | SFDR dBc | Vpp diff V | sample error LSB | model dBc | model - tr. dB | wall s "
+           "| result |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         f = r["figures"]
         cells = [f"{f[k]:.{d}f}" if k in f else "-" for k, d in zip(FIGURES, (1, 3, 4))]
+        model = r.get("model")
+        cells.append(f"{model:.1f}" if model is not None else "-")
+        cells.append(f"{model - f['sfdr_dbc']:+.1f}" if model is not None and "sfdr_dbc" in f else "-")
+        result = r["failure"] or "ran through"
+        if r.get("model_failure") and r.get("model_failure") != "model not run":
+            result += "; " + r["model_failure"]
         out.append(f"| {r['ftw']} | {frequency_mhz(r['ftw']):.2f} | {CONDITIONS[r['condition']][1]} | "
-                   + " | ".join(cells) + f" | {r['wall']:.0f} | {(r['failure'] or 'ran through').replace('|', '/')} |")
+                   + " | ".join(cells) + f" | {r['wall']:.0f} | {result.replace('|', '/')} |")
     out += ["", "Commands (from the project's root):", ""]
-    out += [f"    {r['command']}" for r in rows]
+    out += [f"    {r['command']}" for r in rows if not r["failure"].startswith("not rerun")]
+    out += [f"    {' '.join(model_command(c, Path(runs)))}" for c in conditions
+            if any(r["condition"] == c and r.get("model") is not None for r in rows)]
     return "\n".join(out) + "\n"
 
 
@@ -163,6 +269,7 @@ def main(argv=None):
     config = work / "tones.toml"
     runs = ([(f, "ss_cold") for f in args.cold_ftw] + [(f, "ss_cold_vddd132") for f in args.split_ftw]
             + [(f, c) for c in ("tt_vdda132", "tt") for f in args.ftw])
+    conditions = sorted({c for _, c in runs}, key=list(CONDITIONS).index)
     if args.render:
         results = [stored_run(config.as_posix(), f, c, work / "runs") for f, c in runs]
         starts = [(ROOT / work / "runs" / f"ftw{f}_{c}" / ".signoff") for f, c in runs]
@@ -170,9 +277,29 @@ def main(argv=None):
         if first is None:
             print("tones: no run in the runs folder", file=sys.stderr)
             return 1
+        old = previous_rows((ROOT / args.out).read_text()) if (ROOT / args.out).exists() else {}
+        for k, r in enumerate(results):
+            kept = old.get((r["ftw"], CONDITIONS[r["condition"]][1]))
+            if r["failure"] == "not run" and kept:
+                figures = {}
+                for name, cell in zip(FIGURES, kept[:3]):
+                    try:
+                        figures[name] = float(cell)
+                    except ValueError:
+                        pass
+                try:
+                    wall = float(kept[3])
+                except ValueError:
+                    wall = 0.0
+                results[k] = {**r, "figures": figures, "wall": wall, "netlists": kept[5],
+                              "failure": f"not rerun: the run of {kept[4]}"}
+        models = {c: stored_model(c, work / "runs") for c in conditions}
+        results = with_model(results, models)
         date = datetime.datetime.fromtimestamp(first, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-        (ROOT / args.out).write_text(record(results, date, args.jobs))
-        return 1 if any(r["failure"] for r in results) else 0
+        (ROOT / args.out).write_text(record(results, date, args.jobs, work / "runs"))
+        missed = [r for r in results if (r["failure"] and not r["failure"].startswith("not rerun"))
+                  or r["model_failure"]]
+        return 1 if missed else 0
     (ROOT / work / "stim").mkdir(parents=True, exist_ok=True)
     config_text = (ROOT / CONFIG).read_text()
     text = (ROOT / DECK).read_text()
@@ -189,11 +316,14 @@ def main(argv=None):
         return 0
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        modelled = pool.map(lambda c: (c, run_model(c, work / "runs")), conditions)
         results = list(pool.map(lambda run: run_one(config.as_posix(), run[0], run[1], work / "runs"), runs))
-    (ROOT / args.out).write_text(record(results, date, args.jobs))
-    failed = [r for r in results if r["failure"]]
+        models = dict(modelled)
+    results = with_model(results, models)
+    (ROOT / args.out).write_text(record(results, date, args.jobs, work / "runs"))
+    failed = [r for r in results if r["failure"] or r["model_failure"]]
     for r in failed:
-        print(f"tones: FTW {r['ftw']} at {r['condition']}: {r['failure']}", file=sys.stderr)
+        print(f"tones: FTW {r['ftw']} at {r['condition']}: {r['failure'] or r['model_failure']}", file=sys.stderr)
     print(f"tones: {len(results) - len(failed)} of {len(results)} runs gave figures; record in {args.out}")
     return 1 if failed else 0
 

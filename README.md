@@ -39,7 +39,7 @@ PHASE[9:0] -> [decode, SystemVerilog: fold, table, thermometer, partial products
 | load | `spice/rivane_load.spice` | rppd, W = 4 um, L = 1.275 um, 100 ohm per side at typical |
 | levels above | `spice/rivane_offset_dac.spice`, `spice/rivane_vernier.spice`, `spice/rivane_top.spice` | 20 and 19 driver-cell pairs, the macro |
 | decode | `rtl/rivane_decode.sv` | phase register, fold, segment table, thermometer, partial products, sign complement, output register |
-| real-number model | `model/rivane_dac.sv` | the macro's ports and its own decode, each of the 39 cells' current, output conductance, delay, ramp and switching charge as seen at the outputs, the loads' RC, PD and wake-up, from a parameter file that `tools/model_char.py` writes from block simulations at one corner and mismatch sample; Icarus runs it |
+| real-number model | `model/rivane_dac.sv` | the macro's ports and its own decode, each of the 39 cells' current, output conductance, delay, ramp and switching charge as seen at the outputs, the charge's slope with the outputs' difference, the capacitance it hangs on either output, the loads' RC, PD and wake-up, from a parameter file that `tools/model_char.py` writes from block simulations at one corner and mismatch sample; Icarus runs it |
 
 ## Results
 
@@ -64,6 +64,7 @@ for `signoff/rivane.toml` (41 of 43 rows met; `tail_charge` and `rppd_wcs_headro
 | deviation over 1024 codes (dcsweep) | <= 1.5 LSB (1 LSB stretch at tt) | 0.887 | 0.890 | 0.888 | extracted array, CI run C; the table alone gives 0.857 |
 | worst DC level against the table (dcsweep) | <= 0.25 LSB | 0.082 | 0.112 | 0.071 | extracted array, CI run C |
 | offset-DAC INL, 20 seeds (offset_inl) | <= 0.5 LSB | 0.288 (all 20 seeds, 0.111 to 0.288) | | | extracted array, vernier loaded, CI run C |
+| offset-DAC INL, 200 seeds (offset_yield, `make offset-inl-yield`) | <= 0.5 LSB | 200 of 200 met, worst 0.336, mean 0.183, sigma 0.056 | | | model DC (each cell's current on the extracted array), 2026-12-23 |
 | wake-up to 1 LSB (wakeup) | <= 2 us | 0.81 | 0.81 | 0.84 | extracted array, CI run C |
 | power-down current, VDDA (pd) | <= 5 uA at ff_hot | | | 2.27 (VDDD 1.32 V and 1.08 V) | extracted array, CI run C |
 | decode current in power-down, VDDD (pd) | reported | | | 1.79 | extracted array, CI run C |
@@ -96,7 +97,7 @@ The project's own rows on the block benches (CI run C; headroom and the full-sca
 | bias current (greatest) | <= 550 uA | 478 | 470 | 483 | extracted array |
 | bias wake-up, VBN line x1.3 | <= 1 us | 0.89 | 0.86 | 0.94 | extracted array; 1.036 us at ss, 85 C, 1.08 V (crossing, listed) |
 | tail dip at a transition | <= 50 mV | 20.3 | 22.3 | 16.3 | schematic |
-| extra tail charge per transition | <= 1 fC at tt | 4.00 (not met) | | | schematic |
+| extra tail charge per transition | <= 1 fC at tt | 1.28 (not met) | | | schematic, sim of 2026-12-23: the current from the switch sources into the tail (4.00 in CI run C counted the switches' bulk charge) |
 | switch crossing spread, 0.5 to 64 LSB | <= 10 ps at tt | 8.52 | | | schematic; 11.5 to 18.0 ps at the crossings (listed) |
 | shift of the crossing with data arrival | <= 2 ps | 0.15 | 0.14 | 0.17 | schematic |
 | 64-LSB driver current | <= 15 uA at tt | 9.96 | | | schematic |
@@ -115,9 +116,10 @@ the GDS gives the same netlist.
 
 Runs made outside CI, each with its make target and record: the tone at 4.7 to 39 MHz (`doc/tones.md`, 13 runs,
 all through, SFDR 58.0 to 71.0 dBc, extracted array), each block bench at the crossings of temperature, supply
-and rppd (`doc/crossings.md`, 18 of 27 cases met, misses listed), and the review's R3, R8 and R11 runs
+and rppd (`doc/crossings.md`, 18 of 27 cases met, misses listed), and the review's R3, R8, R10 and R11 runs
 (`doc/records.md`: per-bit delays +0.05 dB, met; the bare operating point resolves every latch, so R8's guard is
-not shown tripping; the full offset sweep 0.023 LSB from offset_inl, against 0.02).
+not shown tripping; the offset-DAC INL of 200 seeds from the model's DC, 200 of 200 at or under 0.5 LSB, worst
+0.336 LSB; the full offset sweep 0.023 LSB from offset_inl, against 0.02).
 
 ![Unit array](doc/unit_array_layout.png)
 
@@ -177,13 +179,13 @@ builds, runs the tests and signs off every configuration in `signoff/`.
 |---|---|
 | `make all` | table check copy, decode for co-simulation, gate netlist, bench stimulus, drawn array and its netlist |
 | `make tone` | whole-macro tone at `CORNER` (default tt), with the tone rows' VDDA 1.32 V and 85 C |
-| `make tones` | the tone at five increments from 4.7 to 39 MHz at tt (VDDA 1.2 and 1.32 V) and at ss_cold, every run recorded in `doc/tones.md`, failures too |
+| `make tones` | the tone at five increments from 4.7 to 39 MHz at tt (VDDA 1.2 and 1.32 V) and at ss_cold, every run recorded in `doc/tones.md`, failures too, with the model beside each at the same corner and supplies |
 | `make layout` | the unit array drawn by `layout/rivane_unit_array.tcl` in Magic, into `build/layout/` |
 | `make layout-pex` | the netlist the macro's benches simulate for the array: its devices on the VSS mesh as drawn, with Magic's capacitance extraction (`tools/array_pex.py`) |
 | `make crossings` | each block bench once at each crossing of temperature, supplies and rppd, recorded in `doc/crossings.md` (about 15 minutes) |
 | `make pd-bare-op`, `make tone-delays` | the review's recorded runs R8 and R3 beside their plain runs, into `doc/records.md` |
 | `make offset-inl-full` | every offset code 0 to 959 at tt beside offset_inl, both without mismatch, into `doc/records.md` (about 2.5 hours) |
-| `make offset-inl-yield` | offset_inl at tt with 200 seeds, yield and worst margin into `doc/records.md` (about 19 CPU-hours) |
+| `make offset-inl-yield` | the offset DAC's INL at tt over 200 seeds from the DC of the array and cells (`offset_yield`), yield and worst margin into `doc/records.md` (about 4 minutes on 2 processes) |
 | `make sim BENCH=name CORNER=ss_cold` | any bench of `signoff/rivane.toml` at one corner |
 | `make model` | the model's characterisation at `CORNER` without mismatch and every tone from increment 1 to 204 (about 4 minutes) |
 | `make model-ideal` | the model on ideal parameters: the table's own spectrum, 64.5 dBc worst at increment 64 |

@@ -102,6 +102,17 @@ Figures are from the schematic at the corner named.
   pd deck now runs at abstol 1e-13: both VDDD runs go through at ff_hot, 2.274 uA from VDDA, 0 unresolved
   decode outputs (sim of 2026-12-23, extracted array); dcsweep at ss_cold (0.890 LSB, 0.111 LSB) and the
   wake-up at the three corners (0.81, 0.81, 0.84 us) also run through on the deterministic netlist.
+- CI time (R28), second attempt: gear at reltol 1e-4 costs 2.2 times the time points, and four decks carried it
+  for the drivers' master latches. The latch nodes had no wire load of their own, only their devices' junctions
+  and gates. Trials of 2026-12-23 (scratch copies of the decks, gear at the default tolerance): the power deck's
+  220 ns at ss_cold with VDDA 1.32 V stopped at 61.0 ns ('timestep too small', 1 ns after CLK rising); offset_inl
+  at tt stopped on 6 of its 20 seeds. With 0.5 fF on each master node and 1 fF on each slave node (a few um of
+  metal-1, which the drawn driver will have) the power deck ran through at tt in 5,449 time points against
+  12,660 at reltol 1e-4 (2.73 mA both), and all 20 offset_inl seeds ran through with the same INL as at reltol
+  1e-4 (0.1109 to 0.2885 LSB against 0.111 to 0.288 in the CI run of 08:06). The offset deck now runs at the
+  default tolerance. The tone at ss_cold with VDDA 1.32 V still stopped at 446 ns with the wire loads, so the
+  tone, power and pd decks keep reltol 1e-4. driver_cell at tt with the wire loads: crossing spread 8.13 ps
+  (8.52 before), driver 10.37 uA (9.96), tail charge 1.247 fC (1.279).
 
 ## Bias, unit array, cell and load
 
@@ -166,6 +177,54 @@ Figures are from the schematic at the corner named.
   the crossing and 17.6 mV at ss, 85 C, 1.08 V. With the gate at VDDA and the load's drop fixed, the switch's VGS
   sets both margins, one up as the other goes down, and the cascode's width does not buy the difference back. Not
   kept; listed with its three attempts.
+- rppd crossing at 1.08 V (R24; headroom sims of 2026-12-23, extracted array, other blocks schematic): at ff, 85 C,
+  1.08 V the 0.5-LSB cells' switches keep 23.6 mV on 286 ohm/sq and 39.2 mV on 260 (the 64-LSB switches 28.3 on
+  286); the cascodes keep 147.5 there. At tt, 85 C, 1.08 V the least is 69.1 mV on 286 and 69.2 on 260 (the anchor's
+  source). The row at 1.32 V (`rppd_wcs_headroom`, 42.4 mV) is not the switch's least: its margin is its VGS less
+  its vdsat less the load's drop, whatever VDDA is, and at 1.08 V its source, the tail, sits 0.22 V lower, with
+  less body effect on its VT. New rows `rppd_hot_headroom_ff` (not met) and `rppd_hot_headroom_tt` (met). The
+  tone there (`sfdr_ff_hot_rppd_wcs`, `sample_error_ff_hot_rppd_wcs`; tone sim of 2026-12-23 at 15:29, ff, 85 C,
+  VDDA and VDDD 1.08 V, 286 ohm/sq, extracted array, the cell as it stands): 66.07 dBc, 0.103 LSB, 0.433 V
+  differential peak to peak, both met. The tone deck now reads `{rsh_rppd}` so that the rows can set it.
+- headroom under mismatch (R26; `headroom_mismatch`, 20 seeds, headroom sims of 2026-12-23, extracted array, 286
+  ohm/sq, 85 C, 1.08 V): at ss the least is 20.6 mV (the cascode of the 0.5-LSB vernier cell v3_0, seed 19), no seed
+  at or over 50, median of the seeds' least 40.1; at ff -5.1 mV (the 0.5-LSB switch of v1_2, seed 4), median 4.4.
+  Over the seeds the 0.5-LSB cells' cascode margins spread 12 to 16 mV (sd) at ss, their switch margins 10 to 14 at
+  ff, as A_VT / sqrt(WL) gives for the switch (12.6 mV) and cascode (6.6 mV) together. Even the 64-LSB cascodes
+  spread 3.3 mV: VBC itself moves 3.55 mV (sd) from seed to seed, correlated 0.90 with them, from the replica's
+  short diode (2.4 by 0.3 um, 4.6 mV by A_VT), a term common to every cell.
+- headroom under mismatch, sizing the small cells for matching (scratch copies of `rivane_cell`, headroom sims of
+  2026-12-23, extracted array, 85 C, 1.08 V; none kept):
+  1. Switch and cascode of the cells under 8 LSB at twice the width and length (switch L = 0.4 um, cascode 1.0 um):
+     the halo's VT falls with length, the switch's VGS by about 75 mV: ff, 286 ohm/sq, -47.0 mV.
+  2. A narrow, long switch under 8 LSB (0.3 by 1 um, to keep VGS by density at 10 times the area): the VT at 1 um
+     outweighs the density; the 0.5-LSB switch -32.7 mV at ff, 286 ohm/sq, and the wider cells starve.
+  3. Switch width times 2 at L = 0.2 um under 8 LSB: the small cells' cascodes gain about 40 mV at ss (the 1-LSB
+     94.3), and 14 of 20 seeds hold 50 mV at ss (least 47.2, the 8- and 16-LSB cells and the VBC term), but the
+     switches lose the same at ff: 19.8 mV on 234 ohm/sq, where `headroom_margin` (ff_hot) has 55.0.
+  4. Switch at L = 0.13 um, width times 2 and 3 under 16 LSB: the shortest device's VT buys back the width's VGS
+     only at about 1.6 times the area (sigma about 20 % lower); times 2 raises the small switches 3 to 21 mV at ff,
+     286 ohm/sq, times 3 lowers all but the 0.5-LSB one, by up to 21 mV.
+  5. Sized for ss: switch width times 3 under 2 LSB and times 2 under 16 LSB, cascode under 8 LSB at L = 1.0 um and
+     1.4 times its width, VBC's diode 2.5 um wide (VBC 5 mV lower, for the common term): at ss, 286 ohm/sq all 20
+     seeds hold, least 52.9 mV. The small switches lose 40 to 50 mV of VGS: at ff -20.3 mV on 286 and 9.8 on 234
+     (`headroom_margin` broken), at tt, 286 ohm/sq 27.5 mV.
+  With the gate high at VDDA the switch's VGS splits one budget between the switch at ff and the cascode at ss, and
+  matching needs area that at L = 0.2 um lowers that VGS. With sizing 5 and the gate high emulated by a bench
+  source (VDDA less dgate, no circuit), 20 seeds at 286 ohm/sq, 85 C, 1.08 V: ff 47.6 mV at dgate 0.10 V (a
+  switch), 55.8 at 0.11, 49.4 at 0.12 (a 16-LSB cascode); tt 46.3 at 0.04, 50.5 at 0.06, 34.6 at 0.08; ss needs
+  dgate 0. A gate level that tracks process must hit about 0.11 V at ff and 0.06 V at tt within about 5 mV, under
+  the sign flip's load (R31). Not built; the cell stays as it was, and `rppd_hot_headroom_ff` and
+  `headroom_mismatch` are listed.
+- VBN master's cascode (R27; headroom deck with the bias's operating point printed, sims of 2026-12-23, extracted
+  array): in triode hot, against its comment: VDS 96.5 mV against a vdsat of 160.9 mV at ff, 85 C, 1.08 V, 35 mV
+  short at tt, 85 C, 1 to 2 mV at ss, 85 C, 7 mV at ff, 27 C. Its drain is VBN, its source the fingers' drain, which it
+  holds at the sources' VDS, so its VDS is VBN less that: under any cascode's vdsat when VT is low. The fingers sit
+  at 353.7 mV against 371.6 at the 64-LSB sources and 387.3 at the 1-LSB source, and a 1-LSB cell carries 1.0044
+  times a master finger's current (1.0005 at ss, 27 C, where the cascode is saturated). Widths at ff, 85 C, 1.08 V:
+  820 and 3,280 um (for 205) drop its VDS to 25.5 and 4.4 mV; 102 um leaves it 29 mV short with full scale at 2.033
+  mA; 51 um saturates it (20 mV over) but puts the fingers at 233 mV: 1.083 times the current, full scale 2.162 mA
+  against 2.06. Kept at 205 um; the comment now gives these figures.
 - unit array drawn (Magic): the kit's generator always draws at the origin (`mos_draw` sets `box values
   0 0 0 0`), so 1,260 calls drew one finger and LVS saw no devices. Fix: draw once into the cell `rivane_finger`
   and place it with `getcell`.
@@ -270,6 +329,18 @@ Figures are from the schematic at the corner named.
   (1.5 um, 0.51 pF of diffusion). At tt (sim of 2026-12-23, schematic): tail charge 4.00 fC (4.77 before),
   crossing spread 8.52 ps (8.06), tail dip 20.3 mV (18.0), 64-LSB driver 9.96 uA, clock buffer 82.6 uA, arrival
   shift 0.15 ps, driver power-down current 0.18 nA.
+- driver_cell, tt (tail charge, R25): the row summed the drain and gate currents into the cell, so the switches'
+  gate-to-bulk charge, which leaves through the bulk and never passes the tail, counted as tail charge (4.00 fC).
+  The bench now writes the cascode's channel current and its drain's capacitances as device quantities (the kit's
+  PSP device shows no terminal current), and `tools/bench_post.py driver_cell` takes the current from the switch
+  sources into the tail: the channel current plus the charge on the cascode's drain (cdd + cjd + cgdol on the tail,
+  cdg + cgdol on VBC, cds on its source node) and on the tail wire. On a lone 64-LSB cascode with all three
+  terminals moving this gives 1.2656 fC against 1.2652 fC in a series source; the channel current alone would
+  read 0.185 fC. At tt (sim of 2026-12-23, schematic): 1.279 fC at 64 LSB, 0.750 at 32, 0.079 at 0.5 (the two
+  edges alike). Split at 64 LSB (each part's larger lobe; they do not add): cascode channel 0.19 fC, cascode drain
+  (38.8 fF: junction, overlap, intrinsic) 0.86 fC, tail wire (14.8 fF) 0.33 fC, VBC and source-node terms 0.05 and
+  0.04 fC. The tail rises 5.2 mV 0.95 ns after CLK falls and falls to 9.2 mV under its level at 1.08 ns: 54 fF of
+  the cascode's own drain and wire swing 14 mV. Not met; not mended (listed).
 
 ## Real-number model
 
@@ -286,9 +357,74 @@ Figures are from the schematic at the corner named.
   within 1e-8 of `fourier_pwl` in its tests), 1.6 s; and both outputs take one tau (the mean load on the mean of
   the all-on and all-off capacitance; the loads differ by well under 1 %), which halves the model's events: 110 s
   a sweep. A sample of the model bench now costs about 4 minutes: 2 minutes of edge transient and 2 of model.
+- offset_yield, tt (R33, `make offset-inl-yield`, 2026-12-23, model DC on the extracted array): 200 seeds of the
+  offset DAC's INL from each cell's DC current and conductance (the model's cells deck) in 4 minutes on two
+  processes, against about 19 CPU-hours of offset_inl: 200 of 200 at or under 0.5 LSB, worst 0.336 (seed 51), mean
+  0.183, sigma 0.056; offset_inl's 20 seeds on transistors (CI run C) span 0.111 to 0.288, mean about 0.18. A seed
+  number does not pick the same devices' draws in both: the kit draws each device's mismatch in netlist order, and
+  the offset_inl deck has 22 stimulus buffers, the clock buffer and 39 drivers where the cells deck has none. Seed 1
+  gives 0.189 here and 0.129 on transistors; the same seed with the 39 cells listed in reverse gives 0.171 here. A
+  DC copy of the offset_inl deck with its instances in their order (drivers unpowered, each offset cell's drains on
+  zero-volt sources; analysis, not kept) draws the same devices: seeds 1, 2, 5, 9, 17 and 19 give 0.166, 0.196,
+  0.243, 0.267, 0.129 and 0.260 against 0.129, 0.195, about 0.24, 0.288, 0.111 and about 0.27 on transistors (seeds
+  1 and 2 rerun, 2026-12-23; 9 and 17 from CI run C's datasheet, 5 and 19 read off its plot). Code by code the two
+  INL curves differ by the same shape in both seeds, up to 0.066 LSB over the first states of the sweep (codes 10 to
+  150) and -0.026 LSB near mid-scale; the transistor samples still move by 0.01 to 0.05 LSB in the last nanosecond
+  of their period. Without mismatch the cells deck gives 0.0671 LSB at code 61 against offset_inl's 0.0794 at code
+  898, its complement (R11 record).
 - model, planted driver fault: the first candidate, the driver's pull-up alone left unscaled, moved the 64-LSB
   cells 77 ps late against the 0.5-LSB ones but only about 8 ps against the 32-LSB ones, and the model gave 62.9
   dBc (tt, no mismatch): not a fault the model row sees. The sensitivity, from a parameter file of tt: the 64-LSB
   cells 50 ps late give 56.7 dBc, 150 ps late 48.8 dBc (seven increments). The planted fault is now the driver's
   whole scale typed as its fixed share (`sc = u0`): the 64-LSB cells about 400 ps late, 46.5 dBc at tt. A slip in
   the trim's sign (64 + u0 + sc) gave 52.5 dBc.
+- model, 17 to 39 MHz (R29): the model was 4.7 to 6.4 dB optimistic against the transistors (tt, no mismatch,
+  `doc/tones.md`); at 39.06 MHz its third harmonic's image at 82.8 MHz was under -73 dBc where the transistors
+  have -60.5. Where it shows (tone at increment 200, tt, extracted array, 2026-12-23, both outputs written;
+  against the model's own waveform at the same corner): the settled samples agree
+  (image -73.9 dBc on transistors, -73.6 on the model), but half a period after the fall the transistors' image is
+  -47.6 dBc against -72.9: the error is in the transitions. Each transition's differential 50 % point moves by
+  20.6 ps per unit of the settled level after it times the step's sign (the model: 2.2 ps): later when the current
+  moves into the output that ends low. Both outputs carry the image at -60.5 dBc alone, so it is odd on each side.
+  Cause: a switch that turns on into a lower output takes its current later. On the edge bench (driver_cell's
+  circuit, tt) with the held array split 800 / 90 LSB (outputs 1.04 and 1.16 V), a 64-LSB cell moving into the low
+  output arrives 7.0 ps later than at mid-scale and 7.1 ps earlier the other way, about 12 fC/V of the outputs'
+  difference on the taking side; the model took every edge at mid-scale. The outputs' capacitance is not it: the
+  cells hang 0.544 pF on the output that has their current and 0.322 pF on the other (AC at 100 MHz, tt), falling
+  0.23 and 0.055 pF/V with the output's voltage; a node integrated with that capacitance against code and voltage
+  (the table's currents, 2 ps steps) moves the SFDR at increment 200 by 0.001 dB, as a capacitance linear in the
+  code cancels between the outputs. Fix: the model bench takes the edges again with the held array split and
+  gives each charge its slope with the outputs' difference at the fall (QV), and each cell's capacitance on and
+  off with its slope from AC runs at three output voltages; the model carries both (EQUATIONS). At tt, no mismatch
+  (model bench, signoff sim at tt with --samples 0, 2026-12-23 at 16:19; agree_39m at 16:06 gives 62.44 against
+  60.54 dBc, 1.9 dB): 62.4 dBc at increment 200 against 60.5 on transistors (66.1 before),
+  64.8 at 136 against 60.6 (67.0 before), 67.2 at 88 against 63.9 (67.7), 67.7 at 56 against 66.7, 68.4 at 24
+  against 71.0. The worst tone from 1 to 204 is 59.5 dBc at increment 192 (63.9 before). Still open: at 136 and 88
+  the transistors' third harmonic is 4.4 and 3.6 dB over the model's (-60.6 against -65.0, -63.9 against -67.5
+  dBc) with the settled samples again in step, so a dynamic error remains that one cell switching on the edge bench
+  does not show (the tone switches up to 39 cells at once).
+- model, first fit of the voltage slopes: the split edges' charges fitted as Q + QT u_take + QL u_lose gave the
+  64-LSB cell 134 and 110 fC/V where their difference is 24: the outputs' sum is the same at every edge (their
+  currents sum to full scale, on the bench as in the macro), so the two slopes are not told apart. The fit takes
+  the outputs' difference alone, and the model one slope a charge.
+- model, run time: the capacitance's term puts two points at every instant of a transition (its slope enters the
+  node), 8.2 million points a sweep where there were 5.4, 190 s of Icarus against 103 s; and the edge transient runs
+  58 ns for the split edges where 38 did. A sample of the model bench costs about 3 minutes of edge transient and 3
+  of model now, against 2 and 2.
+- model, the 40-MHz row with mismatch at ss_cold (model_sfdr_40m, `signoff sim signoff/rivane.toml model --corner
+  ss_cold --samples 10 -j 3`, 2026-12-23 at 16:36, model with the voltage slopes and capacitance): samples 1 to 7,
+  9 and 10 give 58.3, 60.4, 54.1 (increment 203), 54.7, 57.9, 55.4, 54.9, 53.5 (increment 192) and 57.7 dBc;
+  four miss 55 dBc. Without mismatch ss_cold gives 58.4 dBc (increment 192). R30's split of sample 9 on the model
+  (`model_run.py --combine`, its parameter file with the nominal one): its currents, conductances and capacitances
+  with the nominal delays, ramps and charges give 57.9 dBc; its delays, ramps and charges with the nominal currents
+  53.7 dBc. The loss is the switching's mismatch: the edge bench's one driver and cell of each weight set the
+  delay and charges of every cell of that weight, so all fourteen 64-LSB cells move together against the binary
+  and vernier cells. Not mended.
+- model, sample 8 at ss_cold: the split edge transient stopped at its operating point ('timestep too small;
+  initial timepoint', node xbclk.net1, the bench's clock buffer), so the row has no figure for that sample. The
+  split puts a new finger device (xsrm) into the edge deck, and the kit draws mismatch in netlist order, so every
+  device after it takes another seed's draw than on the 38-ns deck, which ran all ten samples in the CI run of
+  2026-12-23 at 08:06. Not mended.
+- model against transistors at ss_cold (`doc/tones.md`): 62.4 dBc at increment 200 against 58.1 on transistors,
+  +4.4 dB, and 68.2 at 56 against 64.3 (the transistors' run of 00:21), +3.9; at tt +1.9 and +1.0. The model is
+  still optimistic at slow and cold by more than it is at typical.

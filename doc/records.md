@@ -58,3 +58,21 @@ Every offset code 0 to 959 in turn (benches/offset_inl_full.sp), against offset_
 
 Difference +0.0233 LSB: miss within 0.02 LSB.
 <!-- end: offset_inl_full -->
+
+<!-- record: offset_inl_yield -->
+## R10, R33: offset-DAC INL over 200 seeds
+
+Each fixed-seed mismatch sample (kit Monte Carlo) at tt: the DC of the bias, the drawn array and the 39 cells with their drains held at the outputs' level (tools/model_char.py's cells deck), each cell's current and output conductance summed over the offset codes the decode can set, the held vernier on OUTN, each output on its own load (tools/offset_yield.py); endpoint INL against the specification's 0.5 LSB. Model DC, not a transient on transistors.
+
+- Date: 2026-12-23
+- Command: `make offset-inl-yield: signoff sim signoff/rivane.toml offset_yield --corner tt --samples 200 -j 2 --out build/work_records/offset_inl_yield`
+- Corner: tt (VDDA and VDDD 1.2 V, 27 C, no `at`); netlists: schematic, rivane_unit_array extracted
+
+| Figure | Value |
+|---|---|
+| samples at or under 0.5 LSB | 200 of 200 (100.0 %) |
+| worst INL | 0.3362 LSB (sample 51) |
+| worst margin | +0.1638 LSB |
+| median INL | 0.1755 LSB |
+| mean and sigma | 0.1827 and 0.0556 LSB |
+<!-- end: offset_inl_yield -->
