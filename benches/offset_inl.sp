@@ -3,8 +3,7 @@ rivane offset_inl bench: offset DAC with bias, drivers and loads, through every 
 .model offset_codes d_source(input_file="$ROOT/build/stim/offset_controls.txt")
 .include offset_bench.spice
 
-* gear at the default tolerance: with the drivers' latch wire loads every seed runs through (design notes)
-.option method=gear
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set xtrtol=7

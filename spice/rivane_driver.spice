@@ -64,12 +64,6 @@ xcp gp pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u
 xcn gn pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * WIRE LOAD
-* the latch nodes' own wiring (a few um of metal-1 each); without it 6 of the 20 offset_inl seeds stopped at
-* the default tolerance with 'timestep too small' as the masters flipped
-xwm m vss cparasitic c=0.5f
-xwmb mb vss cparasitic c=0.5f
-xws s vss cparasitic c=1f
-xwsb sb vss cparasitic c=1f
 xwp gp vss cparasitic c={2e-15+0.1e-15*units}
 xwn gn vss cparasitic c={2e-15+0.1e-15*units}
 .ends rivane_driver

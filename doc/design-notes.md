@@ -102,17 +102,20 @@ Figures are from the schematic at the corner named.
   pd deck now runs at abstol 1e-13: both VDDD runs go through at ff_hot, 2.274 uA from VDDA, 0 unresolved
   decode outputs (sim of 2026-12-23, extracted array); dcsweep at ss_cold (0.890 LSB, 0.111 LSB) and the
   wake-up at the three corners (0.81, 0.81, 0.84 us) also run through on the deterministic netlist.
-- CI time (R28), second attempt: gear at reltol 1e-4 costs 2.2 times the time points, and four decks carried it
-  for the drivers' master latches. The latch nodes had no wire load of their own, only their devices' junctions
+- CI time (R28), second attempt: gear at reltol 1e-4 costs 2.2 times the time points, and four decks carry it
+  for the drivers' master latches. The latch nodes have no wire load of their own, only their devices' junctions
   and gates. Trials of 2026-12-23 (scratch copies of the decks, gear at the default tolerance): the power deck's
   220 ns at ss_cold with VDDA 1.32 V stopped at 61.0 ns ('timestep too small', 1 ns after CLK rising); offset_inl
   at tt stopped on 6 of its 20 seeds. With 0.5 fF on each master node and 1 fF on each slave node (a few um of
-  metal-1, which the drawn driver will have) the power deck ran through at tt in 5,449 time points against
-  12,660 at reltol 1e-4 (2.73 mA both), and all 20 offset_inl seeds ran through with the same INL as at reltol
-  1e-4 (0.1109 to 0.2885 LSB against 0.111 to 0.288 in the CI run of 08:06). The offset deck now runs at the
-  default tolerance. The tone at ss_cold with VDDA 1.32 V still stopped at 446 ns with the wire loads, so the
-  tone, power and pd decks keep reltol 1e-4. driver_cell at tt with the wire loads: crossing spread 8.13 ps
-  (8.52 before), driver 10.37 uA (9.96), tail charge 1.247 fC (1.279).
+  metal-1) the power deck ran through at tt in 5,449 time points against 12,660 at reltol 1e-4 (2.73 mA both),
+  and all 20 offset_inl seeds ran through with the same INL as at reltol 1e-4 (0.1109 to 0.2885 LSB). The tone
+  at ss_cold with VDDA 1.32 V still stopped at 446 ns. With these wire loads, driver_cell at tt gave a crossing
+  spread of 8.13 ps (8.52 without), and dcsweep at ss_cold a worst level of 0.1506 LSB (0.1115 without). The CI
+  run of 2026-12-23 at 17:33 on them (commit d2c76c9) showed the cost: the model bench's edge deck failed its
+  operating point on 5 of the 10 ss_cold samples (every stepping failed, then the transient fallback stopped,
+  trouble at node clk), where the same samples with the driver as it was run through. Nodesets on every latch
+  node, more gmin and source steps, cshunt and a ramped transient operating point did not mend it. Not kept:
+  the driver is as it was and offset_inl is back at reltol 1e-4.
 
 ## Bias, unit array, cell and load
 
@@ -344,6 +347,15 @@ Figures are from the schematic at the corner named.
 
 ## Real-number model
 
+- model, ss_cold sample 8 (signoff sim of 2026-12-23 at 16:36): the edge deck's operating point failed every
+  stepping, and its transient fallback stopped at the clock buffer's inner node (xbclk.net1), so the sample had no
+  figure. With a 1 Tohm shunt on every node (`rshunt`, as the macro's benches) the same deck ran through, but
+  sample 4, which had run through without it, then stopped the same way (edge decks of the CI run of 17:33 rerun
+  by hand, 2026-12-23). The DC operating point of this deck fails at every ss_cold sample (gmin and source
+  stepping; at tt and ff_hot source stepping converges), and the transient fallback that stands in is fragile:
+  nodesets on every latch node, gmin up to 1e-9, 200 source steps, cshunt and a ramped transient operating point
+  did not converge sample 2 or 4. Not mended; the deck keeps the shunt, and one ss_cold sample of the model bench
+  gives no figure (listed under `model_sfdr_40m`).
 - model, characterisation (sim of 2026-12-23, tt): the edge bench's currents came out 27 % under the same cells'
   DC currents on the drawn array. The driver benches' sources were 1.1 um fingers (see the drivers' notes); they
   are 1.5 um now, and the model's edges are taken on them.
