@@ -122,7 +122,7 @@ first whole circuit, R24 to R33 from the review of the corners, the drawn array 
    * - R25
      - ``tail_charge`` counts the switches' gate-to-bulk charge as tail charge.
      - ``driver_cell`` takes the current from the switch sources into the tail (the cascode's channel and the charge on its drain and the tail wire); ``tests/test_tail_charge.py``: a bulk-only current reads 0, a 1 fC step into the tail reads 1 fC.
-     - Measured on the tail: 1.247 fC at 64 LSB at tt (driver_cell sim of 2026-12-23, schematic, with the drivers' latch wire loads), against 4.00 fC as counted before; 0.86 fC of it is the charge on the cascode's own drain as the tail swings 14 mV. Not met: pending (``tail_charge``).
+     - Measured on the tail: 1.279 fC at 64 LSB at tt (driver_cell sim of 2026-12-23, schematic; 1.247 fC in CI run D with the drivers' latch wire loads), against 4.00 fC as counted before; 0.86 fC of it is the charge on the cascode's own drain as the tail swings 14 mV. Not met: pending (``tail_charge``).
    * - R26
      - Headroom is judged without mismatch, with about 3 mV spare at ss, 85 C, 1.08 V against 7 to 13 mV of sigma(VT).
      - Row ``headroom_mismatch``: 20 fixed seeds at ss_cold and at ff_hot, 85 C, 1.08 V, 286 ohm/sq, least margin over seeds and devices (>= 50 mV).
@@ -134,15 +134,15 @@ first whole circuit, R24 to R33 from the review of the corners, the drawn array 
    * - R28
      - CI takes 87 to 93 minutes.
      - The per-bench CPU table from the landing's CI run; ``ci_budget`` while over 60 minutes.
-     - The drivers' latch nodes now carry their wire load, and offset_inl runs at the default tolerance with gear: 20 of 20 seeds run through, 5,449 against 12,660 time points on the power deck (design notes). The tone, power and pd decks keep reltol 1e-4 (a tone still stopped at ss_cold with VDDA 1.32 V). CI figures in the README; pending (``ci_budget``).
+     - CI run D (2026-12-23 at 17:33, commit d2c76c9, clean clone, empty HOME, other runs beside it): 110 minutes, sign-off 6484 s; the model bench now costs about 6 minutes a sample (183 wall minutes over 31 runs), the tones 177 over 6 runs. Tried: wire loads on the drivers' latch nodes let offset_inl run at the default tolerance (20 of 20 seeds, about half the time points), but the model's edge deck then lost its operating point on 5 of 10 ss_cold samples and the pd deck stopped at ff_hot in CI run D; taken out again (design notes). Not met: pending (``ci_budget``); per-bench times in the README.
    * - R29
      - The model is 4.7 to 6.4 dB optimistic from 17 to 39 MHz.
      - ``make tones`` with the model beside each transistor tone; row ``model_agreement_39m`` (``agree_39m``, increment 200 at tt, <= 3 dB).
-     - Mechanism from the transistors (FTW 200, tt): the settled samples agree, the error is in the transitions, a timing shift of 20.6 ps per unit of the level after a step times its sign: a switch that takes its current into the lower output does so later. The model now carries each cell's switching charge with its slope against the outputs' difference, and each cell's capacitance on and off with its voltage slope (AC runs). ``agree_39m`` at tt: transistors 60.54, model 62.44 dBc, 1.9 dB (sim of 2026-12-23), met. ``doc/tones.md``: within 2 dB at 56 and 200 at tt, not at 24, 88, 136 at tt nor at ss_cold. Pending (``model_tones_agreement``).
+     - Mechanism from the transistors (FTW 200, tt): the settled samples agree, the error is in the transitions, a timing shift of 20.6 ps per unit of the level after a step times its sign: a switch that takes its current into the lower output does so later. The model now carries each cell's switching charge with its slope against the outputs' difference, and each cell's capacitance on and off with its voltage slope (AC runs). ``agree_39m`` at tt: 1.9 dB (sim of 2026-12-23: transistors 60.54, model 62.44 dBc) and 1.6 dB in CI run D, met; ``agree`` at 10.94 MHz 0.99 dB (CI run D). ``doc/tones.md``: within 2 dB at 56 and 200 at tt, not at 24, 88, 136 at tt nor at ss_cold. Pending (``model_tones_agreement``).
    * - R30
      - The 40-MHz loss with mismatch is not the crossing spread.
      - The worst ss_cold sample split on the model: its currents with nominal timing, its timing with nominal currents (``tools/model_run.py --combine``).
-     - On the corrected model at ss_cold, sample 9 (53.5 dBc): currents alone 57.9 dBc, timing alone 53.7 dBc, so the drivers' timing mismatch is the loss. The edge bench has one driver a weight, so the 14 unary cells share one draw. ``model_sfdr_40m`` at ss_cold: 4 of 10 samples under 55 dBc (sim of 2026-12-23). Pending (``model_sfdr_40m``); the circuit is not mended yet.
+     - On the corrected model at ss_cold, sample 9 (53.5 dBc): currents alone 57.9 dBc, timing alone 53.7 dBc, so the drivers' timing mismatch is the loss. The edge bench has one driver a weight, so the 14 unary cells share one draw. ``model_sfdr_40m`` at ss_cold: 4 of 10 samples under 55 dBc (sim of 2026-12-23), and one sample gives no figure (the edge deck's operating point, design notes); at tt 56.07 to 63.92 dBc and at ff_hot 56.67 to 63.62 dBc over 10 samples (CI run D). Pending (``model_sfdr_40m``); the circuit is not mended yet.
    * - R31
      - A tracking gate rail would need its own budget: the sign flip moves the crossing about 0.3 ps a mV, 90 pF of decoupling, off in PD.
      - A driver-row bench, one cell against the sign flip, with the rail.

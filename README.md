@@ -70,9 +70,9 @@ for `signoff/rivane.toml` (41 of 43 rows met; `tail_charge` and `rppd_wcs_headro
 | decode current in power-down, VDDD (pd) | reported | | | 1.79 | extracted array, CI run C |
 | decode outputs unresolved in power-down (pd_latches) | 0 | | | 0 | extracted array, CI run C |
 | power at 200 MS/s (power, short deck) | <= 6 mW at tt | 3.99 | | | extracted array, CI run C (decode from OpenSTA) |
-| model SFDR to 40 MHz, 10 mismatch samples a corner (model) | >= 55 dBc | 61.5 to 64.6 | 57.0 to 64.3 | 61.3 to 64.2 | model, CI run C |
-| model SFDR to 40 MHz without mismatch (model_sfdr_40m_tt stretch, model_sfdr_nominal) | >= 60 dBc stretch; project row >= 55 | 63.9 | | | model, CI run C |
-| model against transistors at 10.94 MHz (agree) | <= 3 dB | 1.41 (model 68.18, transistors 66.77 dBc) | | | model and extracted array, CI run C |
+| model SFDR to 40 MHz, 10 mismatch samples a corner (model) | >= 55 dBc | 56.07 to 63.92 | 53.5 to 60.4, one sample without a figure (not met, listed) | 56.67 to 63.62 | model with the charges' voltage slope and the cells' capacitance; tt and ff_hot CI run D, ss_cold sim of 2026-12-23 at 16:36 (CI run D: 5 of 10 ss_cold samples lost their edge deck's operating point, design notes) |
+| model SFDR to 40 MHz without mismatch (model_sfdr_40m_tt stretch, model_sfdr_nominal) | >= 60 dBc stretch; project row >= 55 | 59.27 (stretch missed) | | | model, CI run D |
+| model against transistors at 10.94 MHz (agree) and at 39.06 MHz (agree_39m, model_agreement_39m) | <= 3 dB | 0.99 at 10.94 MHz; 1.6 at 39.06 MHz | | | model and extracted array, CI run D |
 | decode bench, reset test (logic) | 0 failures, 0 unknown | 0, 0 | | | CI run C |
 | routed decode (flow) | slack >= 0, 0 violations | setup 1.339 ns, hold 0.078 ns, 0 | | | CI run C |
 
@@ -82,6 +82,22 @@ driver's scale without its switch width, `tests/faults/driver_scale_unscaled.pat
 400 ps behind the small ones and gives 46.5 dBc on the model at tt (sim of 2026-12-23), caught by
 `model_sfdr_nominal`. The decode's VDDD current in power-down, 1.79 uA at ff_hot, is 8.6 times the kit's hot
 (slow, 1.35 V, 125 C) Liberty leakage of the same netlist (273 nW by OpenSTA); the kit has no fast, hot library.
+
+CI run D is the `.ci/run` of 2026-12-23 at 17:33 on a clean clone of commit d2c76c9 with an empty HOME (110 minutes,
+with other runs beside it): SIGNOFF FAIL for `signoff/rivane.toml`, because the pd deck stopped at ff_hot ('timestep
+too small') on drivers that then carried wire loads on their latch nodes, and SIGNOFF PASS for
+`signoff/rivane_unit_array.toml`, four of four planted faults caught. Those wire loads are taken out again in the
+landed tree (design notes), on which the pd deck ran in CI run C. Its transistor figures differ from the landed tree's
+by little (driver_cell at tt: crossing spread 8.13 against 8.52 ps; dcsweep at ss_cold: worst level 0.1506 against
+0.1115 LSB). Rows of CI run D on the rppd crossings and under mismatch (headroom, DC, extracted array, other blocks
+schematic, which the latch loads do not touch):
+
+| row | limit | tt | ss_cold | ff_hot | netlist, run |
+|---|---|---|---|---|---|
+| headroom at 85 C, 1.08 V on 260 / 286 ohm/sq (rppd_hot_headroom_tt, _ff) | >= 50 mV | 69.2 / 69.1 | | 39.2 / 23.6 (not met, listed) | extracted array, CI run D |
+| headroom, 20 seeds at 85 C, 1.08 V, 286 ohm/sq (headroom_mismatch) | >= 50 mV | | 20.6 (not met) | -5.1 (not met) | extracted array, CI run D |
+| tone at ff, 85 C, 1.08 V on 286 ohm/sq (sfdr_ff_hot_rppd_wcs, sample_error_ff_hot_rppd_wcs) | >= 50 dBc, <= 0.25 LSB | | | 65.97 dBc, 0.103 | extracted array, CI run D |
+| extra tail charge per transition, measured on the tail (tail_charge) | <= 1 fC at tt | 1.247 (not met; 1.279 on the landed driver, sim) | | | schematic, CI run D |
 
 The project's own rows on the block benches (CI run C; headroom and the full-scale current over -20, 27 and
 85 C and VDDA 1.08 and 1.32 V at each corner, the least of the six shown):
@@ -140,7 +156,7 @@ wall time is up to about twice its CPU):
 | driver_cell, driver_arrival, driver_pd | 7 | 9 | 1.6 |
 | headroom (23 runs), bias_wake, flow, logic | 28 | 2.3 | 1.3 |
 
-The sign-off took 86 minutes (5181 s) for both configurations on 8 cores and the whole CI 87 minutes, over the
+In CI run D the sign-off took 108 minutes (6484 s) and the whole CI 110, with other runs on the machine; wall minutes summed: model 183 (31 runs, about 6 minutes a sample), tone 177 (6 runs), offset_inl 139 (20 runs, at the default tolerance then), dcsweep 85, wakeup 49, agree_39m 32, agree 30, pd 22 (`ci_budget`). In CI run C the sign-off took 86 minutes (5181 s) for both configurations on 8 cores and the whole CI 87 minutes, over the
 60-minute bound and the 30-minute aim (listed as `ci_budget`); the user CPU was 589 minutes. The model's samples
 take 2 minutes of edge transient and 2 of model each (design notes).
 
