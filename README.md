@@ -52,7 +52,7 @@ and bias_wake benches simulate the extracted array; the driver benches hold no a
 `.ci/run` of 2026-12-23 at 08:06 on a clean clone of commit acd7d02 with an empty HOME: 87 minutes, SIGNOFF OPEN
 for `signoff/rivane.toml` (41 of 43 rows met; `tail_charge` and `rppd_wcs_headroom` open) and SIGNOFF PASS for
 `signoff/rivane_unit_array.toml`, all four planted faults caught. The full list of open items is
-`signoff/pending`; the datasheet (`doc/datasheet.md`) has every row with its least, typical and greatest value.
+`signoff/pending`; the datasheet (`doc/datasheet.md`) has every row with its least, typical and greatest value, from CI run C: its generator does not yet read the `agree_39m` bench or the model columns of `doc/tones.md`, so it was not remade from CI run D (listed).
 
 | row | limit | tt | ss_cold | ff_hot | netlist, run |
 |---|---|---|---|---|---|
