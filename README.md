@@ -131,7 +131,8 @@ Finger matching (finger_match, sim, 20 samples of 100 fingers): 0.765 % at tt an
 the GDS gives the same netlist.
 
 Runs made outside CI, each with its make target and record: the tone at 4.7 to 39 MHz (`doc/tones.md`, 13 runs,
-all through, SFDR 58.0 to 71.0 dBc, extracted array), each block bench at the crossings of temperature, supply
+all through, SFDR 58.1 to 71.0 dBc, extracted array; FTW 88, 136 and 200 at tt and 200 at ss_cold rerun on 2026-12-23
+with the model beside them, the others from the run of 00:21), each block bench at the crossings of temperature, supply
 and rppd (`doc/crossings.md`, 18 of 27 cases met, misses listed), and the review's R3, R8, R10 and R11 runs
 (`doc/records.md`: per-bit delays +0.05 dB, met; the bare operating point resolves every latch, so R8's guard is
 not shown tripping; the offset-DAC INL of 200 seeds from the model's DC, 200 of 200 at or under 0.5 LSB, worst
@@ -203,7 +204,7 @@ builds, runs the tests and signs off every configuration in `signoff/`.
 | `make offset-inl-full` | every offset code 0 to 959 at tt beside offset_inl, both without mismatch, into `doc/records.md` (about 2.5 hours) |
 | `make offset-inl-yield` | the offset DAC's INL at tt over 200 seeds from the DC of the array and cells (`offset_yield`), yield and worst margin into `doc/records.md` (about 4 minutes on 2 processes) |
 | `make sim BENCH=name CORNER=ss_cold` | any bench of `signoff/rivane.toml` at one corner |
-| `make model` | the model's characterisation at `CORNER` without mismatch and every tone from increment 1 to 204 (about 4 minutes) |
+| `make model` | the model's characterisation at `CORNER` without mismatch and every tone from increment 1 to 204 (about 6 minutes) |
 | `make model-ideal` | the model on ideal parameters: the table's own spectrum, 64.5 dBc worst at increment 64 |
 | `make datasheet RUN_NAME="..."` | `doc/datasheet.md`'s electrical table and curves from the sign-off run in `build/signoff/rivane`, with the README's plots |
 | `make logic` | self-checking decode bench and reset test in Icarus |
