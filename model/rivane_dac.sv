@@ -172,6 +172,22 @@ module rivane_dac (
     return x == x && x - x == 0.0;
   endfunction
 
+  // words of a line, between spaces and tabs. A line is read with a closing word "|" added and one %s more than
+  // its fields: that %s must read the "|", so a number with text after it is refused, and the count never
+  // depends on what a simulator's $sscanf returns when its input ends before its format (Icarus and Verilator
+  // differ there)
+  function automatic int words(input string s);
+    bit in_word;
+    words = 0;
+    in_word = 1'b0;
+    for (int c = 0; c < s.len(); c++)
+      if (s[c] == " " || s[c] == 8'd9) in_word = 1'b0;
+      else if (!in_word) begin
+        in_word = 1'b1;
+        words++;
+      end
+  endfunction
+
   task automatic read_params();
     string path, line, body, key, name, text, extra;
     int    fd, number, n, cells, seed;
@@ -194,7 +210,8 @@ module rivane_dac (
           break;
         end
       key = "";
-      if ($sscanf(body, "%s", key) < 1 || key == "") continue;
+      if (words(body) == 0) continue;
+      void'($sscanf(body, "%s", key));
       for (int j = 0; j < KEYS; j++)
         if (key == key_name(j)) begin
           if (seen[j]) $fatal(1, "rivane_dac: %s:%0d: %s given twice", path, number, key);
@@ -203,9 +220,9 @@ module rivane_dac (
       extra = "";
       if (key == "cell") begin
         name = "";
-        n = $sscanf(body, "%s %s %f %f %f %f %f %f %f %f %f %f %f %f %f %s", key, name, weight, current, g,
-                    delay, ramp, qon, qoff, con, coff, cvon, cvoff, qvon, qvoff, extra);
-        if (n != 15 || !finite(weight) || !finite(current) || !finite(g) || !finite(delay) || !finite(ramp)
+        n = words(body) != 15 ? 0 : $sscanf({body, " |"}, "%s %s %f %f %f %f %f %f %f %f %f %f %f %f %f %s", key,
+                    name, weight, current, g, delay, ramp, qon, qoff, con, coff, cvon, cvoff, qvon, qvoff, extra);
+        if (n != 16 || extra != "|" || !finite(weight) || !finite(current) || !finite(g) || !finite(delay) || !finite(ramp)
             || !finite(qon) || !finite(qoff) || !finite(con) || !finite(coff) || !finite(cvon) || !finite(cvoff)
             || !finite(qvon) || !finite(qvoff))
           $fatal(1, "rivane_dac: %s:%0d: a cell line is %s, got '%s'", path, number, CELL_FIELDS, body);
@@ -245,14 +262,14 @@ module rivane_dac (
         cells++;
       end else if (key == "corner" || key == "source") begin
         text = "";
-        if ($sscanf(body, "%s %s", key, text) != 2)
+        if (words(body) < 2 || $sscanf(body, "%s %s", key, text) != 2)
           $fatal(1, "rivane_dac: %s:%0d: %s without a value", path, number, key);
       end else if (key == "seed") begin
-        if ($sscanf(body, "%s %d %s", key, seed, extra) != 2)
+        if (words(body) != 2 || $sscanf({body, " |"}, "%s %d %s", key, seed, extra) != 3 || extra != "|")
           $fatal(1, "rivane_dac: %s:%0d: seed is not one integer: '%s'", path, number, body);
       end else begin
-        n = $sscanf(body, "%s %f %s", key, x, extra);
-        if (n != 2 || !finite(x))
+        n = words(body) != 2 ? 0 : $sscanf({body, " |"}, "%s %f %s", key, x, extra);
+        if (n != 3 || extra != "|" || !finite(x))
           $fatal(1, "rivane_dac: %s:%0d: %s needs one number, got '%s'", path, number, key, body);
         if (key == "vref") vref = x;
         else if (key == "iref") iref = x;

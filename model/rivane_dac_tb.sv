@@ -19,7 +19,7 @@ module rivane_dac_tb;
   real        VDDA = 1.2, VDDD = 1.2, VSS = 0.0, IREF = 50e-6;
   real        OUTP, OUTN;
   logic       CLK = 1'b1;
-  logic       RST_N;
+  logic       RST_N = 1'b1;
   logic       PD = 1'b0;
   logic [9:0] PHASE = '0;
 
@@ -40,10 +40,12 @@ module rivane_dac_tb;
     int        increments [$];
     int        increment;
     real       pd_until;
+    realtime   t_rise;
     logic [9:0] acc;
     string     line, word, extra;
 
-    RST_N = 1'b0;  // an edge from x at time 0: the decode's registers reset before the first CLK fall
+    #0 RST_N = 1'b0;  // a falling edge at time 0, in 4-state and 2-state simulators alike: the decode's registers
+                      // reset before the first CLK fall
     if (!$value$plusargs("increments=%s", list)) $fatal(1, "rivane_dac_tb: no +increments=FILE");
     if (!$value$plusargs("samples=%d", samples) || samples < 2) $fatal(1, "rivane_dac_tb: +samples=N, N >= 2");
     if (!$value$plusargs("settle=%d", settle) || settle < MIN_SETTLE)
@@ -59,11 +61,15 @@ module rivane_dac_tb;
     number = 0;
     while ($fgets(line, fd)) begin
       number++;
+      for (int c = 0; c < line.len(); c++)
+        if (line[c] == "|") $fatal(1, "rivane_dac_tb: %s:%0d: not one increment from 1 to 511", list, number);
       word = "";
-      if ($sscanf(line, "%s", word) < 1 || word == "") continue;  // blank line
+      if ($sscanf({line, " |"}, "%s", word) != 1 || word == "|") continue;  // blank line
+      // the closing word "|" must follow the number: a count that does not hang on how a simulator's
+      // $sscanf ends early (as in the model's parameter file)
       extra = "";
-      n = $sscanf(line, "%d %s", increment, extra);
-      if (n != 1 || increment < 1 || increment > 511)
+      n = $sscanf({line, " |"}, "%d %s", increment, extra);
+      if (n != 2 || extra != "|" || increment < 1 || increment > 511)
         $fatal(1, "rivane_dac_tb: %s:%0d: not one increment from 1 to 511", list, number);
       increments.push_back(increment);
     end
@@ -88,13 +94,14 @@ module rivane_dac_tb;
       acc = '0;
       repeat (settle) begin
         @(posedge CLK);
-        PHASE <= acc;
+        t_rise = $realtime;
+        #1 PHASE = acc;  // 1 ps after the rise, as a register's output: the decode takes it at the next rise
         acc += increment[9:0];
       end
-      $fwrite(dump, "r %0d %.3f\n", increment, $realtime);
+      $fwrite(dump, "r %0d %.3f\n", increment, t_rise);
       repeat (samples) begin
         @(posedge CLK);
-        PHASE <= acc;
+        #1 PHASE = acc;
         acc += increment[9:0];
       end
     end

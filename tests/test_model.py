@@ -33,9 +33,10 @@ IDEAL = model_run.ideal_params()
 LSB_V = IDEAL.rload_p * model_run.FULL_SCALE / rivane_table.FULL_SCALE
 
 
-@pytest.fixture(scope="module")
-def vvp(tmp_path_factory):
-    return model_run.compile_model(tmp_path_factory.mktemp("model_build"))
+@pytest.fixture(scope="module", params=model_run.ENGINES)
+def vvp(request, tmp_path_factory):
+    """The bench built in each engine: every test that runs the model runs it in Icarus and in Verilator."""
+    return model_run.compile_model(tmp_path_factory.mktemp(f"model_build_{request.param}"), request.param)
 
 
 def run(vvp, tmp_path, params, increments, samples, settle=model_run.SETTLE, **kwargs):
@@ -414,7 +415,8 @@ def cli(*args, env=None):
 def test_command_line_picks_the_worst_increment_in_both_orders(tmp_path, order):
     params = tmp_path / "ideal.params"
     assert cli("--ideal", params).returncode == 0
-    keep = ["--keep-dump"] if order == "64,128" else []
+    # one order in the default engine (Verilator), the other in Icarus
+    keep = ["--keep-dump"] if order == "64,128" else ["--engine", "icarus"]
     result = cli(params, "--increments", order, "--samples", 16, "--settle", 5, "--out", tmp_path / "run",
                  "--json", tmp_path / "figures.json", *keep)
     assert result.returncode == 0, result.stderr
@@ -426,7 +428,7 @@ def test_command_line_picks_the_worst_increment_in_both_orders(tmp_path, order):
     assert figures["sfdr_worst_increment"] == 64
     assert figures["sfdr_dbc"]["128"] == pytest.approx(74.14, abs=0.01)
     assert len((tmp_path / "run" / "sfdr.txt").read_text().splitlines()) == 3
-    assert (tmp_path / "run" / "dump.txt").exists() == bool(keep)
+    assert (tmp_path / "run" / "dump.txt").exists() == ("--keep-dump" in keep)
 
 
 def test_sfdr_of_one_file(tmp_path):
@@ -438,7 +440,8 @@ def test_sfdr_of_one_file(tmp_path):
     assert not (tmp_path / "run" / "dump.txt").exists()
     # callers that catch ValueError catch the model's refusals
     with pytest.raises(ValueError, match="unknown key"):
-        model_run.sfdr_of(CASES / "model_unknown_key.params", [64], tmp_path / "bad", samples=16, settle=5)
+        model_run.sfdr_of(CASES / "model_unknown_key.params", [64], tmp_path / "bad", samples=16, settle=5,
+                          engine="icarus")
 
 
 # REFUSALS
@@ -478,19 +481,42 @@ def test_bad_parameter_file_is_refused_by_the_reader_too(case):
 def test_missing_parameter_file_fails_in_model_and_command_line(vvp, tmp_path):
     with pytest.raises(model_run.ModelError, match="cannot open parameter file"):
         model_run.run_model(vvp, tmp_path / "none.params", [64], tmp_path, 16, 5)
-    result = cli(tmp_path / "none.params", "--increments", 64, "--samples", 16, "--out", tmp_path / "run")
+    result = cli(tmp_path / "none.params", "--increments", 64, "--samples", 16, "--out", tmp_path / "run",
+                 "--engine", "icarus")
     assert result.returncode != 0
     assert "cannot open parameter file" in result.stderr
     assert "sfdr_min_dbc" not in result.stdout
 
 
-def test_command_line_fails_on_a_bad_file_and_without_icarus(tmp_path):
-    result = cli(CASES / "model_garbled_number.params", "--increments", 64, "--samples", 16, "--out", tmp_path)
+@pytest.mark.parametrize("engine, tool", [("icarus", "iverilog"), ("verilator", "verilator")])
+def test_command_line_fails_on_a_bad_file_and_without_its_simulator(tmp_path, engine, tool):
+    result = cli(CASES / "model_garbled_number.params", "--increments", 64, "--samples", 16, "--out", tmp_path,
+                 "--engine", engine)
     assert result.returncode != 0 and "b2" in result.stderr and "sfdr_min_dbc" not in result.stdout
-    env = dict(os.environ, PATH=str(Path(sys.executable).parent) if "iverilog" not in sys.executable else "")
-    env["PATH"] = ":".join(p for p in os.environ["PATH"].split(":") if not (Path(p) / "iverilog").exists())
-    result = cli(CASES / "model_zero_rload.params", "--increments", 64, "--samples", 16, "--out", tmp_path, env=env)
-    assert result.returncode != 0 and "iverilog is not on the PATH" in result.stderr
+    env = dict(os.environ)
+    env["PATH"] = ":".join(p for p in os.environ["PATH"].split(":") if not (Path(p) / tool).exists())
+    result = cli(CASES / "model_zero_rload.params", "--increments", 64, "--samples", 16, "--out", tmp_path,
+                 "--engine", engine, env=env)
+    assert result.returncode != 0 and f"{tool} is not on the PATH" in result.stderr
+    assert "sfdr_min_dbc" not in result.stdout
+
+
+def test_both_engines_write_the_same_dump(tmp_path):
+    """Verilator, which the model bench runs, writes Icarus's dump byte for byte: varied parameters with moving
+    capacitance and voltage charges, two increments, a power-down release in the first record."""
+    params = varied_params().with_cells(lambda c: replace(c, c_on=abs(c.weight) * 2e-15, c_off=abs(c.weight) * 1e-15,
+                                                          cv_on=-abs(c.weight) * 1e-15, qv_on=abs(c.weight) * 4e-15,
+                                                          qv_off=-abs(c.weight) * 1e-15), ["u3", "b0", "anc"])
+    params = replace(params, t_wake=200e-9)
+    path = tmp_path / "case.params"
+    model_run.write_params(params, path)
+    dumps = []
+    for engine in model_run.ENGINES:
+        built = model_run.compile_model(tmp_path / engine, engine)
+        dumps.append(model_run.run_model(built, path, [56, 200], tmp_path / engine, 128, 6,
+                                         pd_until_ns=30.0).read_bytes())
+    assert len(dumps[0]) > 100_000 and dumps[0].count(b"\n") > 4000
+    assert dumps[0] == dumps[1]
 
 
 def test_written_file_reads_back_exactly(tmp_path):

@@ -8,6 +8,7 @@ increment's coherent record with measure.sfdr (DC excluded, up to 100 MHz), summ
 import argparse
 import json
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -234,21 +235,41 @@ def _tool(name):
     return path
 
 
-def compile_model(out):
+ENGINES = ("verilator", "icarus")
+# Verilator's width lints only: the model reads bytes of its 39-bit words through 32-bit indices and loops on
+# $fgets's count; every other warning stops the build
+VERILATOR_FLAGS = ["--binary", "--timing", "-Wno-WIDTHTRUNC", "-Wno-WIDTHEXPAND", "-j", "1"]
+
+
+def compile_model(out, engine="icarus"):
+    """The bench built in OUT: Icarus's model.vvp, or Verilator's executable (OUT/verilated/Vrivane_dac_tb), which
+    runs the same sources about 13 times faster and writes the same dump byte for byte (tests/test_model.py)."""
+    if engine not in ENGINES:
+        raise ModelError(f"engine {engine!r} is not one of {', '.join(ENGINES)}")
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    vvp = out / "model.vvp"
-    cmd = [_tool("iverilog"), "-g2012", "-I", str(ROOT / "rtl"), "-o", str(vvp)] + [str(s) for s in SOURCES]
-    result = subprocess.run(cmd, capture_output=True, text=True)
+    sources = [str(s) for s in SOURCES]
+    if engine == "icarus":
+        built = out / "model.vvp"
+        cmd = [_tool("iverilog"), "-g2012", "-I", str(ROOT / "rtl"), "-o", str(built)] + sources
+    else:
+        folder = out / "verilated"
+        shutil.rmtree(folder, ignore_errors=True)
+        built = folder / "Vrivane_dac_tb"
+        cmd = [_tool("verilator"), *VERILATOR_FLAGS, f"-I{ROOT / 'rtl'}", "--top-module", "rivane_dac_tb",
+               "-Mdir", str(folder)] + sources
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    result = subprocess.run(cmd, capture_output=True, text=True, env=env)
     (out / "compile.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not vvp.is_file():
-        raise ModelError(f"iverilog failed ({result.returncode}):\n{result.stdout}{result.stderr}")
-    return vvp
+    if result.returncode != 0 or not built.is_file():
+        raise ModelError(f"{cmd[0]} failed ({result.returncode}):\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return built
 
 
 def run_model(vvp, params_path, increments, out, samples=CODES, settle=SETTLE, vdda=VDDA, iref=IREF,
               pd_until_ns=None):
-    """Runs the bench; returns the dump's path. A model stop ($fatal) or a failing vvp raises ModelError."""
+    """Runs the bench that compile_model built (a .vvp in Icarus, else Verilator's executable); returns the dump's
+    path. A model stop ($fatal) or a failing run raises ModelError."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     if settle < MIN_SETTLE:
@@ -260,16 +281,19 @@ def run_model(vvp, params_path, increments, out, samples=CODES, settle=SETTLE, v
     dump = out / "dump.txt"
     if dump.exists():
         dump.unlink()
-    cmd = [_tool("vvp"), "-n", str(vvp), f"+params={Path(params_path).resolve()}", f"+increments={listing}",
+    run = [_tool("vvp"), "-n", str(vvp)] if Path(vvp).suffix == ".vvp" else [str(vvp)]
+    cmd = [*run, f"+params={Path(params_path).resolve()}", f"+increments={listing}",
            f"+samples={samples}", f"+settle={settle}", f"+dump={dump}", f"+vdda={vdda!r}", f"+iref={iref!r}"]
     if pd_until_ns is not None:
         cmd.append(f"+pd_until={pd_until_ns!r}")
     result = subprocess.run(cmd, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (out / "vvp.log").write_text(log)
-    if result.returncode != 0 or re.search(r"FATAL|ERROR", log):
-        message = [line for line in log.splitlines() if "rivane_dac" in line or "FATAL" in line or "ERROR" in line]
-        raise ModelError(f"vvp failed ({result.returncode}): " + ("; ".join(message) or log.strip()[-500:]))
+    (out / "run.log").write_text(log)
+    # Icarus prints FATAL and ERROR, Verilator %Fatal and %Error
+    stop = re.compile(r"FATAL|ERROR|%Fatal|%Error")
+    if result.returncode != 0 or stop.search(log):
+        message = [line for line in log.splitlines() if "rivane_dac" in line or stop.search(line)]
+        raise ModelError(f"the model's run failed ({result.returncode}): " + ("; ".join(message) or log.strip()[-500:]))
     return dump
 
 
@@ -398,13 +422,14 @@ def worst(values):
     return values[increment], increment
 
 
-def sweep(params_path, increments, out, samples=CODES, settle=SETTLE, vdda=VDDA, iref=IREF, keep_dump=True):
+def sweep(params_path, increments, out, samples=CODES, settle=SETTLE, vdda=VDDA, iref=IREF, keep_dump=True,
+          engine="verilator"):
     """Compile, run and measure; returns ({increment: (sfdr_dbc, amplitude_v)}, {stage: seconds}).
 
     The dump (about 26 bytes a point) is removed after a good measurement unless keep_dump."""
     times = {}
     start = time.perf_counter()
-    vvp = compile_model(out)
+    vvp = compile_model(out, engine)
     times["compile"] = time.perf_counter() - start
     start = time.perf_counter()
     dump_path = run_model(vvp, params_path, increments, out, samples, settle, vdda, iref)
@@ -421,9 +446,9 @@ def sweep(params_path, increments, out, samples=CODES, settle=SETTLE, vdda=VDDA,
     return results, times
 
 
-def sfdr_of(params_path, increments, out, samples=CODES, settle=SETTLE, vdda=VDDA, iref=IREF):
+def sfdr_of(params_path, increments, out, samples=CODES, settle=SETTLE, vdda=VDDA, iref=IREF, engine="verilator"):
     """{increment: sfdr_dbc} of one parameter file."""
-    results, _ = sweep(params_path, increments, out, samples, settle, vdda, iref, keep_dump=False)
+    results, _ = sweep(params_path, increments, out, samples, settle, vdda, iref, keep_dump=False, engine=engine)
     return {k: dbc for k, (dbc, _) in results.items()}
 
 
@@ -436,6 +461,8 @@ def main(argv=None):
     parser.add_argument("--settle", type=int, default=SETTLE, help=f"clocks before each record (default {SETTLE})")
     parser.add_argument("--vdda", type=float, default=VDDA, help=f"V (default {VDDA})")
     parser.add_argument("--iref", type=float, default=IREF, help=f"A into IREF (default {IREF})")
+    parser.add_argument("--engine", choices=ENGINES, default="verilator",
+                        help="simulator of the bench (default verilator; icarus gives the same dump, slower)")
     parser.add_argument("--json", help="write the figures here as well")
     parser.add_argument("--keep-dump", action="store_true", help="keep the bench's dump (DIR/dump.txt)")
     parser.add_argument("--ideal", help="write an ideal parameter file here")
@@ -456,7 +483,7 @@ def main(argv=None):
             parser.error("a parameter file and --out are needed for a run")
         increments = parse_increments(args.increments)
         results, times = sweep(args.params, increments, args.out, args.samples, args.settle, args.vdda, args.iref,
-                               args.keep_dump)
+                               args.keep_dump, args.engine)
         lowest, at = worst({k: dbc for k, (dbc, _) in results.items()})
     except ModelError as err:
         print(f"model_run.py: error: {err}", file=sys.stderr)
