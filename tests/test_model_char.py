@@ -264,10 +264,71 @@ def test_edges_deck_splits_the_held_array_and_refuses_a_bench_without_it():
     assert "xcrm srm vbc gmp gmn outp outn 0 rivane_cell units=355" in lines
     assert any(l.startswith("xsrm srm vbn 0 0 sg13_lv_nmos w=532.5u l=10u ng=355 ") for l in lines)
     assert "vgmp gmp 0 pwl(0 0 3.8e-08 0 3.85e-08 {vdd})" in lines
-    assert "tran 10p 58n" in lines and lines[-3].startswith("wrdata edges.dat") and lines[-3].endswith("v(outp) v(outn)")
+    assert "tran 10p 58n" in lines and lines[-3].startswith("wrdata edges.dat")
+    assert " v(outp) v(outn) v(dp05) v(dn05) " in lines[-3] and lines[-3].endswith("v(gpi29) v(gni29)")
+    # every driver on its own PD line, released before the first clock; each of the 30 others with data and a cell
+    assert sum(1 for l in lines if " rivane_driver " in l and l.split()[4] == "pdrv") == 39
+    assert "vpdrv pdrv 0 pwl(0 {vdd} 3e-10 {vdd} 3.5e-10 0)" in lines
+    assert "xi0 dat ck ckb pdrv gpi0 gni0 vddai vddd 0 rivane_driver units=64" in lines
+    assert "xci0 si0 vbc2 gpi0 gni0 vq vq 0 rivane_cell units=64" in lines
+    assert "xci29 si29 vbc2 gpi29 gni29 vq vq 0 rivane_cell units=0.5" in lines
+    assert any(l.startswith("xsi29a si29 vbn2 mi29 0 sg13_lv_nmos w=1.5u") for l in lines)
+    assert "xb2 iref2 pdin vbn2 vbc2 vdda 0 rivane_bias" in lines and "vq vq 0 {vdd-0.11}" in lines
     bench = model_char.EDGE_BENCH.read_text()
     with pytest.raises(ValueError, match="xsrn"):
         model_char.edges_deck("h", "n", "s", bench.replace("xsrn ", "xsrx "))
     with pytest.raises(ValueError, match="NG fingers"):
         model_char.edges_deck("h", "n", "s", bench.replace("units=445\nxsrn", "units=445\nxsrn").replace(
             "xcrn srn vbc 0 vdda outp outn 0 rivane_cell units=445", "xcrn srn vbc 0 vdda outp outn 0 rivane_cell units=300"))
+
+
+# EACH CELL'S OWN DRIVER
+
+def gate_pair(t, delay):
+    """A driver's two outputs crossing upward (to OUTP) at delay after the CLK fall at 23.5 ns and downward after
+    the fall at 33.5 ns, over 20 ps."""
+    up = np.clip((t - 23.5e-9 - delay) / 20e-12 + 0.5, 0, 1)
+    down = np.clip((t - 33.5e-9 - delay) / 20e-12 + 0.5, 0, 1)
+    gp = VDDD * (up - down)
+    return gp, VDDD - gp
+
+
+def offsets_case(order=1, drop=None, extra=None):
+    t = np.arange(20e-9, 38e-9, DT)
+    clk = np.where(((t - 21e-9) % 5e-9) < 2.5e-9, VDDD, 0.0)
+    measured = {w: gate_pair(t, 100e-12) for w in model_char.WEIGHT_TAGS}
+    units = [64.0] * 13 + [16.0, 8.0, 8.0, 4.0, 4.0, 4.0, 2.0, 2.0, 2.0, 2.0, 1.0, 1.0, 1.0, 1.0, 0.5, 0.5, 0.5]
+    # the unary drivers 1 to 13 ps late, the rest 0.5 ps early
+    delays = [100e-12 + (k + 1) * 1e-12 if u == 64 else 99.5e-12 for k, u in enumerate(units)]
+    others = [(u, *gate_pair(t, d)) for u, d in zip(units, delays)]
+    unary = others[:13][::order]
+    others = unary + others[13:]
+    if drop is not None:
+        del others[drop]
+    if extra is not None:
+        others.append((extra, *gate_pair(t, 100e-12)))
+    return model_char.driver_offsets(t, clk, measured, others, VDDD)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_cell_takes_its_own_drivers_delay_in_the_benchs_order(order):
+    got = offsets_case(order)
+    assert len(got) == 39 and got["u1"] == 0.0 and got["b5"] == 0.0 and got["anc"] == 0.0
+    # u2..u14 take the unary drivers in the bench's order
+    late = [got[f"u{j}"] * 1e12 for j in range(2, 15)]
+    assert late == pytest.approx(list(range(1, 14))[::order], abs=0.05)
+    # the first cell of each other weight has the measured driver; the rest are 0.5 ps early
+    assert got["b4"] == 0.0 and got["v5_3"] * 1e12 == pytest.approx(-0.5, abs=0.05)
+    assert got["b0"] == 0.0 and got["v1_3"] * 1e12 == pytest.approx(-0.5, abs=0.05)
+    assert got["v0_3"] == 0.0 and got["v3_0"] * 1e12 == pytest.approx(-0.5, abs=0.05)
+
+
+def test_a_missing_or_spare_driver_and_a_driver_that_never_switches_fail():
+    with pytest.raises(ValueError, match="no driver of its own for cell v5_1 of 4 LSB"):
+        offsets_case(drop=16)
+    with pytest.raises(ValueError, match="left over"):
+        offsets_case(extra=4.0)
+    t = np.arange(20e-9, 38e-9, DT)
+    clk = np.where(((t - 21e-9) % 5e-9) < 2.5e-9, VDDD, 0.0)
+    with pytest.raises(ValueError, match="crossing"):
+        model_char.gate_crossing(t, clk, np.full_like(t, VDDD), np.zeros_like(t), 23e-9, VDDD, True)

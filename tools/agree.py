@@ -89,7 +89,7 @@ def main(argv=None):
                                                   args.ftw))
         log = open(folder / "run.log", "w")
         transistors = subprocess.Popen(["ngspice", "-b", "tone.sp"], cwd=folder, stdout=log, stderr=log)
-        text, _ = model_char.characterise(**run)
+        text, _, _ = model_char.characterise(**run)
         (folder / "model.params").write_text(text)
         model = model_run.sfdr_of(folder / "model.params", [args.ftw], folder / "model",
                                   samples=stimulus.TONE_SAMPLES, vdda=vdd)[args.ftw]

@@ -11,7 +11,10 @@ Two ngspice runs, each through the sign-off's header and cells ($SIGNOFF_HEADER,
   resistance comes from its own instance held 0.1 V under VDDA. At DC a driver holds its switch gates at VDDA
   (through its pull-up, drawing nothing) and at VSS, so the gates are tied there.
 - edges.sp, a transient: the circuit of benches/driver_cell.sp (one driver and cell of every weight, 0.5 to 64
-  LSB, on the real load with the rest of the array held at mid-scale). For each weight and both edges, the
+  LSB, on the real load with the rest of the array held at mid-scale), its 39 drivers powered down at the
+  operating point and released at 0.3 ns, so that the operating point holds no latch. Each of the bench's 30
+  other drivers has the data and a cell of its own (own_cells), so every cell of the macro has its own driver:
+  a cell's delay is its weight's plus the crossing of its own driver's outputs less the measured driver's. For each weight and both edges, the
   current each output takes from the cell after CLK falls gives the delay (mean 50% point of the side that takes
   the current and the side that loses it), the ramp (10 to 90% time over 0.8) and the charge beyond an ideal
   step at that delay on either side, gate feedthrough included: the charge the output sees. Then 355 LSB of the
@@ -21,7 +24,8 @@ Two ngspice runs, each through the sign-off's header and cells ($SIGNOFF_HEADER,
   takes its current later). The transient is 58 ns where 38 would do for the first two edges.
 
 The parameter file joins each cell's own current and conductance with its weight's delay, ramp and charges;
-tools/model_run.py then runs the model and prints sfdr_min_dbc and the increment where it is worst.
+tools/model_run.py then runs the model (built in Verilator) and prints sfdr_min_dbc and the increment where it is
+worst.
 """
 
 import argparse
@@ -54,6 +58,7 @@ SPLIT_EDGES = (43e-9, 53e-9)  # the same with the held array split 800 / 90 LSB
 SPLIT_TIME = 38e-9  # s, the held array's 355 moving LSB go from OUTN to OUTP over 0.5 ns
 HELD_MOVING = 355  # LSB of the held OUTN side that move
 EDGE_STOP = 58e-9
+DRIVER_WAKE = 0.3e-9  # s, the drivers' PD falls: before the first CLK rise at 1 ns
 SETTLED = (3.0e-9, 4.0e-9)  # after CLK falls: the window whose mean is the settled current
 BEFORE = (-1.0e-9, -0.1e-9)  # before CLK falls: the window whose mean is the current before the edge
 
@@ -113,8 +118,9 @@ wrdata cells_dc.dat {currents} i(vlp) i(vln)
 """
 
 
-def edges_deck(header, netlist, stdcells, bench_text):
-    """The transient of benches/driver_cell.sp's circuit, writing the currents each output takes from each cell."""
+def edges_deck(header, netlist, stdcells, bench_text, with_others=False):
+    """The transient of benches/driver_cell.sp's circuit, writing the currents each output takes from each measured
+    cell and every driver's two outputs; with_others also returns the other drivers (own_cells)."""
     lines = bench_text.splitlines()
     body = []
     for line in lines[1:]:
@@ -123,15 +129,17 @@ def edges_deck(header, netlist, stdcells, bench_text):
         body.append(line)
     if not any(line.startswith("xd64 ") for line in body):
         raise ValueError(f"{EDGE_BENCH.name} holds no driver of 64 LSB")
-    body = split_held(body)
-    vectors = " ".join(f"i(vop{t}) i(von{t})" for t in WEIGHT_TAGS.values()) + " v(outp) v(outn)"
-    return f"""rivane model characterisation: delay, ramp and charge of each weight's edges at the outputs
+    body, others = own_cells(split_held(body))
+    body = drivers_woken(body)
+    gates = [f"dp{t} dn{t}" for t in WEIGHT_TAGS.values()] + [f"gpi{n} gni{n}" for n, _ in others]
+    vectors = (" ".join(f"i(vop{t}) i(von{t})" for t in WEIGHT_TAGS.values()) + " v(outp) v(outn) "
+               + " ".join(f"v({a}) v({b})" for a, b in (g.split() for g in gates)))
+    text = f"""rivane model characterisation: delay, ramp and charge of each weight's edges at the outputs
 .include "{header}"
 .include "{netlist}"
 .include "{stdcells}"
 {chr(10).join(body)}
-* a 1 Tohm shunt on every node: at some mismatch samples (ss_cold) the operating point failed every stepping
-* and its transient fallback stopped at the clock buffer's inner node
+* a 1 Tohm shunt on every node, for the drivers' inner nodes that float in power-down
 .option method=gear rshunt=1e12
 .control
 set num_threads=1
@@ -142,6 +150,7 @@ wrdata edges.dat v(clk) {vectors}
 .endc
 .end
 """
+    return (text, others) if with_others else text
 
 
 def split_held(body):
@@ -173,6 +182,78 @@ def split_held(body):
         f"vgmp gmp 0 pwl(0 0 {on:.4g} 0 {off:.4g} {{vdd}})",
         f"vgmn gmn 0 pwl(0 {{vdd}} {on:.4g} {{vdd}} {off:.4g} 0)"])
     return out
+
+
+def own_cells(body):
+    """Each of the bench's 30 other drivers (data held low, outputs bare) given the data and its own cell, so that
+    every one of the 39 cells has a driver of its own: the macro has 39 independent drivers, and at a mismatch
+    sample their delays differ. Their cells draw from a second bias (IREF2, VBN2, VBC2) through source fingers of
+    their own, so VBN and VBC of the measured cells carry the same load as before, and their outputs sit on a
+    held node at the outputs' mid-scale voltage (VDDA less VREF_DROP), so OUTP and OUTN carry the same current as
+    before. Returns the body and the other drivers as (number, units), in the bench's order."""
+    pattern = re.compile(r"xi(\d+) 0 ck ckb pdin gpi\1 gni\1 vddai vddd 0 rivane_driver units=(\S+)")
+    caps = {}
+    for line in body:
+        m = re.fullmatch(r"xcs(\S+) s\1 0 cparasitic c=(\S+)", line)
+        if m:
+            caps[m.group(1)] = m.group(2)
+    out, others = [], []
+    for line in body:
+        m = pattern.fullmatch(line)
+        if not m:
+            out.append(line)
+            continue
+        number, units = m.group(1), float(m.group(2))
+        tag = WEIGHT_TAGS.get(units)
+        if tag is None or tag not in caps:
+            raise ValueError(f"{EDGE_BENCH.name}: driver xi{number} of {units:g} LSB has no measured cell of its weight")
+        others.append((int(number), units))
+        out.append(line.replace("xi" + number + " 0 ", "xi" + number + " dat ", 1))
+        node = f"si{number}"
+        if units < 1:
+            # the bench's 0.5-LSB source: two fingers in series
+            out += [f"xsi{number}a {node} vbn2 mi{number} 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p "
+                    "ps=3.68u pd=3.68u",
+                    f"xsi{number}b mi{number} vbn2 0 0 sg13_lv_nmos w=1.5u l=10u ng=1 as=0.51p ad=0.51p "
+                    "ps=3.68u pd=3.68u"]
+        else:
+            n = int(units)
+            out.append(f"xsi{number} {node} vbn2 0 0 sg13_lv_nmos w={1.5 * n:g}u l=10u ng={n} as={0.51 * n:g}p "
+                       f"ad={0.51 * n:g}p ps={3.68 * n:g}u pd={3.68 * n:g}u")
+        out += [f"xcsi{number} {node} 0 cparasitic c={caps[tag]}",
+                f"xci{number} {node} vbc2 gpi{number} gni{number} vq vq 0 rivane_cell units={units:g}"]
+    counts = {w: sum(1 for _, u in others if u == w) for w in WEIGHT_TAGS}
+    expected = {w: rivane_table.WEIGHTS.count(w) - 1 for w in WEIGHT_TAGS}
+    if counts != expected:
+        raise ValueError(f"{EDGE_BENCH.name}: the other drivers by weight are {counts}, the macro's less one measured "
+                         f"are {expected}")
+    out += ["* THE OTHER CELLS' BIAS AND HELD OUTPUTS",
+            "iref2 0 iref2 50u", "rref2 iref2 0 1meg", "cref2 iref2 0 1p",
+            "xb2 iref2 pdin vbn2 vbc2 vdda 0 rivane_bias", "xcvbn2 vbn2 0 cparasitic c=1p",
+            f"vq vq 0 {{vdd-{VREF_DROP:g}}}"]
+    return out, others
+
+
+def drivers_woken(body):
+    """The bench's 39 drivers on their own power-down line, high at the operating point and released at
+    DRIVER_WAKE: a powered-down driver has no supply on its latches (its header is off), so the operating point
+    holds no latch, where 39 latches holding at once had failed it at mismatch samples at ss_cold and tt (every
+    stepping failed, and the transient fallback stopped). The bias, the clock buffers and the cells stay on the
+    bench's own PD line, low throughout; the drivers come up within the first clock and the first edge taken is
+    at EDGES[0]."""
+    out, count = [], 0
+    for line in body:
+        words = line.split()
+        if len(words) >= 11 and words[10] == "rivane_driver" and words[4] == "pdin":
+            words[4] = "pdrv"
+            line = " ".join(words)
+            count += 1
+        out.append(line)
+    if count != 39:
+        raise ValueError(f"{EDGE_BENCH.name}: {count} drivers on the PD line pdin, expected 39")
+    on, off = DRIVER_WAKE, DRIVER_WAKE + 50e-12
+    return out + ["* the drivers' power-down line: high at the operating point, released with a 50 ps edge",
+                  f"vpdrv pdrv 0 pwl(0 {{vdd}} {on:.4g} {{vdd}} {off:.4g} 0)"]
 
 
 def wake_deck(header, netlist, bench_text):
@@ -350,12 +431,58 @@ def charge_slopes(t, clk, i_p, i_n, v_p, v_n, vddd, delay):
     return {"q_on": float(on[0]), "qv_on": float(on[1]), "q_off": float(off[0]), "qv_off": float(off[1])}
 
 
-def read_edges(path, vddd):
+def gate_crossing(t, clk, gp, gn, t_after, vddd, to_p):
+    """Time from CLK's fall after t_after to the crossing of a driver's two outputs (gp rising through gn on the
+    edge to OUTP, falling on the edge to OUTN)."""
+    t_fall = crossing(t, clk, vddd / 2, t_after, rising=False)
+    return crossing(t, gp - gn, 0.0, t_fall, rising=to_p) - t_fall
+
+
+def driver_offsets(t, clk, measured, others, vddd):
+    """Each cell's delay less its weight's measured one, from the crossing of its own driver's outputs at the two
+    mid-scale edges: {control name: offset (s)}. measured: {weight: (gp, gn)} of the measured drivers; others:
+    [(units, gp, gn)] in the bench's order. A weight's first cell in control order has the measured driver
+    (offset 0), the rest the other drivers of that weight in the bench's order."""
+    def delay(gp, gn):
+        return np.mean([gate_crossing(t, clk, gp, gn, EDGES[0], vddd, True),
+                        gate_crossing(t, clk, gp, gn, EDGES[1], vddd, False)])
+    reference = {w: delay(*measured[w]) for w in WEIGHT_TAGS}
+    queues = {w: [] for w in WEIGHT_TAGS}
+    for units, gp, gn in others:
+        queues[units].append(delay(gp, gn) - reference[units])
+    offsets, seen = {}, set()
+    for name, weight in zip(cell_names(), rivane_table.WEIGHTS):
+        if weight not in seen:
+            seen.add(weight)
+            offsets[name] = 0.0
+        elif queues[weight]:
+            offsets[name] = float(queues[weight].pop(0))
+        else:
+            raise ValueError(f"no driver of its own for cell {name} of {weight:g} LSB")
+    left = [w for w, q in queues.items() if q]
+    if left:
+        raise ValueError(f"drivers of {left} LSB left over with no cell")
+    return offsets
+
+
+def read_edges(path, vddd, others):
+    """The figures of each weight, and each cell's delay offset (driver_offsets); others: the other drivers as
+    own_cells returns them."""
     pairs = measure.read_wrdata(path)
-    if len(pairs) != 3 + 2 * len(WEIGHT_TAGS):
-        raise ValueError(f"{path}: {len(pairs)} vectors, expected {3 + 2 * len(WEIGHT_TAGS)}")
+    count = 3 + 2 * len(WEIGHT_TAGS) + 2 * len(WEIGHT_TAGS) + 2 * len(others)
+    if len(pairs) != count:
+        raise ValueError(f"{path}: {len(pairs)} vectors, expected {count}")
     t, clk = pairs[0]
-    v_p, v_n = pairs[-2][1], pairs[-1][1]
+    first_gate = 3 + 2 * len(WEIGHT_TAGS)
+    v_p, v_n = pairs[first_gate - 2][1], pairs[first_gate - 1][1]
+    gates = [v for _, v in pairs[first_gate:]]
+    measured = {w: (gates[2 * k], gates[2 * k + 1]) for k, w in enumerate(WEIGHT_TAGS)}
+    rest = [(units, gates[2 * (len(WEIGHT_TAGS) + k)], gates[2 * (len(WEIGHT_TAGS) + k) + 1])
+            for k, (_, units) in enumerate(others)]
+    try:
+        offsets = driver_offsets(t, clk, measured, rest, vddd)
+    except ValueError as error:
+        raise ValueError(f"the drivers' crossings: {error}") from None
     figures = {}
     for k, weight in enumerate(WEIGHT_TAGS):
         (_, i_p), (_, i_n) = pairs[1 + 2 * k], pairs[2 + 2 * k]
@@ -365,11 +492,13 @@ def read_edges(path, vddd):
             figures[weight] = f
         except ValueError as error:
             raise ValueError(f"weight {weight:g}: {error}") from None
-    return figures
+    return figures, offsets
 
 
-def parameters(corner, seed, vdd, vref, cells, loads, caps, c_loads, edges, t_wake):
-    """The model's parameter file, as text."""
+def parameters(corner, seed, vdd, vref, cells, loads, caps, c_loads, edges, t_wake, offsets=None):
+    """The model's parameter file, as text. A cell's delay is its weight's plus its own driver's offset (none
+    given: 0)."""
+    offsets = offsets or {}
     names, weights = cell_names(), rivane_table.WEIGHTS
     # The ramps carry the mean RC: each output holds about half the cells' drains on and half off, so the mean of
     # the all-on and all-off capacitance; the model moves the rest with the code and the voltage. The two loads
@@ -399,7 +528,8 @@ def parameters(corner, seed, vdd, vref, cells, loads, caps, c_loads, edges, t_wa
         current, conductance = cells[name]
         e = edges[weight]
         c_on, c_off, cv_on, cv_off = caps[name]
-        lines.append(f"cell {name} {weight:g} {current:.8e} {conductance:.4e} {e['delay']:.5e} {e['ramp']:.5e} "
+        delay = e["delay"] + offsets.get(name, 0.0)
+        lines.append(f"cell {name} {weight:g} {current:.8e} {conductance:.4e} {delay:.5e} {e['ramp']:.5e} "
                      f"{e['q_on']:.4e} {e['q_off']:.4e} {c_on:.4e} {c_off:.4e} {cv_on:.4e} {cv_off:.4e} "
                      f"{e['qv_on']:.4e} {e['qv_off']:.4e}")
     return "\n".join(lines) + "\n"
@@ -427,16 +557,17 @@ def characterise(folder, header, netlist, corner, seed, vdd, vddd):
     vref = vdd - VREF_DROP
     (folder / "cells.sp").write_text(cells_deck(header, netlist, vdd, vref))
     stdcells = f"{os.environ['PDK_ROOT']}/{STDCELLS}"
-    (folder / "edges.sp").write_text(edges_deck(header, netlist, stdcells, EDGE_BENCH.read_text()))
+    deck, others = edges_deck(header, netlist, stdcells, EDGE_BENCH.read_text(), with_others=True)
+    (folder / "edges.sp").write_text(deck)
     (folder / "wake.sp").write_text(wake_deck(header, netlist, WAKE_BENCH.read_text()))
     run_ngspice(folder, "cells")
     run_ngspice(folder, "wake")
     run_ngspice(folder, "edges")
     cells, loads = read_cells_dc(folder / "cells_dc.dat", cell_names())
     caps, c_loads = capacitances(folder, cell_names())
-    edges = read_edges(folder / "edges.dat", vddd)
+    edges, offsets = read_edges(folder / "edges.dat", vddd, others)
     t_wake = read_wake(folder / "wake.log")
-    return parameters(corner, seed, vdd, vref, cells, loads, caps, c_loads, edges, t_wake), edges
+    return parameters(corner, seed, vdd, vref, cells, loads, caps, c_loads, edges, t_wake, offsets), edges, offsets
 
 
 def main(argv=None):
@@ -450,7 +581,7 @@ def main(argv=None):
         return 1
     folder, vdd = run["folder"], run["vdd"]
     try:
-        text, edges = characterise(**run)
+        text, edges, offsets = characterise(**run)
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -458,6 +589,9 @@ def main(argv=None):
     for weight, e in edges.items():
         print(f"# weight {weight:g}: delay {e['delay'] * 1e12:.1f} ps, ramp {e['ramp'] * 1e12:.1f} ps, "
               f"charge {e['q_on'] * 1e15:.2f} / {e['q_off'] * 1e15:.2f} fC, edges {e['delay_spread'] * 1e12:.1f} ps apart")
+    spread = np.array(list(offsets.values()))
+    print(f"# own drivers: delay offsets {spread.min() * 1e12:+.2f} to {spread.max() * 1e12:+.2f} ps, "
+          f"rms {np.sqrt(np.mean(spread ** 2)) * 1e12:.2f} ps")
     model = subprocess.run([sys.executable, str(ROOT / "tools" / "model_run.py"), str(folder / "model.params"),
                             "--increments", args.increments, "--out", str(folder / "model"), "--vdda", f"{vdd:g}"])
     return model.returncode
