@@ -3,7 +3,8 @@ rivane offset_inl bench: offset DAC with bias, drivers and loads, through every 
 .model offset_codes d_source(input_file="$ROOT/build/stim/offset_controls.txt")
 .include offset_bench.spice
 
-.option method=gear reltol=1e-4
+* the tone bench's tolerance (benches/tone.sp)
+.option method=gear reltol=3e-4 abstol=1e-13
 .control
 set num_threads=1
 set xtrtol=7

@@ -7,7 +7,7 @@ rivane power bench: the tone's first 32 judged clocks at 200 MS/s
 .include ../spice/rivane_decode_rtl.spice
 
 * TOLERANCE: the tone bench's, for the same reason (master latches mid-flip)
-.option method=gear reltol=1e-4
+.option method=gear reltol=3e-4 abstol=1e-13
 .control
 set num_threads=1
 set xtrtol=7
