@@ -46,7 +46,7 @@ TONE_MHZ = stimulus.FTW * CLOCK / CODES / 1e6
 WAKE_RELEASE = stimulus.WAKE_PD_CYCLES * stimulus.PERIOD  # s, PD falls here in benches/wakeup.sp's stimulus
 
 # WHAT EACH BENCH SIMULATES
-MODEL_BENCHES = ("model", "agree")
+MODEL_BENCHES = ("model", "agree", "agree_39m")
 ARRAY_BENCHES = ("tone", "dcsweep", "offset_inl", "wakeup", "pd", "power", "headroom", "bias_wake")
 DRIVER_BENCHES = ("driver_cell", "driver_arrival", "driver_pd")
 LOGIC_BENCHES = {"logic": "decode RTL, Icarus", "flow": "routed decode, OpenROAD"}
@@ -55,7 +55,8 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 # "measured": a reported row with no limit
 STATUS = re.compile(r"^(?P<verdict>met|missed|not measured|measured)(?: on the [a-z ]+?)?(?P<stretch> \(stretch\))?$")
-TONES_HEADER = "| FTW | MHz | condition | SFDR dBc | Vpp diff V | sample error LSB | wall s | result |"
+TONES_HEADER = ("| FTW | MHz | condition | SFDR dBc | Vpp diff V | sample error LSB | model dBc | model - tr. dB | wall s "
+                "| result |")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:orange"}
 
@@ -435,13 +436,15 @@ def read_tones(path):
             break
         where = f"{path}:{n}"
         cells = table_cells(line, where)
-        if len(cells) != 8 or not cells[0].isdigit():
+        if len(cells) != 10 or not cells[0].isdigit():
             raise DatasheetError(f"{where}: not a tone line: {line[:60]!r}")
         ftw, mhz = int(cells[0]), number(cells[1], where)
         if abs(mhz - ftw * CLOCK / CODES / 1e6) > 0.006:
             raise DatasheetError(f"{where}: {mhz} MHz is not FTW {ftw}'s frequency")
         sfdr = None if cells[3] == "-" else number(cells[3], where)
-        points.append((ftw, mhz, cells[2], sfdr, cells[7]))
+        if cells[6] != "-":
+            number(cells[6], where)
+        points.append((ftw, mhz, cells[2], sfdr, cells[9]))
     if not points:
         raise DatasheetError(f"{path}: the tone table is empty")
     return run.group(1).strip(), words.group(1).strip(), points
