@@ -34,12 +34,12 @@ PHASE[9:0] -> [decode, SystemVerilog: fold, table, thermometer, partial products
 | unit array | `spice/rivane_unit_array.spice` | every current source of both DACs from identical sg13_lv_nmos fingers, W = 1.5 um, L = 10 um, 1.955 uA each; a 0.5-LSB source is two fingers in series |
 | cell | `spice/rivane_cell.spice` | cascode 1.0 um per LSB at L = 0.5 um, switch pair 0.55 um per LSB at L = 0.2 um, small cells a little wider against the narrow-width VT; width passed to the kit devices |
 | bias | `spice/rivane_bias.spice` | 50 uA from IREF through self-cascode NMOS and PMOS mirrors into a 0.4 mA VBN master of 205 array fingers, cascoded at the array's VDS, and a VBC replica (31 fingers in triode under a short diode) that holds the sources about 70 mV over their vdsat at every temperature; PD shunts IREF and pulls VBN and VBC low |
-| driver | `spice/rivane_driver.spice` | VDDD-side inverter and NMOS-gate data entry, master-slave on CLK falling, PMOS output stage with a fast pull-up and a weak pull-down (gates cross high, low level near VTP), scaled with its cell; PD header and gate clamps; 27 transistors |
+| driver | `spice/rivane_driver.spice` | VDDD-side inverter and NMOS-gate data entry, master-slave on CLK falling with a 4 um slave entry pair (its VT out of the delay), PMOS output stage with a fast pull-up and a weak pull-down (gates cross high, low level near VTP), scaled with its cell; PD header and gate clamps; 27 transistors |
 | clock buffer | `spice/rivane_clkbuf.spice` | level-shifted CLK into non-overlapping ck and ckb for the 39 drivers, PD header and clamps |
 | load | `spice/rivane_load.spice` | rppd, W = 4 um, L = 1.275 um, 100 ohm per side at typical |
 | levels above | `spice/rivane_offset_dac.spice`, `spice/rivane_vernier.spice`, `spice/rivane_top.spice` | 20 and 19 driver-cell pairs, the macro |
 | decode | `rtl/rivane_decode.sv` | phase register, fold, segment table, thermometer, partial products, sign complement, output register |
-| real-number model | `model/rivane_dac.sv` | the macro's ports and its own decode, each of the 39 cells' current, output conductance, delay, ramp and switching charge as seen at the outputs, the charge's slope with the outputs' difference, the capacitance it hangs on either output, the loads' RC, PD and wake-up, from a parameter file that `tools/model_char.py` writes from block simulations at one corner and mismatch sample; Icarus runs it |
+| real-number model | `model/rivane_dac.sv` | the macro's ports and its own decode, each of the 39 cells' current, output conductance, delay, ramp and switching charge as seen at the outputs, the charge's slope with the outputs' difference, the capacitance it hangs on either output, the loads' RC, PD and wake-up, from a parameter file that `tools/model_char.py` writes from block simulations at one corner and mismatch sample, each cell with its own driver; Verilator runs it in the model bench, Icarus in the tests (the same dump) |
 
 ## Results
 
@@ -186,7 +186,7 @@ the plots) into the user's Python when they are missing:
     make test
 
 The project needs `signoff`, the sign-off tool installed on these machines (`signoff help`), with
-ngspice 45, Icarus Verilog, Yosys, OpenROAD-flow-scripts and the IHP SG13G2 kit under `PDK_ROOT`.
+ngspice 45, Icarus Verilog, Verilator, Yosys, OpenROAD-flow-scripts and the IHP SG13G2 kit under `PDK_ROOT`.
 `signoff run signoff/rivane.toml` runs every check at every corner; its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, the list of what is not met or not built yet. CI (`.ci/run`) installs what it uses,

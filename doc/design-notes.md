@@ -116,6 +116,26 @@ Figures are from the schematic at the corner named.
   trouble at node clk), where the same samples with the driver as it was run through. Nodesets on every latch
   node, more gmin and source steps, cshunt and a ramped transient operating point did not mend it. Not kept:
   the driver is as it was and offset_inl is back at reltol 1e-4.
+- CI time (R28), third attempt: the CI run on commits d2c76c9 to 303ef9f did not finish in the landing's two hours
+  (the sign-off alone ran 6861 s). A sample of the model bench took 5.5 minutes (signoff sim at tt, 2026-12-23 at
+  22:03): 3 s of cells, 7 s of wake-up, 2 minutes of edge transient and 180 s of model in Icarus for 8.2 million
+  points. The same sources built in Verilator (`tools/model_run.py --engine verilator`, the bench's default) run
+  the sweep in 13 s after a 12 s build, and write Icarus's dump byte for byte; every model test runs in both. Two
+  reads had differed: Verilator's `$sscanf` returns -1 where its input ends before the format (Icarus returns the
+  fields read), so every line is now read with a closing word after its last field; and a 2-state simulator sees
+  no edge on RST_N set to 0 at time 0, so the bench now falls from 1. Phase words are applied 1 ps after the rise
+  instead of by a non-blocking assignment in an initial block, which Verilator runs as a blocking one.
+- CI time (R28), tolerance: the decks that ran at gear with reltol 1e-4 for the drivers' latches (tone, agree's
+  tone, offset_inl, power, pd). Trials of 2026-12-23 (scratch copies, signoff sim): at the default reltol with
+  abstol 1e-13 the power deck ran through at ss_cold with VDDA 1.32 V (4,252 time points; the default alone
+  stopped at 61 ns), but offset_inl seed 3 stopped at 125.9 ns and the tone at that crossing at 236 ns; a charge
+  tolerance of 1e-16 ran offset_inl in more points than reltol 1e-4 (9,600 against 7,600). Reltol 3e-4 with
+  abstol 1e-13 ran the tone at tt (20,572 points against 29,675 at 1e-4; 67.06 dBc against 66.77, sample error
+  0.0804 LSB both), at ss_cold with VDDA 1.32 V (67.96 dBc, 0.0787 LSB) and at ff, 85 C, 1.08 V on 286 ohm/sq
+  (66.26 dBc, 0.1027 LSB; CI run D 65.97, 0.103), pd at ff_hot at both VDDD (2.274 uA, 0 unresolved, as at 1e-4)
+  and offset_inl's 20 seeds (seeds 1, 2 and 9 at 0.1294, 0.1949 and 0.2884 LSB against 0.129, 0.195 and 0.288 at
+  1e-4). The five decks now run at it: 0.7 times the time points. The SFDR moves by 0.3 dB at tt, against limits
+  13 dB below; the cause, the latches' steps, is not mended.
 
 ## Bias, unit array, cell and load
 
@@ -437,6 +457,44 @@ Figures are from the schematic at the corner named.
   split puts a new finger device (xsrm) into the edge deck, and the kit draws mismatch in netlist order, so every
   device after it takes another seed's draw than on the 38-ns deck, which ran all ten samples in the CI run of
   2026-12-23 at 08:06. Not mended.
+- model, the edge deck's operating point (signoff sim of 2026-12-23 at 22:01 to 22:40): on the landed tree the DC
+  operating point failed at ss_cold samples 1 to 4 and at tt sample 2 (every stepping; at tt sample 2 the
+  fallback went to NaN and stopped, trouble at node clk, as in the CI run on those commits). The 39 drivers are
+  latches, and at the operating point each holds a bistable pair with nothing to choose its side. Fix: the edge
+  deck gives the drivers their own PD line, high at the operating point (headers off, so no latch is powered)
+  and released at 0.3 ns, before the first CLK rise; the bias, clock buffers and cells stay on. All four ss_cold
+  samples and tt sample 2 then reach their operating point (three by gmin stepping, one by source stepping) and
+  give figures within 0.05 dB of the earlier runs where those had run (ss_cold sample 3: 54.18 against 54.14 dBc;
+  without mismatch 58.33 against 58.4).
+- model, each cell's own driver (R30's caveat): the edge bench had one driver and cell a weight, so the fourteen
+  64-LSB cells took one driver's mismatch together. The edge deck now gives each of the bench's 30 other drivers
+  the data and a cell of its own (its own source fingers on a second bias, outputs on a node held at the outputs'
+  mid-scale voltage, so OUTP, OUTN, VBN and VBC carry what they did), and each cell's delay is its weight's plus
+  its own driver's crossing less the measured driver's (`driver_offsets`). At tt without mismatch the offsets
+  are 0 to 0.8 ps and the worst tone is 59.27 dBc against 59.47 on the shared driver (sims of 22:03 and 22:37); at ss_cold with mismatch they span -34 to
+  +62 ps, 16 to 24 ps rms, and the four samples give 51.07 to 58.89 dBc where the shared driver gave 54.18 to
+  60.42 (signoff sim of 2026-12-23 at 22:37): independent drivers do not average the error away, they spread the
+  unary cells' edges.
+- drivers, delay mismatch at ss_cold (sensitivity deck, scratch, signoff sim of 2026-12-23 at 23:00): a 10 mV
+  offset in series with each gate of a 64-LSB driver in turn, against the crossing of its outputs after CLK falls
+  (1800 ps at ss_cold). Per 10 mV: slave clock device xsck 10.7 ps, slave entry xsw 8.5, slave pmos xsp 7.8 and
+  3.7, output pull-up 3.1, weak pull-down 1.0; the master, header and clamps under 0.6. With the kit's VT mismatch
+  (3.9 mV um for nmos, 2.2 for pmos, over the root of the area) that is 16.6 ps a sigma an edge from VT alone,
+  11.6 of it xsck, 9.2 xsw and 6.7 xsp. xsck's gate is clock load, and the clock buffer has 0.7 uA left under its
+  83.3 uA row, so it cannot grow. Attempt 1 (kept): the entry pair 4 um wide instead of 1 um (`wse`), xsck as it
+  was. The entry's share falls to 1.2 ps and the slave pmos's to 3.3 (the slave flips faster); 12.3 ps a sigma in
+  all. The model's ss_cold samples 1 to 4 give 54.73 to 60.29 dBc (one under 55), against 51.07 to 58.89. At tt
+  the driver rows hold: crossing spread 8.09 ps (8.52 before), driver current 11.79 uA, clock buffer 82.63 uA,
+  arrival shift 0.75 ps (0.15 before); the tail charge rises from 1.28 to 1.38 fC (already over its row). Also
+  tried on the sensitivity deck: the slave pmos at 1 / 0.26 um as well, 13.7 ps a sigma (the slower flip raises
+  xsck's share to 13.3 ps); not kept. What remains is xsck's 11.6 ps: a slave that flips faster into a small
+  load, with its own buffer to the output stage, or a clock budget that affords a wider xsck.
+  Attempt 2 (sensitivity deck, 2026-12-23 at 23:45; not kept): the slave's clock device 4 um wide on the driver's
+  own copy of ckb through two inverters (0.6 / 0.3 um, then 1.6 / 0.8 um), so that the clock net sees 0.9 um of
+  gate as before. The slave's share falls under 1.6 ps, but the first inverter's 0.3 um nmos, which now senses
+  the slow ckb edge, takes 14.3 ps: 14.7 ps a sigma in all. Whatever device first meets ckb has its VT mismatch
+  over ckb's slope (0.7 ps a mV at ss_cold), with its gate area held by the clock budget; what would move it is
+  a faster ckb edge, which the clock buffer's 0.7 uA of margin does not pay for.
 - model against transistors at ss_cold (`doc/tones.md`): 62.4 dBc at increment 200 against 58.1 on transistors,
   +4.4 dB, and 68.2 at 56 against 64.3 (the transistors' run of 00:21), +3.9; at tt +1.9 and +1.0. The model is
   still optimistic at slow and cold by more than it is at typical.
