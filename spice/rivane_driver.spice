@@ -6,8 +6,7 @@
 .param khd=0.8e-6 $ header per unit: carries the gate-edge peaks with little sag
 .param fdm=0.68 $ slave-node trim share, from a sweep of the crossing spread on the real cells (0.65 to 0.71)
 .param wsp=0.5e-6 $ slave latch pmos
-.param wsw=1.0e-6 $ slave clock nmos on ckb, strong enough to flip the slave at ss_cold; its gate is clock load
-.param wse=4.0e-6 $ slave entry pair: 4 um takes its VT mismatch out of the slave's delay (1.2 ps a sigma at ss_cold against 9.2 at 1 um)
+.param wsw=1.0e-6 $ slave entry nmos, strong enough to flip the slave at ss_cold
 * the output stage scales with the cell's switch width, counted in 0.55 um LSB; rivane_cell widens the switch of
 * cells under 8 LSB by 0.2 um (0.5 LSB) or 0.4 um (1 to 6 LSB) for their narrow-width VT
 .param ue={units+(units < 8 ? (units < 1 ? 0.2/0.55 : 0.4/0.55) : 0)}
@@ -41,8 +40,8 @@ xsp1 s sb vint vint sg13_lv_pmos w={wsp} l=0.13u ng=1 as={wsp*0.34e-6} ad={wsp*0
 xsn1 s sb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsp2 sb s vint vint sg13_lv_pmos w={wsp} l=0.13u ng=1 as={wsp*0.34e-6} ad={wsp*0.34e-6} ps={2*wsp+0.68e-6} pd={2*wsp+0.68e-6}
 xsn2 sb s vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsw1 s m cs vss sg13_lv_nmos w={wse} l=0.13u ng=1 as={wse*0.34e-6} ad={wse*0.34e-6} ps={2*wse+0.68e-6} pd={2*wse+0.68e-6}
-xsw2 sb mb cs vss sg13_lv_nmos w={wse} l=0.13u ng=1 as={wse*0.34e-6} ad={wse*0.34e-6} ps={2*wse+0.68e-6} pd={2*wse+0.68e-6}
+xsw1 s m cs vss sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.34e-6} ad={wsw*0.34e-6} ps={2*wsw+0.68e-6} pd={2*wsw+0.68e-6}
+xsw2 sb mb cs vss sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.34e-6} ad={wsw*0.34e-6} ps={2*wsw+0.68e-6} pd={2*wsw+0.68e-6}
 xsck cs ckb vss vss sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.34e-6} ad={wsw*0.34e-6} ps={2*wsw+0.68e-6} pd={2*wsw+0.68e-6}
 
 * OUTPUT STAGE
