@@ -481,11 +481,15 @@ Figures are from the schematic at the corner named.
   3.7, output pull-up 3.1, weak pull-down 1.0; the master, header and clamps under 0.6. With the kit's VT mismatch
   (3.9 mV um for nmos, 2.2 for pmos, over the root of the area) that is 16.6 ps a sigma an edge from VT alone,
   11.6 of it xsck, 9.2 xsw and 6.7 xsp. xsck's gate is clock load, and the clock buffer has 0.7 uA left under its
-  83.3 uA row, so it cannot grow. Attempt 1 (kept): the entry pair 4 um wide instead of 1 um (`wse`), xsck as it
+  83.3 uA row, so it cannot grow. Attempt 1 (not kept): the entry pair 4 um wide instead of 1 um, xsck as it
   was. The entry's share falls to 1.2 ps and the slave pmos's to 3.3 (the slave flips faster); 12.3 ps a sigma in
   all. The model's ss_cold samples 1 to 4 give 54.73 to 60.29 dBc (one under 55), against 51.07 to 58.89. At tt
   the driver rows hold: crossing spread 8.09 ps (8.52 before), driver current 11.79 uA, clock buffer 82.63 uA,
-  arrival shift 0.75 ps (0.15 before); the tail charge rises from 1.28 to 1.38 fC (already over its row). Also
+  arrival shift 0.75 ps (0.15 before); the tail charge rises from 1.28 to 1.38 fC (already over its row). But
+  the tone at ss_cold (signoff sim of 2026-12-23 at 23:55) gave a sample error of 0.341 LSB against the 0.25 of
+  sample_error_all: half a period before the sample the master flips, and the wider entry's gate-drain
+  capacitance kicks the holding slave and so the switch gates; at mid-scale codes the outputs still move by
+  0.36 mV in the last 2 ns of the period (0.09 LSB with VDDA 1.32 V). The entry is back at 1 um. Also
   tried on the sensitivity deck: the slave pmos at 1 / 0.26 um as well, 13.7 ps a sigma (the slower flip raises
   xsck's share to 13.3 ps); not kept. What remains is xsck's 11.6 ps: a slave that flips faster into a small
   load, with its own buffer to the output stage, or a clock budget that affords a wider xsck.
