@@ -3,7 +3,8 @@ rivane offset_inl bench: offset DAC with bias, drivers and loads, through every 
 .model offset_codes d_source(input_file="$ROOT/build/stim/offset_controls.txt")
 .include offset_bench.spice
 
-* the tone bench's tolerance (benches/tone.sp)
+* reltol 3e-4 with abstol 1e-13: 0.7 times the time points of 1e-4, the same INL within 0.001 LSB, all 20 seeds
+* in two runs (design notes); the tone deck keeps 1e-4
 .option method=gear reltol=3e-4 abstol=1e-13
 .control
 set num_threads=1

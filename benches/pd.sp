@@ -68,14 +68,14 @@ cloadn_high outn_high 0 1p
 .include ../spice/rivane_vernier.spice
 .include ../build/rtl/rivane_decode_gates.spice
 
-* a tighter reltol than the default, as in the tone deck: at the default the run stopped with VDDD at 1.08 V (timestep too small at
+* reltol 1e-4, as in the tone deck: at the default the run stopped with VDDD at 1.08 V (timestep too small at
 * 107.5 ns, node iref_low) while the drivers' master latches settle after the supplies ramp
 * abstol 1e-13 (default 1e-12): at ff_hot with VDDD 1.32 V the run stopped at 107.5 ns (timestep too small,
 * node xbp9_low.net1), where the clock is stopped and the phase inputs still toggle; with the tighter current
 * tolerance it runs past that point in the same time, as it does with a 1 ns step cap (trials of 2026-12-23
 * to 130 ns; reltol 5e-5 had not got there when both had)
-* reltol 3e-4 with that abstol runs both VDDD cases at ff_hot as 1e-4 did (2.274 uA, 0 unresolved; sim of 2026-12-23)
-.option method=gear reltol=3e-4 abstol=1e-13
+* at reltol 3e-4 with that abstol both VDDD cases ran in a trial but VDDD 1.08 V stopped at 107.5 ns in a CI run
+.option method=gear reltol=1e-4 abstol=1e-13
 .control
 set num_threads=1
 set xtrtol=7

@@ -6,7 +6,8 @@ rivane power bench: the tone's first 32 judged clocks at 200 MS/s
 .include macro_bench.spice
 .include ../spice/rivane_decode_rtl.spice
 
-* TOLERANCE: the tone bench's, for the same reason (master latches mid-flip)
+* TOLERANCE: reltol 3e-4 with abstol 1e-13, as offset_inl: 0.7 times the time points of the tone's 1e-4; it ran
+* at tt in CI and at ss_cold with VDDA 1.32 V in a trial (design notes)
 .option method=gear reltol=3e-4 abstol=1e-13
 .control
 set num_threads=1

@@ -4,13 +4,12 @@ rivane tone bench: FTW 56, 128 samples at 200 MS/s
 .include ../spice/rivane_decode_rtl.spice
 
 * TOLERANCE
-* gear, reltol 3e-4 (default 1e-3) and abstol 1e-13 (default 1e-12): at the default tolerance, 50 ps steps reach
-* the drivers' master latches mid-flip (17 of 39 at once, 0.3 ns after ck rising, ss_cold with VDDA 1.32 V) and the
-* step falls to the floor ('timestep too small'). Reltol 1e-4 ran every corner at 2.2 times the default's time
-* points; 3e-4 with abstol 1e-13 runs the hard cases (that crossing, ff_hot at 1.08 V on 286 ohm/sq, 20 offset
-* seeds, pd at ff_hot) in 0.7 times the points of 1e-4, and moves the tone at tt from 66.77 to 67.06 dBc, the
-* sample error not at all (0.0804 LSB); design notes.
-.option method=gear reltol=3e-4 abstol=1e-13
+* reltol 1e-4 (default 1e-3): at the default, 50 ps steps reach the drivers' master latches mid-flip (17 of 39
+* at once, 0.3 ns after ck rising, ss_cold with VDDA 1.32 V), Newton fails there and the step falls to the
+* floor ('timestep too small'); at 1e-4 the same flips (full swing 0.36 ns after ck) pass in 8 to 47 ps steps.
+* Reltol 3e-4 with abstol 1e-13 (0.7 times the time points) ran the hard cases in trials but stopped the tone at
+* ss_cold at 81 ns in a CI run (design notes).
+.option method=gear reltol=1e-4
 * the kit's rppd sheet resistance (ohm/sq) as a node voltage, printed beside the tone
 vrsh rsh_probe 0 {rsh_rppd}
 .control

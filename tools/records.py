@@ -195,7 +195,7 @@ def section(bench, log_text, today, run_dir, reference_text):
                       f"Difference {difference:+.4f} LSB: {verdict} within {FULL_TOLERANCE_LSB} LSB."]
     else:
         lines.insert(2, f"Each of the decode's 39 control outputs delayed by its own d_buffer, uniform 0 to "
-                        f"{MAX_DELAY_PS:.0f} ps, seed {SEED} (benches/tone_delays.sp), `.option method=gear reltol=3e-4 abstol=1e-13`.")
+                        f"{MAX_DELAY_PS:.0f} ps, seed {SEED} (benches/tone_delays.sp), `.option method=gear reltol=1e-4`.")
         lines.insert(3, "")
         missing = [n for n in ("sfdr_dbc", "sample_error_lsb") if n not in f]
         missing += [f"plain tone's {n}" for n in ref_need if n not in ref]
