@@ -134,7 +134,7 @@ first whole circuit, R24 to R33 from the review of the corners, the drawn array 
    * - R28
      - CI takes 87 to 93 minutes.
      - The per-bench CPU table from the landing's CI run; ``ci_budget`` while over 60 minutes.
-     - CI run D (2026-12-23 at 17:33, commit d2c76c9, clean clone, empty HOME, other runs beside it): 110 minutes, sign-off 6484 s; the model bench now costs about 6 minutes a sample (183 wall minutes over 31 runs), the tones 177 over 6 runs. Tried: wire loads on the drivers' latch nodes let offset_inl run at the default tolerance (20 of 20 seeds, about half the time points), but the model's edge deck then lost its operating point on 5 of 10 ss_cold samples and the pd deck stopped at ff_hot in CI run D; taken out again (design notes). Not met: pending (``ci_budget``); per-bench times in the README.
+     - CI run D (2026-12-23 at 17:33, commit d2c76c9): 110 minutes; the CI run of the commits after it did not finish in the landing's two hours. Since: the model runs in Verilator (the same dump as Icarus, 13 s a sweep against 180 s), and CI run E (2026-12-23 at 23:56, commit fc9beca, clean clone, empty HOME) took 84 minutes in all and 77 for the sign-off of ``signoff/rivane.toml`` (wall minutes summed 556; model 103 over 31 runs against 183). Reltol 3e-4 with abstol 1e-13 (0.7 times the time points of 1e-4) stopped the tone at ss_cold and pd at ff_hot with VDDD 1.08 V in that run, so those decks are back at 1e-4 (about 60 wall minutes more); offset_inl and power keep 3e-4. Not met: pending (``ci_budget``); per-bench times in the README.
    * - R29
      - The model is 4.7 to 6.4 dB optimistic from 17 to 39 MHz.
      - ``make tones`` with the model beside each transistor tone; row ``model_agreement_39m`` (``agree_39m``, increment 200 at tt, <= 3 dB).
@@ -142,7 +142,7 @@ first whole circuit, R24 to R33 from the review of the corners, the drawn array 
    * - R30
      - The 40-MHz loss with mismatch is not the crossing spread.
      - The worst ss_cold sample split on the model: its currents with nominal timing, its timing with nominal currents (``tools/model_run.py --combine``).
-     - On the corrected model at ss_cold, sample 9 (53.5 dBc): currents alone 57.9 dBc, timing alone 53.7 dBc, so the drivers' timing mismatch is the loss. The edge bench has one driver a weight, so the 14 unary cells share one draw. ``model_sfdr_40m`` at ss_cold: 4 of 10 samples under 55 dBc (sim of 2026-12-23), and one sample gives no figure (the edge deck's operating point, design notes); at tt 56.07 to 63.92 dBc and at ff_hot 56.67 to 63.62 dBc over 10 samples (CI run D). Pending (``model_sfdr_40m``); the circuit is not mended yet.
+     - On the corrected model at ss_cold, sample 9 (53.5 dBc): currents alone 57.9 dBc, timing alone 53.7 dBc, so the drivers' timing mismatch is the loss. The edge bench now gives every cell its own driver (the macro has 39), and its drivers are powered down at the operating point, which had failed at every ss_cold sample. ``model_sfdr_40m`` in CI run E: tt 55.03 to 62.63 dBc (one sample without a figure), ss_cold 48.93 to 58.89 (8 of 10 under 55), ff_hot 54.76 to 63.06 (one under 55). A sensitivity deck puts the delay's sigma at 16.6 ps an edge at ss_cold, 11.6 of it the slave's clock device, held by the clock buffer's budget. Two attempts, neither kept (a 4 um slave entry: 54.7 to 60.3 dBc on four ss_cold samples but a 0.341-LSB tone sample error; a local slave clock: 14.7 ps). Pending (``model_sfdr_40m``).
    * - R31
      - A tracking gate rail would need its own budget: the sign flip moves the crossing about 0.3 ps a mV, 90 pF of decoupling, off in PD.
      - A driver-row bench, one cell against the sign flip, with the rail.

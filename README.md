@@ -52,7 +52,12 @@ and bias_wake benches simulate the extracted array; the driver benches hold no a
 `.ci/run` of 2026-12-23 at 08:06 on a clean clone of commit acd7d02 with an empty HOME: 87 minutes, SIGNOFF OPEN
 for `signoff/rivane.toml` (41 of 43 rows met; `tail_charge` and `rppd_wcs_headroom` open) and SIGNOFF PASS for
 `signoff/rivane_unit_array.toml`, all four planted faults caught. The full list of open items is
-`signoff/pending`; the datasheet (`doc/datasheet.md`) has every row with its least, typical and greatest value, from CI run C: its generator does not yet read the `agree_39m` bench or the model columns of `doc/tones.md`, so it was not remade from CI run D (listed).
+`signoff/pending`. "CI run D" is the `.ci/run` of 2026-12-23 at 17:33 on commit d2c76c9, and "CI run E" the
+one of 2026-12-23 at 23:56 on commit fc9beca (SIGNOFF FAIL for `signoff/rivane.toml`: besides the listed rows,
+the tone at ss_cold and pd at ff_hot with VDDD 1.08 V stopped at the reltol of 3e-4 they then had, so their
+decks are back at 1e-4; the four planted faults caught). The datasheet (`doc/datasheet.md`) has every row with
+its least, typical and greatest value, from CI run C; its generator now reads the `agree_39m` bench and the model
+columns of `doc/tones.md`, but it was not remade from a later run (listed).
 
 | row | limit | tt | ss_cold | ff_hot | netlist, run |
 |---|---|---|---|---|---|
@@ -63,16 +68,16 @@ for `signoff/rivane.toml` (41 of 43 rows met; `tail_charge` and `rppd_wcs_headro
 | tone at ss, 85 C, 1.08 V (sfdr_ss_hot, sample_error_ss_hot) | >= 50 dBc, <= 0.25 LSB | | 63.1 dBc, 0.109 | | extracted array, CI run C |
 | deviation over 1024 codes (dcsweep) | <= 1.5 LSB (1 LSB stretch at tt) | 0.887 | 0.890 | 0.888 | extracted array, CI run C; the table alone gives 0.857 |
 | worst DC level against the table (dcsweep) | <= 0.25 LSB | 0.082 | 0.112 | 0.071 | extracted array, CI run C |
-| offset-DAC INL, 20 seeds (offset_inl) | <= 0.5 LSB | 0.288 (all 20 seeds, 0.111 to 0.288) | | | extracted array, vernier loaded, CI run C |
+| offset-DAC INL, 20 seeds (offset_inl) | <= 0.5 LSB | 0.288 (all 20 seeds, 0.111 to 0.288) | | | extracted array, vernier loaded, CI run E (reltol 3e-4; the same in CI run C at 1e-4) |
 | offset-DAC INL, 200 seeds (offset_yield, `make offset-inl-yield`) | <= 0.5 LSB | 200 of 200 met, worst 0.336, mean 0.183, sigma 0.056 | | | model DC (each cell's current on the extracted array), 2026-12-23 |
 | wake-up to 1 LSB (wakeup) | <= 2 us | 0.81 | 0.81 | 0.84 | extracted array, CI run C |
 | power-down current, VDDA (pd) | <= 5 uA at ff_hot | | | 2.27 (VDDD 1.32 V and 1.08 V) | extracted array, CI run C |
 | decode current in power-down, VDDD (pd) | reported | | | 1.79 | extracted array, CI run C |
 | decode outputs unresolved in power-down (pd_latches) | 0 | | | 0 | extracted array, CI run C |
 | power at 200 MS/s (power, short deck) | <= 6 mW at tt | 3.99 | | | extracted array, CI run C (decode from OpenSTA) |
-| model SFDR to 40 MHz, 10 mismatch samples a corner (model) | >= 55 dBc | 56.07 to 63.92 | 53.5 to 60.4, one sample without a figure (not met, listed) | 56.67 to 63.62 | model with the charges' voltage slope and the cells' capacitance; tt and ff_hot CI run D, ss_cold sim of 2026-12-23 at 16:36 (CI run D: 5 of 10 ss_cold samples lost their edge deck's operating point, design notes) |
-| model SFDR to 40 MHz without mismatch (model_sfdr_40m_tt stretch, model_sfdr_nominal) | >= 60 dBc stretch; project row >= 55 | 59.27 (stretch missed) | | | model, CI run D |
-| model against transistors at 10.94 MHz (agree) and at 39.06 MHz (agree_39m, model_agreement_39m) | <= 3 dB | 0.99 at 10.94 MHz; 1.6 at 39.06 MHz | | | model and extracted array, CI run D |
+| model SFDR to 40 MHz, 10 mismatch samples a corner (model) | >= 55 dBc | 55.03 to 62.63, sample 9 without a figure | 48.93 to 58.89, 8 of 10 under 55 (not met, listed) | 54.76 to 63.06, one under 55 (not met) | model with each cell's own driver, CI run E |
+| model SFDR to 40 MHz without mismatch (model_sfdr_40m_tt stretch, model_sfdr_nominal) | >= 60 dBc stretch; project row >= 55 | 59.27 (stretch missed) | | | model, CI run E |
+| model against transistors at 10.94 MHz (agree) and at 39.06 MHz (agree_39m, model_agreement_39m) | <= 3 dB | 0.88 at 10.94 MHz; 1.50 at 39.06 MHz | | | model and extracted array, CI run E (its tone deck at reltol 3e-4; 0.99 and 1.6 dB in CI run D at 1e-4) |
 | decode bench, reset test (logic) | 0 failures, 0 unknown | 0, 0 | | | CI run C |
 | routed decode (flow) | slack >= 0, 0 violations | setup 1.339 ns, hold 0.078 ns, 0 | | | CI run C |
 
@@ -97,7 +102,7 @@ schematic, which the latch loads do not touch):
 | headroom at 85 C, 1.08 V on 260 / 286 ohm/sq (rppd_hot_headroom_tt, _ff) | >= 50 mV | 69.2 / 69.1 | | 39.2 / 23.6 (not met, listed) | extracted array, CI run D |
 | headroom, 20 seeds at 85 C, 1.08 V, 286 ohm/sq (headroom_mismatch) | >= 50 mV | | 20.6 (not met) | -5.1 (not met) | extracted array, CI run D |
 | tone at ff, 85 C, 1.08 V on 286 ohm/sq (sfdr_ff_hot_rppd_wcs, sample_error_ff_hot_rppd_wcs) | >= 50 dBc, <= 0.25 LSB | | | 65.97 dBc, 0.103 | extracted array, CI run D |
-| extra tail charge per transition, measured on the tail (tail_charge) | <= 1 fC at tt | 1.247 (not met; 1.279 on the landed driver, sim) | | | schematic, CI run D |
+| extra tail charge per transition, measured on the tail (tail_charge) | <= 1 fC at tt | 1.279 (not met) | | | schematic, CI run E |
 
 The project's own rows on the block benches (CI run C; headroom and the full-scale current over -20, 27 and
 85 C and VDDA 1.08 and 1.32 V at each corner, the least of the six shown):
@@ -140,26 +145,29 @@ not shown tripping; the offset-DAC INL of 200 seeds from the model's DC, 200 of 
 
 ![Unit array](doc/unit_array_layout.png)
 
-Bench times in CI run C (wall minutes summed over each bench's runs, from each run's folder times, one thread a
-run; dcsweep runs four ngspice at once and agree two, so up to about 17 processes shared the 8 cores and a run's
-wall time is up to about twice its CPU):
+Bench times in CI run E (.ci/run of 2026-12-23 at 23:56 on a clean clone of commit fc9beca, empty HOME; wall
+minutes summed over each bench's runs, from each run's folder times, one thread a run; dcsweep runs four ngspice at
+once and agree two, so a run's wall time is up to about twice its CPU). In that run the tone, pd, offset_inl and
+power decks ran at reltol 3e-4; the tone at ss_cold and pd at ff_hot with VDDD 1.08 V stopped there (their
+minutes are to the stop), and the landed tone and pd decks are back at 1e-4, which adds about 60 wall minutes:
 
 | bench | runs | wall minutes, summed | longest run |
 |---|---|---|---|
-| offset_inl | 20 | 189 | 14.9 |
-| tone | 5 | 110 | 23.8 |
-| model (10 samples at 3 corners and tt without mismatch) | 31 | 103 | 3.6 |
-| dcsweep (4 ngspice a run) | 3 | 77 | 26.1 |
-| wakeup | 3 | 36 | 12.6 |
-| pd | 2 | 31 | 16.2 |
-| agree (tone and characterisation side by side) | 1 | 22 | 22.1 |
-| power | 1 | 7 | 7.1 |
-| driver_cell, driver_arrival, driver_pd | 7 | 9 | 1.6 |
-| headroom (23 runs), bias_wake, flow, logic | 28 | 2.3 | 1.3 |
+| offset_inl | 20 | 157 | 9.7 |
+| model (10 samples at 3 corners and tt without mismatch, in Verilator) | 31 | 103 | 4.0 |
+| tone (two of them stopped) | 6 | 89 | 20.7 |
+| dcsweep (4 ngspice a run) | 3 | 76 | 25.9 |
+| wakeup | 3 | 43 | 14.6 |
+| pd (one stopped) | 2 | 27 | 14.2 |
+| agree, agree_39m (tone and characterisation side by side) | 2 | 40 | 19.6 |
+| power | 1 | 6 | 6.0 |
+| driver_cell, driver_arrival, driver_pd | 7 | 11 | 2.0 |
+| headroom (67 runs), bias_wake, flow, logic | 72 | 4 | 1.6 |
 
-In CI run D the sign-off took 108 minutes (6484 s) and the whole CI 110, with other runs on the machine; wall minutes summed: model 183 (31 runs, about 6 minutes a sample), tone 177 (6 runs), offset_inl 139 (20 runs, at the default tolerance then), dcsweep 85, wakeup 49, agree_39m 32, agree 30, pd 22 (`ci_budget`). In CI run C the sign-off took 86 minutes (5181 s) for both configurations on 8 cores and the whole CI 87 minutes, over the
-60-minute bound and the 30-minute aim (listed as `ci_budget`); the user CPU was 589 minutes. The model's samples
-take 2 minutes of edge transient and 2 of model each (design notes).
+The whole of CI run E took 84 minutes (546 CPU minutes; sign-off of both configurations 4864 s), the sign-off of
+`signoff/rivane.toml` 77 minutes (faults 182 s), against 108 in CI run D, where
+the model ran in Icarus (183 wall minutes over 31 runs); the CI run of the commits after CI run D did not finish
+in the landing's two hours. Over the 60-minute bound and the 30-minute aim (listed as `ci_budget`).
 
 ![Tone spectrum at typical](doc/tone_spectrum_tt.png)
 

@@ -134,8 +134,11 @@ Figures are from the schematic at the corner named.
   0.0804 LSB both), at ss_cold with VDDA 1.32 V (67.96 dBc, 0.0787 LSB) and at ff, 85 C, 1.08 V on 286 ohm/sq
   (66.26 dBc, 0.1027 LSB; CI run D 65.97, 0.103), pd at ff_hot at both VDDD (2.274 uA, 0 unresolved, as at 1e-4)
   and offset_inl's 20 seeds (seeds 1, 2 and 9 at 0.1294, 0.1949 and 0.2884 LSB against 0.129, 0.195 and 0.288 at
-  1e-4). The five decks now run at it: 0.7 times the time points. The SFDR moves by 0.3 dB at tt, against limits
-  13 dB below; the cause, the latches' steps, is not mended.
+  1e-4). The five decks ran at it in CI run E (.ci/run of 2026-12-23 at 23:56, clean clone of fc9beca): 0.7 times
+  the time points, the SFDR 0.3 dB higher at tt. But in that run the tone at ss_cold stopped at 81.4 ns and pd at
+  ff_hot with VDDD 1.08 V at 107.5 ns ('timestep too small'), cases that the trials had not run or had run through.
+  The tone and pd decks are back at reltol 1e-4 (pd with abstol 1e-13); offset_inl (20 seeds in the trial and
+  in CI run E, 0.111 to 0.288 LSB) and power keep 3e-4. The cause, the latches' steps, is not mended.
 
 ## Bias, unit array, cell and load
 
@@ -475,6 +478,8 @@ Figures are from the schematic at the corner named.
   +62 ps, 16 to 24 ps rms, and the four samples give 51.07 to 58.89 dBc where the shared driver gave 54.18 to
   60.42 (signoff sim of 2026-12-23 at 22:37): independent drivers do not average the error away, they spread the
   unary cells' edges.
+  CI run E: tt 55.03 to 62.63 dBc, ss_cold 48.93 to 58.89 (8 of 10 under 55), ff_hot 54.76 to 63.06 (one under
+  55); tt sample 9 gave no figure, its edge deck's operating point failing even with the drivers powered down.
 - drivers, delay mismatch at ss_cold (sensitivity deck, scratch, signoff sim of 2026-12-23 at 23:00): a 10 mV
   offset in series with each gate of a 64-LSB driver in turn, against the crossing of its outputs after CLK falls
   (1800 ps at ss_cold). Per 10 mV: slave clock device xsck 10.7 ps, slave entry xsw 8.5, slave pmos xsp 7.8 and
