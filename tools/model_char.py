@@ -139,8 +139,10 @@ def edges_deck(header, netlist, stdcells, bench_text, with_others=False):
 .include "{netlist}"
 .include "{stdcells}"
 {chr(10).join(body)}
-* a 1 Tohm shunt on every node, for the drivers' inner nodes that float in power-down
-.option method=gear rshunt=1e12
+* a 1 Gohm shunt on every node, for the drivers' inner nodes that float in power-down at the operating point: with
+* 1 Tohm the operating point still failed at tt sample 9 (every stepping and the transient fallback, CI run E), as
+* the wake-up deck's did; 1 nA a node at most, under 0.1 % of a 0.5-LSB cell
+.option method=gear rshunt=1e9
 .control
 set num_threads=1
 set numdgt=12

@@ -75,7 +75,7 @@ columns of `doc/tones.md`, but it was not remade from a later run (listed).
 | decode current in power-down, VDDD (pd) | reported | | | 1.79 | extracted array, CI run C |
 | decode outputs unresolved in power-down (pd_latches) | 0 | | | 0 | extracted array, CI run C |
 | power at 200 MS/s (power, short deck) | <= 6 mW at tt | 3.99 | | | extracted array, CI run C (decode from OpenSTA) |
-| model SFDR to 40 MHz, 10 mismatch samples a corner (model) | >= 55 dBc | 55.03 to 62.63, sample 9 without a figure | 48.93 to 58.89, 8 of 10 under 55 (not met, listed) | 54.76 to 63.06, one under 55 (not met) | model with each cell's own driver, CI run E |
+| model SFDR to 40 MHz, 10 mismatch samples a corner (model) | >= 55 dBc | 55.03 to 62.63, sample 9 without a figure (52.75 on the edge deck's shunts now, sim of 2026-12-24) | 48.93 to 58.89, 8 of 10 under 55 (not met, listed) | 54.76 to 63.06, one under 55 (not met) | model with each cell's own driver, CI run E |
 | model SFDR to 40 MHz without mismatch (model_sfdr_40m_tt stretch, model_sfdr_nominal) | >= 60 dBc stretch; project row >= 55 | 59.27 (stretch missed) | | | model, CI run E |
 | model against transistors at 10.94 MHz (agree) and at 39.06 MHz (agree_39m, model_agreement_39m) | <= 3 dB | 0.88 at 10.94 MHz; 1.50 at 39.06 MHz | | | model and extracted array, CI run E (its tone deck at reltol 3e-4; 0.99 and 1.6 dB in CI run D at 1e-4) |
 | decode bench, reset test (logic) | 0 failures, 0 unknown | 0, 0 | | | CI run C |

@@ -479,7 +479,11 @@ Figures are from the schematic at the corner named.
   60.42 (signoff sim of 2026-12-23 at 22:37): independent drivers do not average the error away, they spread the
   unary cells' edges.
   CI run E: tt 55.03 to 62.63 dBc, ss_cold 48.93 to 58.89 (8 of 10 under 55), ff_hot 54.76 to 63.06 (one under
-  55); tt sample 9 gave no figure, its edge deck's operating point failing even with the drivers powered down.
+  55); tt sample 9 gave no figure, its edge deck's operating point failing even with the drivers powered down
+  (every stepping, then the transient fallback, trouble at the clock buffer's inner node). The powered-down
+  drivers' inner nodes float on the 1 Tohm shunts; with 1 Gohm shunts, as in the wake-up deck, every tt sample
+  reaches its operating point by dynamic gmin stepping, samples 1 to 8 within 0.001 dB of CI run E and sample 9
+  at 52.75 dBc; 59.27 without mismatch (signoff sim of 2026-12-24 at 01:30).
 - drivers, delay mismatch at ss_cold (sensitivity deck, scratch, signoff sim of 2026-12-23 at 23:00): a 10 mV
   offset in series with each gate of a 64-LSB driver in turn, against the crossing of its outputs after CLK falls
   (1800 ps at ss_cold). Per 10 mV: slave clock device xsck 10.7 ps, slave entry xsw 8.5, slave pmos xsp 7.8 and
