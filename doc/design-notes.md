@@ -498,7 +498,8 @@ Figures are from the schematic at the corner named.
   the tone at ss_cold (signoff sim of 2026-12-23 at 23:55) gave a sample error of 0.341 LSB against the 0.25 of
   sample_error_all: half a period before the sample the master flips, and the wider entry's gate-drain
   capacitance kicks the holding slave and so the switch gates; at mid-scale codes the outputs still move by
-  0.36 mV in the last 2 ns of the period (0.09 LSB with VDDA 1.32 V). The entry is back at 1 um. Also
+  0.36 mV in the last 2 ns of the period (0.09 LSB with VDDA 1.32 V). The entry is back at 1 um, and the same
+  tone on the 1 um entry gives 0.0909 LSB, 64.27 dBc (signoff sim of 2026-12-24 at 01:50, reltol 1e-4). Also
   tried on the sensitivity deck: the slave pmos at 1 / 0.26 um as well, 13.7 ps a sigma (the slower flip raises
   xsck's share to 13.3 ps); not kept. What remains is xsck's 11.6 ps: a slave that flips faster into a small
   load, with its own buffer to the output stage, or a clock budget that affords a wider xsck.
