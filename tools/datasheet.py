@@ -55,8 +55,8 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 # "measured": a reported row with no limit
 STATUS = re.compile(r"^(?P<verdict>met|missed|not measured|measured)(?: on the [a-z ]+?)?(?P<stretch> \(stretch\))?$")
-TONES_HEADER = ("| FTW | MHz | condition | SFDR dBc | Vpp diff V | sample error LSB | model dBc | model - tr. dB | wall s "
-                "| result |")
+TONES_HEADER = ("| FTW | MHz | condition | SFDR dBc | Vpp diff V | sample error LSB | model dBc | model - tr. dB "
+                "| wall s | result |")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:orange"}
 

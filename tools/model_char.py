@@ -14,11 +14,11 @@ Two ngspice runs, each through the sign-off's header and cells ($SIGNOFF_HEADER,
   LSB, on the real load with the rest of the array held at mid-scale), its 39 drivers powered down at the
   operating point and released at 0.3 ns, so that the operating point holds no latch. Each of the bench's 30
   other drivers has the data and a cell of its own (own_cells), so every cell of the macro has its own driver:
-  a cell's delay is its weight's plus the crossing of its own driver's outputs less the measured driver's. For each weight and both edges, the
-  current each output takes from the cell after CLK falls gives the delay (mean 50% point of the side that takes
-  the current and the side that loses it), the ramp (10 to 90% time over 0.8) and the charge beyond an ideal
-  step at that delay on either side, gate feedthrough included: the charge the output sees. Then 355 LSB of the
-  held array move from OUTN to OUTP (OUTP about 1.04 V, OUTN 1.16 V at tt) and the cells switch to OUTP and back
+  a cell's delay is its weight's plus the crossing of its own driver's outputs less the measured driver's. For
+  each weight and both edges, the current each output takes from the cell after CLK falls gives the delay (mean
+  50% point of the side that takes the current and the side that loses it), the ramp (10 to 90% time over 0.8)
+  and the charge beyond an ideal step at that delay on either side, gate feedthrough included: the charge the
+  output sees. Then 355 LSB of the held array move from OUTN to OUTP (OUTP about 1.04 V, OUTN 1.16 V at tt) and the cells switch to OUTP and back
   again: the four edges' charges, each beyond the same ideal step, against the voltages of the taking and the
   losing output at the fall give each charge's slope with either voltage (a switch turning on into a low output
   takes its current later). The transient is 58 ns where 38 would do for the first two edges.
@@ -141,7 +141,7 @@ def edges_deck(header, netlist, stdcells, bench_text, with_others=False):
 {chr(10).join(body)}
 * a 1 Gohm shunt on every node, for the drivers' inner nodes that float in power-down at the operating point: with
 * 1 Tohm the operating point still failed at tt sample 9 (every stepping and the transient fallback, CI run E), as
-* the wake-up deck's did; 1 nA a node at most, under 0.1 % of a 0.5-LSB cell
+* the wake-up deck's did; about 1 nA a node, about 0.1 % of a 0.5-LSB cell's 1 uA
 .option method=gear rshunt=1e9
 .control
 set num_threads=1
@@ -208,7 +208,8 @@ def own_cells(body):
         number, units = m.group(1), float(m.group(2))
         tag = WEIGHT_TAGS.get(units)
         if tag is None or tag not in caps:
-            raise ValueError(f"{EDGE_BENCH.name}: driver xi{number} of {units:g} LSB has no measured cell of its weight")
+            raise ValueError(f"{EDGE_BENCH.name}: driver xi{number} of {units:g} LSB has no measured cell of its "
+                             "weight")
         others.append((int(number), units))
         out.append(line.replace("xi" + number + " 0 ", "xi" + number + " dat ", 1))
         node = f"si{number}"
