@@ -21,7 +21,8 @@ Two ngspice runs, each through the sign-off's header and cells ($SIGNOFF_HEADER,
   output sees. Then 355 LSB of the held array move from OUTN to OUTP (OUTP about 1.04 V, OUTN 1.16 V at tt) and
   the cells switch to OUTP and back again: the four edges' charges, each beyond the same ideal step, against the
   voltages of the taking and the losing output at the fall give each charge's slope with either voltage (a switch
-  turning on into a low output takes its current later). The transient is 58 ns where 38 would do for the first two edges.
+  turning on into a low output takes its current later). The transient is 58 ns where 38 would do for the first
+  two edges.
 
 The parameter file joins each cell's own current and conductance with its weight's delay, ramp and charges;
 tools/model_run.py then runs the model (built in Verilator) and prints sfdr_min_dbc and the increment where it is
