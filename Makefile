@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/work_%.toml,$(wildcard signoff/*.t
 CONFIG := signoff/rivane.toml
 CORNER ?= tt
 
-.PHONY: deps all table table-update rtl stim gates logic test signoff tone tones sim offset-inl-full plots clean pd-bare-op tone-delays crossings offset-inl-yield model model-ideal datasheet
+.PHONY: deps all table table-update rtl stim gates logic test signoff tone tones sim offset-inl-full plots clean pd-bare-op tone-delays crossings offset-inl-yield model model-ideal datasheet gate-rail
 
 all: table rtl stim gates layout layout-pex
 
@@ -117,6 +117,15 @@ tone-delays: deps all
 
 # Each block bench once at each crossing of the architecture, two runs at a time with one thread each; every
 # case, failures too, goes into doc/crossings.md. The runs are in build/work_crossings/runs.
+# GATE-HIGH RAIL: the block that is to supply the drivers' output stages (not in rivane_top yet), on its own bench
+# with the bias, the unit array and 39 cells whose switch gates sit on its output, through a configuration that
+# lists it
+gate-rail: deps all
+	mkdir -p $(BUILD)/cfg
+	cp $(CONFIG) $(BUILD)/cfg/work_gate_rail.toml
+	printf '\n[[cell]]\nname = "rivane_gate_rail"\nschematic = "spice/rivane_gate_rail.spice"\n\n[[bench]]\nname = "gate_rail"\ndeck = "benches/gate_rail.sp"\nminutes = 60\n' >> $(BUILD)/cfg/work_gate_rail.toml
+	signoff sim $(BUILD)/cfg/work_gate_rail.toml gate_rail --corner $(CORNER)
+
 crossings: deps all
 	$(PYTHON) tools/crossings.py --jobs 2
 
