@@ -142,11 +142,11 @@ first whole circuit, R24 to R33 from the review of the corners, the drawn array 
    * - R30
      - The 40-MHz loss with mismatch is not the crossing spread.
      - The worst ss_cold sample split on the model: its currents with nominal timing, its timing with nominal currents (``tools/model_run.py --combine``).
-     - On the corrected model at ss_cold, sample 9 (53.5 dBc): currents alone 57.9 dBc, timing alone 53.7 dBc, so the drivers' timing mismatch is the loss. The edge bench now gives every cell its own driver (the macro has 39), and its drivers are powered down at the operating point, which had failed at every ss_cold sample. ``model_sfdr_40m`` in CI run E: tt 55.03 to 62.63 dBc (one sample without a figure), ss_cold 48.93 to 58.89 (8 of 10 under 55), ff_hot 54.76 to 63.06 (one under 55). A sensitivity deck puts the delay's sigma at 16.6 ps an edge at ss_cold, 11.6 of it the slave's clock device, held by the clock buffer's budget. Two attempts, neither kept (a 4 um slave entry: 54.7 to 60.3 dBc on four ss_cold samples but a 0.341-LSB tone sample error; a local slave clock: 14.7 ps). Pending (``model_sfdr_40m``).
+     - On the corrected model at ss_cold, sample 9 (53.5 dBc): currents alone 57.9 dBc, timing alone 53.7 dBc, so the drivers' timing mismatch is the loss. The edge bench now gives every cell its own driver (the macro has 39), and its drivers are powered down at the operating point, which had failed at every ss_cold sample. ``model_sfdr_40m`` in CI run E: tt 55.03 to 62.63 dBc (one sample without a figure), ss_cold 48.93 to 58.89 (8 of 10 under 55), ff_hot 54.76 to 63.06 (one under 55). A sensitivity deck puts the delay's sigma at 16.6 ps an edge at ss_cold, 11.6 of it the slave's clock device, held by the clock buffer's budget. Two attempts, neither kept (a 4 um slave entry: 54.7 to 60.3 dBc on four ss_cold samples but a 0.341-LSB tone sample error; a local slave clock: 14.7 ps). Attempt 3, kept: the slave flips into two inverters a side instead of the output stage, its pull-ups pass a pmos gated by the master so the entry no longer fights it, the master has its own header, and the clock buffer gives ckb a faster rise within its 83.3 uA: about 6.6 ps a sigma an edge on the sensitivity deck. The model at ss_cold (signoff sim of 2026-12-24 at 05:08): 54.85 dBc at sample 4, the other nine 57.25 to 62.22. Still pending (``model_sfdr_40m``), with the tail charge that the buffered slave raised (``tail_charge``).
    * - R31
      - A tracking gate rail would need its own budget: the sign flip moves the crossing about 0.3 ps a mV, 90 pF of decoupling, off in PD.
      - A driver-row bench, one cell against the sign flip, with the rail.
-     - Not built: the rail is the remedy R24 and R26 now need (about 0.11 V under VDDA at ff and 0.06 V at tt, VDDA at ss, within about 5 mV, from an ideal-source trial in a scratch bench). Listed under ``rppd_hot_headroom_ff``.
+     - Built as a block, not yet in the macro: ``spice/rivane_gate_rail.spice`` with its own bench (``make gate-rail``, schematic, sims of 2026-12-24), an 8-LSB replica cell whose tail the loop sets midway between output and cascode source. With the array's gates on it: 92 mV switch and 84 mV cascode margin at ff, 85 C, 1.08 V on 286 ohm/sq (23.6 mV with the gates at VDDA); the output stages' share of the sign flip (0.9 to 1.15 pC) drops it 7.7 to 9.4 mV on 113 pF; PD 0.21 uA. Not met yet: wake-up 1.30 to 1.53 us at 1.32 V and at ff, 85 C (1 us), and the cascodes at ss, 85 C, 1.08 V keep 48.4 to 49.7 mV with the pass fully on. The driver-row bench against the sign flip waits for the rail in the macro. Listed under ``rppd_hot_headroom_ff``.
    * - R32
      - Drawn rails and loads eat the two tightest rppd rows.
      - Headroom and rppd rows on the extracted switch row and load.

@@ -290,6 +290,26 @@ Figures are from the schematic at the corner named.
   back meanwhile. The first part is the one to cut: 50 uA into the PMOS diode with the master at x8 would
   nearly halve it for 25 uA more bias current (about 508 uA at ff_hot, row 550). Not made: it moves every DC
   figure, and the recorded runs of this state were made on the present bias. Listed under `crossings`.
+- gate-high rail (`spice/rivane_gate_rail.spice`, bench `gate_rail`, `make gate-rail`, schematic with the
+  schematic array, signoff sims of 2026-12-24 between 03:50 and 05:00): a first cut of the rail that R24 and R31
+  ask for, not yet in `rivane_top`. An 8-LSB replica cell (array fingers, the 2-LSB cascode, 0.5-LSB switch
+  fingers with their gates on the rail, drain on 1/128 of the load in rppd) and a divider from its drain to its
+  cascode's source; an integrating amplifier sets the pass current so that the replica's tail sits midway, and
+  where that asks for more than VDDA the pass sits fully on. At ff, 85 C, 1.08 V on 286 ohm/sq the array's
+  least switch margin with its gates on the rail is 92 mV (23.6 with the gates at VDDA) and the cascodes keep
+  84 mV; the equal split lies 68 to 77 mV under VDDA at ff, 85 C, 1.08 V and 55 mV at tt, less than the 0.11 V
+  first estimated, because both margins move about 0.8 mV a mV of gate. Static 63 to 87 uA, PD 0.21 uA at
+  ff_hot, the output stages' share of the sign flip (0.9 to 1.15 pC, from the driver's charge per edge) drops
+  the rail 7.7 to 9.4 mV on 113 pF of MOS gate (9,000 um2). Failures on the way: the amplifier's output could
+  not pull the pass off at ff_hot (now a symmetric stage, rail to rail); a plain mirror left the pass 33 to 40
+  mV short of fully on at ss (a resistor now pulls its gate down when the amplifier saturates); an uncascoded
+  NMOS mirror gave a gain of 15 (cascoded: load regulation 16 to 3 mV); 104 to 215 kohm integrators rang (84
+  kohm); a plain diode mirror lost 5 to 20 times its gain with the pass in triode (a mirror that sees the pass's
+  drop, with a small diode beside it). Not met: wake-up 1.30 to 1.53 us at 1.32 V and at ff, 85 C (VBN comes
+  0.35 to 0.45 us after PD falls and the integrator winds up; it wants anti-windup), against 1 us; the fully-on
+  drop at ss, 85 C, 1.08 V (5 to 6 mV at 100 uA) leaves the cascodes 48.4 to 49.7 mV; whole drivers on the rail
+  would take 2.7 to 3.45 pC at the sign flip (22 to 28 mV), so only the output stages are to move onto it. No
+  mismatch run and no AC bench yet.
 
 ## Drivers and clock buffer
 
@@ -474,7 +494,8 @@ Figures are from the schematic at the corner named.
   the data and a cell of its own (its own source fingers on a second bias, outputs on a node held at the outputs'
   mid-scale voltage, so OUTP, OUTN, VBN and VBC carry what they did), and each cell's delay is its weight's plus
   its own driver's crossing less the measured driver's (`driver_offsets`). At tt without mismatch the offsets
-  are 0 to 0.8 ps and the worst tone is 59.27 dBc against 59.47 on the shared driver (sims of 22:03 and 22:37); at ss_cold with mismatch they span -34 to
+  are 0 to 0.8 ps and the worst tone is 59.27 dBc against 59.47 on the shared driver (sims of 22:03 and
+  22:37); at ss_cold with mismatch they span -34 to
   +62 ps, 16 to 24 ps rms, and the four samples give 51.07 to 58.89 dBc where the shared driver gave 54.18 to
   60.42 (signoff sim of 2026-12-23 at 22:37): independent drivers do not average the error away, they spread the
   unary cells' edges.
@@ -509,6 +530,41 @@ Figures are from the schematic at the corner named.
   the slow ckb edge, takes 14.3 ps: 14.7 ps a sigma in all. Whatever device first meets ckb has its VT mismatch
   over ckb's slope (0.7 ps a mV at ss_cold), with its gate area held by the clock budget; what would move it is
   a faster ckb edge, which the clock buffer's 0.7 uA of margin does not pay for.
+  Attempt 3 (kept): the waveforms of the sensitivity deck at ss_cold show why the slave was slow. Its entry fought
+  the latch's own pmos, and it flipped into the output stage's gates and the trim (about 9 um of pmos gate), so
+  the 64-LSB output crossed 1800 ps after CLK fell, 220 ps after ckb's half-way point; ckb itself rose in 465 ps
+  (10 to 90 %), and the slave's clock device switched on its slow top. Three changes, each on the deck (per
+  sigma, the worse of the two edges, at ss_cold): (a) a slave buffer, two inverters a side, so the slave flips
+  into its latch and one 1 um inverter; alone it gave 13.3 ps (xsck 9.5, xsw 5.1, the slave pmos 4.9), because
+  the entry still fought the latch; (b) each slave pull-up through a series pmos gated by the master, off on the
+  side the entry pulls down, with long-channel keepers to hold the slave while the master changes: xsck 7.0,
+  xsw 2.3, the pull-up 1.1, the buffer 1.5 ps; a weaker latch pmos instead (0.3 / 0.3 um) slowed the rising side
+  and gave 7.3 ps on the pull-up and 7.0 on the buffer's nmos, so not that; (c) a faster ckb rise within the
+  clock budget: the ckb predriver's nmos 2 um (0.8), the NOR's pmos 1.2 um (0.6), the ckb pull-up 8 um (6),
+  paid for by a smaller ck buffer (4 / 2 um, predriver 1 / 0.5 um), whose edge sets no output time; ckb rises in
+  347 ps with a 10 um pull-up, xsck then 5.7 ps. The second inverter's width and the trim share set the
+  crossing spread at tt: 2 um gave 20 ps over the weights (the small cells late), 0.7 um with a share of 0.45
+  8.6 ps but 2.3 fC of tail charge; 1 um with 0.35 gives 9.03 ps, and the trim share of 0.68 moved to 0.35.
+  At tt (signoff sim of 2026-12-24 at 04:08): crossing spread 9.03 ps, driver current 10.61 uA, clock buffer
+  83.09 uA, arrival shift 1.88 ps (1.26 at ss_cold, 1.82 at ff_hot: the master's outputs now also drive the
+  series pmos, and late data settles them later), driver PD current 16.83 nA at ff_hot; the tail charge rises
+  from 1.28 to 2.10 fC: gn starts to fall about 25 ps before gp rises, the tail dips 10 mV and then overshoots
+  by 15 (signoff sim of 04:22, waveforms against the earlier driver). The model's ss_cold samples (signoff sim
+  of 2026-12-24 at 04:04, trim share 0.45): 55.24 to 62.98 dBc, all 10 over 55 (48.93 to 58.89 in CI run E),
+  60.22 without mismatch (58.25); delay offsets 6.7 to 13.4 ps rms over the 39 cells.
+  The tone at ss, 85 C, 1.08 V on that driver (signoff sim of 2026-12-24 at 04:18) gave 66.17 dBc (63.10
+  before) but a sample error of 0.2395 LSB against 0.25 (0.1094 before): 750 ps before each sample the output
+  bumped by up to 0.9 LSB and rang back. That is when the slow decode's data reaches the drivers and the
+  masters flip. On the edge deck the master's flip sagged the 64-LSB driver's inner supply, and with it the
+  switch gate held high, by 3.7 mV: the master's fight and its outputs now also load the slave's series pmos.
+  The master now has its own 1 um header (vintm), and the sag is 0.8 mV (edge deck of 05:05).
+  The same tone then gives 66.08 dBc and 0.0853 LSB (signoff sim of 2026-12-24 at 05:00). The driver_cell
+  bench's operating point at ss_cold failed on this driver (gmin and source stepping; the fallback left the
+  digital stimulus dead), with or without the master's header: it now has the macro bench's 1 Tohm node shunts,
+  and converges by dynamic gmin stepping (tail dip 29.0 mV). The model at ss_cold on the final driver (signoff
+  sim of 05:08): 54.85 dBc at sample 4, the other nine 57.25 to 62.22, 60.17 without mismatch; a device more
+  in the driver gives every sample other draws, so the samples are not those of the run at 04:04. The row stays
+  listed after three attempts, with what is left: the slave clock device's 5.7 ps on ckb's slope.
 - model against transistors at ss_cold (`doc/tones.md`): 62.4 dBc at increment 200 against 58.1 on transistors,
   +4.4 dB, and 68.2 at 56 against 64.3 (the transistors' run of 00:21), +3.9; at tt +1.9 and +1.0. The model is
   still optimistic at slow and cold by more than it is at typical.
