@@ -166,9 +166,7 @@ xi27 0 ck ckb pdin gpi27 gni27 vddai vddd 0 rivane_driver units=0.5
 xi28 0 ck ckb pdin gpi28 gni28 vddai vddd 0 rivane_driver units=0.5
 xi29 0 ck ckb pdin gpi29 gni29 vddai vddd 0 rivane_driver units=0.5
 
-* 1 Tohm node shunts, as in the macro bench: at ss_cold the drivers' slave latches, each pull-up two pmos in
-* series, reach their operating point by gmin stepping only with them
-.option method=gear rshunt=1e12
+.option method=gear
 .control
 set num_threads=1
 save v(clk) v(vddd) v(vbc) i(vd64) i(vck) i(vckw) i(vidl)

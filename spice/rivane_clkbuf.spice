@@ -21,24 +21,21 @@ xn1a p ab vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u 
 xn1b p ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * NON-OVERLAP, CKB FROM NOR(A, CK)
-xp2a q1 a vint vint sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xp2b q ck q1 vint sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xp2a q1 a vint vint sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xp2b q ck q1 vint sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xn2a q a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xn2b q ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * CK BUFFER
-* the master's clock: its edge sets no output time, so it is the smaller buffer and pays for ckb's
-xb1p pb p vint vint sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xb1n pb p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb2p ck pb vint vint sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.96p ps=8.7u pd=4.5u
-xb2n ck pb vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.48p ps=5.4u pd=2.5u
+xb1p pb p vint vint sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xb1n pb p vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xb2p ck pb vint vint sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.44p ps=12.7u pd=6.5u
+xb2n ck pb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.72p ps=7.4u pd=3.5u
 
 * CKB BUFFER
-* each slave's clock device switches on ckb's rise, whose slope turns its VT mismatch into time (0.5 ps a mV
-* at ss_cold): a strong pull-down before a wide pull-up, and the NOR's pmos at 1.2 um, give a quicker rise
 xc1p qb q vint vint sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xc1n qb q vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc2p ckb qb vint vint sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.92p ps=16.7u pd=8.5u
+xc1n qb q vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xc2p ckb qb vint vint sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.44p ps=12.7u pd=6.5u
 xc2n ckb qb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.72p ps=7.4u pd=3.5u
 
 * POWER-DOWN CLAMPS

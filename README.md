@@ -34,7 +34,7 @@ PHASE[9:0] -> [decode, SystemVerilog: fold, table, thermometer, partial products
 | unit array | `spice/rivane_unit_array.spice` | every current source of both DACs from identical sg13_lv_nmos fingers, W = 1.5 um, L = 10 um, 1.955 uA each; a 0.5-LSB source is two fingers in series |
 | cell | `spice/rivane_cell.spice` | cascode 1.0 um per LSB at L = 0.5 um, switch pair 0.55 um per LSB at L = 0.2 um, small cells a little wider against the narrow-width VT; width passed to the kit devices |
 | bias | `spice/rivane_bias.spice` | 50 uA from IREF through self-cascode NMOS and PMOS mirrors into a 0.4 mA VBN master of 205 array fingers, cascoded at the array's VDS, and a VBC replica (31 fingers in triode under a short diode) that holds the sources about 70 mV over their vdsat at every temperature; PD shunts IREF and pulls VBN and VBC low |
-| driver | `spice/rivane_driver.spice` | VDDD-side inverter and NMOS-gate data entry, master-slave on CLK falling (the slave's pull-ups gated by the master, so its entry does not fight it, and two inverters a side between the slave and the output stage), PMOS output stage with a fast pull-up and a weak pull-down (gates cross high, low level near VTP), scaled with its cell; PD headers (the master on its own) and gate clamps; 40 transistors |
+| driver | `spice/rivane_driver.spice` | VDDD-side inverter and NMOS-gate data entry, master-slave on CLK falling, PMOS output stage with a fast pull-up and a weak pull-down (gates cross high, low level near VTP), scaled with its cell; PD header and gate clamps; 27 transistors |
 | clock buffer | `spice/rivane_clkbuf.spice` | level-shifted CLK into non-overlapping ck and ckb for the 39 drivers, PD header and clamps |
 | gate-high rail (not yet in the macro) | `spice/rivane_gate_rail.spice` | the switch gates' high level for the drivers' output stages: an 8-LSB replica cell whose tail an integrating loop holds midway between its output and its cascode's source, so switch and cascode keep equal margins (VDDA at ss, lower at ff); 113 pF of MOS gate on the rail; own bench `make gate-rail` |
 | load | `spice/rivane_load.spice` | rppd, W = 4 um, L = 1.275 um, 100 ohm per side at typical |

@@ -530,7 +530,7 @@ Figures are from the schematic at the corner named.
   the slow ckb edge, takes 14.3 ps: 14.7 ps a sigma in all. Whatever device first meets ckb has its VT mismatch
   over ckb's slope (0.7 ps a mV at ss_cold), with its gate area held by the clock budget; what would move it is
   a faster ckb edge, which the clock buffer's 0.7 uA of margin does not pay for.
-  Attempt 3 (kept): the waveforms of the sensitivity deck at ss_cold show why the slave was slow. Its entry fought
+  Attempt 3 (made, not kept): the waveforms of the sensitivity deck at ss_cold show why the slave was slow. Its entry fought
   the latch's own pmos, and it flipped into the output stage's gates and the trim (about 9 um of pmos gate), so
   the 64-LSB output crossed 1800 ps after CLK fell, 220 ps after ckb's half-way point; ckb itself rose in 465 ps
   (10 to 90 %), and the slave's clock device switched on its slow top. Three changes, each on the deck (per
@@ -560,11 +560,18 @@ Figures are from the schematic at the corner named.
   The master now has its own 1 um header (vintm), and the sag is 0.8 mV (edge deck of 05:05).
   The same tone then gives 66.08 dBc and 0.0853 LSB (signoff sim of 2026-12-24 at 05:00). The driver_cell
   bench's operating point at ss_cold failed on this driver (gmin and source stepping; the fallback left the
-  digital stimulus dead), with or without the master's header: it now has the macro bench's 1 Tohm node shunts,
-  and converges by dynamic gmin stepping (tail dip 29.0 mV). The model at ss_cold on the final driver (signoff
+  digital stimulus dead), with or without the master's header; with the macro bench's 1 Tohm node shunts it
+  converges by dynamic gmin stepping (tail dip 29.0 mV). The model at ss_cold on the final driver (signoff
   sim of 05:08): 54.85 dBc at sample 4, the other nine 57.25 to 62.22, 60.17 without mismatch; a device more
-  in the driver gives every sample other draws, so the samples are not those of the run at 04:04. The row stays
-  listed after three attempts, with what is left: the slave clock device's 5.7 ps on ckb's slope.
+  in the driver gives every sample other draws, so the samples are not those of the run at 04:04. The
+  transistor tones at ss_cold (signoff sim of 05:00, all four variants): 66.78 dBc and 0.0923 LSB (64.27 and
+  0.0909 on the landed driver), 68.52 and 0.0774 with VDDA 1.32 V, 66.08 and 0.0853 at 85 C.
+  Why it is not kept: CI run F (.ci/run of 2026-12-24 at 05:50 on a clean clone of f54975d, empty HOME, stopped
+  at 74 minutes) had run only the three corner tones, still running after 36 CPU minutes each, besides dcsweep,
+  offset_inl and the model; with some ten transistor tones in CI at that cost it would have passed the landing's
+  two hours. The driver is back as landed, and the row stays listed after three attempts, with what
+  is left: the same circuit at a cost CI can carry (its sharp inner edges set the time step in every macro
+  bench), or CI's time cut first.
 - model against transistors at ss_cold (`doc/tones.md`): 62.4 dBc at increment 200 against 58.1 on transistors,
   +4.4 dB, and 68.2 at 56 against 64.3 (the transistors' run of 00:21), +3.9; at tt +1.9 and +1.0. The model is
   still optimistic at slow and cold by more than it is at typical.
