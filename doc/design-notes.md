@@ -290,8 +290,8 @@ Figures are from the schematic at the corner named.
   back meanwhile. The first part is the one to cut: 50 uA into the PMOS diode with the master at x8 would
   nearly halve it for 25 uA more bias current (about 508 uA at ff_hot, row 550). Not made: it moves every DC
   figure, and the recorded runs of this state were made on the present bias. Listed under `crossings`.
-- gate-high rail (`spice/rivane_gate_rail.spice`, bench `gate_rail`, `make gate-rail`, schematic with the
-  schematic array, signoff sims of 2026-12-24 between 03:50 and 05:00): a first cut of the rail that R24 and R31
+- gate-high rail (`spice/rivane_gate_rail.spice`, bench `gate_rail`, `make gate-rail`, extracted array, the
+  rest schematic, signoff sims of 2026-12-24 between 03:50 and 05:00): a first cut of the rail that R24 and R31
   ask for, not yet in `rivane_top`. An 8-LSB replica cell (array fingers, the 2-LSB cascode, 0.5-LSB switch
   fingers with their gates on the rail, drain on 1/128 of the load in rppd) and a divider from its drain to its
   cascode's source; an integrating amplifier sets the pass current so that the replica's tail sits midway, and
@@ -530,48 +530,50 @@ Figures are from the schematic at the corner named.
   the slow ckb edge, takes 14.3 ps: 14.7 ps a sigma in all. Whatever device first meets ckb has its VT mismatch
   over ckb's slope (0.7 ps a mV at ss_cold), with its gate area held by the clock budget; what would move it is
   a faster ckb edge, which the clock buffer's 0.7 uA of margin does not pay for.
-  Attempt 3 (made, not kept): the waveforms of the sensitivity deck at ss_cold show why the slave was slow. Its entry fought
-  the latch's own pmos, and it flipped into the output stage's gates and the trim (about 9 um of pmos gate), so
-  the 64-LSB output crossed 1800 ps after CLK fell, 220 ps after ckb's half-way point; ckb itself rose in 465 ps
-  (10 to 90 %), and the slave's clock device switched on its slow top. Three changes, each on the deck (per
-  sigma, the worse of the two edges, at ss_cold): (a) a slave buffer, two inverters a side, so the slave flips
-  into its latch and one 1 um inverter; alone it gave 13.3 ps (xsck 9.5, xsw 5.1, the slave pmos 4.9), because
-  the entry still fought the latch; (b) each slave pull-up through a series pmos gated by the master, off on the
-  side the entry pulls down, with long-channel keepers to hold the slave while the master changes: xsck 7.0,
-  xsw 2.3, the pull-up 1.1, the buffer 1.5 ps; a weaker latch pmos instead (0.3 / 0.3 um) slowed the rising side
-  and gave 7.3 ps on the pull-up and 7.0 on the buffer's nmos, so not that; (c) a faster ckb rise within the
-  clock budget: the ckb predriver's nmos 2 um (0.8), the NOR's pmos 1.2 um (0.6), the ckb pull-up 8 um (6),
-  paid for by a smaller ck buffer (4 / 2 um, predriver 1 / 0.5 um), whose edge sets no output time; ckb rises in
-  347 ps with a 10 um pull-up, xsck then 5.7 ps. The second inverter's width and the trim share set the
-  crossing spread at tt: 2 um gave 20 ps over the weights (the small cells late), 0.7 um with a share of 0.45
-  8.6 ps but 2.3 fC of tail charge; 1 um with 0.35 gives 9.03 ps, and the trim share of 0.68 moved to 0.35.
-  At tt (signoff sim of 2026-12-24 at 04:08): crossing spread 9.03 ps, driver current 10.61 uA, clock buffer
-  83.09 uA, arrival shift 1.88 ps (1.26 at ss_cold, 1.82 at ff_hot: the master's outputs now also drive the
-  series pmos, and late data settles them later), driver PD current 16.83 nA at ff_hot; the tail charge rises
-  from 1.28 to 2.10 fC: gn starts to fall about 25 ps before gp rises, the tail dips 10 mV and then overshoots
-  by 15 (signoff sim of 04:22, waveforms against the earlier driver). The model's ss_cold samples (signoff sim
-  of 2026-12-24 at 04:04, trim share 0.45): 55.24 to 62.98 dBc, all 10 over 55 (48.93 to 58.89 in CI run E),
-  60.22 without mismatch (58.25); delay offsets 6.7 to 13.4 ps rms over the 39 cells.
-  The tone at ss, 85 C, 1.08 V on that driver (signoff sim of 2026-12-24 at 04:18) gave 66.17 dBc (63.10
-  before) but a sample error of 0.2395 LSB against 0.25 (0.1094 before): 750 ps before each sample the output
-  bumped by up to 0.9 LSB and rang back. That is when the slow decode's data reaches the drivers and the
-  masters flip. On the edge deck the master's flip sagged the 64-LSB driver's inner supply, and with it the
-  switch gate held high, by 3.7 mV: the master's fight and its outputs now also load the slave's series pmos.
-  The master now has its own 1 um header (vintm), and the sag is 0.8 mV (edge deck of 05:05).
-  The same tone then gives 66.08 dBc and 0.0853 LSB (signoff sim of 2026-12-24 at 05:00). The driver_cell
-  bench's operating point at ss_cold failed on this driver (gmin and source stepping; the fallback left the
-  digital stimulus dead), with or without the master's header; with the macro bench's 1 Tohm node shunts it
-  converges by dynamic gmin stepping (tail dip 29.0 mV). The model at ss_cold on the final driver (signoff
-  sim of 05:08): 54.85 dBc at sample 4, the other nine 57.25 to 62.22, 60.17 without mismatch; a device more
-  in the driver gives every sample other draws, so the samples are not those of the run at 04:04. The
-  transistor tones at ss_cold (signoff sim of 05:00, all four variants): 66.78 dBc and 0.0923 LSB (64.27 and
-  0.0909 on the landed driver), 68.52 and 0.0774 with VDDA 1.32 V, 66.08 and 0.0853 at 85 C.
-  Why it is not kept: CI run F (.ci/run of 2026-12-24 at 05:50 on a clean clone of f54975d, empty HOME, stopped
-  at 74 minutes) had run only the three corner tones, still running after 36 CPU minutes each, besides dcsweep,
-  offset_inl and the model; with some ten transistor tones in CI at that cost it would have passed the landing's
-  two hours. The driver is back as landed, and the row stays listed after three attempts, with what
-  is left: the same circuit at a cost CI can carry (its sharp inner edges set the time step in every macro
-  bench), or CI's time cut first.
+  Attempt 3 (made, not kept): the waveforms of the sensitivity deck at ss_cold show why the slave was slow. Its entry
+  fought the latch's own pmos, and it flipped into the output stage's gates and the trim (about 9 um of pmos gate), so
+  the 64-LSB output crossed 1800 ps after CLK fell, 220 ps after ckb's half-way point; ckb itself rose in 465 ps (10
+  to 90 %), and the slave's clock device switched on its slow top. Three changes, each on the deck (per sigma, the
+  worse of the two edges, at ss_cold): (a) a slave buffer, two inverters a side, so the slave flips into its latch and
+  one 1 um inverter; alone it gave 13.3 ps (xsck 9.5, xsw 5.1, the slave pmos 4.9), because the entry still fought the
+  latch; (b) each slave pull-up through a series pmos gated by the master, off on the side the entry pulls down, with
+  long-channel keepers to hold the slave while the master changes: xsck 7.0, xsw 2.3, the pull-up 1.1, the buffer 1.5
+  ps; a weaker latch pmos instead (0.3 / 0.3 um) slowed the rising side and gave 7.3 ps on the pull-up and 7.0 on the
+  buffer's nmos, so not that; (c) a faster ckb rise within the clock budget: the ckb predriver's nmos 2 um (0.8), the
+  NOR's pmos 1.2 um (0.6), the ckb pull-up 8 um (6), paid for by a smaller ck buffer (4 / 2 um, predriver 1 / 0.5 um),
+  whose edge sets no output time; ckb rises in 347 ps with a 10 um pull-up, xsck then 5.7 ps. The second inverter's
+  width and the trim share set the crossing spread at tt: 2 um gave 20 ps over the weights (the small cells late), 0.7
+  um with a share of 0.45 8.6 ps but 2.3 fC of tail charge; 1 um with 0.35 gives 9.03 ps, and the trim share of 0.68
+  moved to 0.35. At tt (signoff sim of 2026-12-24 at 04:08): crossing spread 9.03 ps, driver current 10.61 uA, clock
+  buffer 83.09 uA, arrival shift 1.88 ps (1.26 at ss_cold, 1.82 at ff_hot: the master's outputs now also drive the
+  series pmos, and late data settles them later), driver PD current 16.83 nA at ff_hot; the tail charge rises from
+  1.28 to 2.10 fC: gn starts to fall about 25 ps before gp rises, the tail dips 10 mV and then overshoots by 15
+  (signoff sim of 04:22, waveforms against the earlier driver). The model's ss_cold samples (signoff sim of 2026-12-24
+  at 04:04, trim share 0.45): 55.24 to 62.98 dBc, all 10 over 55 (48.93 to 58.89 in CI run E), 60.22 without mismatch
+  (58.25); delay offsets 6.7 to 13.4 ps rms over the 39 cells. The tone at ss, 85 C, 1.08 V on that driver (signoff
+  sim of 2026-12-24 at 04:18) gave 66.17 dBc (63.10 before) but a sample error of 0.2395 LSB against 0.25 (0.1094
+  before): 750 ps before each sample the output bumped by up to 0.9 LSB and rang back. That is when the slow decode's
+  data reaches the drivers and the masters flip. On the edge deck the master's flip sagged the 64-LSB driver's inner
+  supply, and with it the switch gate held high, by 3.7 mV: the master's fight and its outputs now also load the
+  slave's series pmos. The master now has its own 1 um header (vintm), and the sag is 0.8 mV (edge deck of 05:05). The
+  same tone then gives 66.08 dBc and 0.0853 LSB (signoff sim of 2026-12-24 at 05:00). The driver_cell bench's
+  operating point at ss_cold failed on this driver (gmin and source stepping; the fallback left the digital stimulus
+  dead), with or without the master's header; with the macro bench's 1 Tohm node shunts it converges by dynamic gmin
+  stepping (tail dip 29.0 mV). The model at ss_cold on the final driver (signoff sim of 05:08): 54.85 dBc at sample 4,
+  the other nine 57.25 to 62.22, 60.17 without mismatch; a device more in the driver gives every sample other draws,
+  so the samples are not those of the run at 04:04. The transistor tones at ss_cold (signoff sim of 05:00, all four
+  variants): 66.78 dBc and 0.0923 LSB (64.27 and 0.0909 on the landed driver), 68.52 and 0.0774 with VDDA 1.32 V,
+  66.08 and 0.0853 at 85 C. Why it is not kept: CI run F (.ci/run of 2026-12-24 at 05:50 on a clean clone of f54975d,
+  empty HOME, stopped at 74 minutes) had run only the three corner tones, still running after 36 CPU minutes each,
+  besides dcsweep, offset_inl and the model; with some ten transistor tones in CI at that cost it would have passed
+  the landing's two hours. The driver is back as landed, and the row stays listed after three attempts, with what is
+  left: the same circuit at a cost CI can carry (its sharp inner edges set the time step in every macro bench), or
+  CI's time cut first.
+  Next, on the sensitivity deck only (signoff sims of 2026-12-24 at 07:05, ss_cold): the master-gated pull-ups with
+  the long keepers on the landed driver, no slave buffer, so the slave still drives the output stage and no inner edge
+  is sharper than today's: xsck 8.0 ps, xsw 3.2, the pull-up 0.7, the output pull-up 0.6, about 9.3 ps a sigma an edge
+  (16.6 landed); with the faster ckb rise as well 8.8 ps (xsck 7.1). Its model figures, its tone sample error against
+  the master's kick, and its cost in CI are not run yet.
 - model against transistors at ss_cold (`doc/tones.md`): 62.4 dBc at increment 200 against 58.1 on transistors,
   +4.4 dB, and 68.2 at 56 against 64.3 (the transistors' run of 00:21), +3.9; at tt +1.9 and +1.0. The model is
   still optimistic at slow and cold by more than it is at typical.
