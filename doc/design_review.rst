@@ -134,7 +134,7 @@ first whole circuit, R24 to R33 from the review of the corners, the drawn array 
    * - R28
      - CI takes 87 to 93 minutes.
      - The per-bench CPU table from the landing's CI run; ``ci_budget`` while over 60 minutes.
-     - CI run D (2026-12-23 at 17:33, commit d2c76c9): 110 minutes; the CI run of the commits after it did not finish in the landing's two hours. Since: the model runs in Verilator (the same dump as Icarus, 13 s a sweep against 180 s), and CI run E (2026-12-23 at 23:56, commit fc9beca, clean clone, empty HOME) took 84 minutes in all and 77 for the sign-off of ``signoff/rivane.toml`` (wall minutes summed 556; model 103 over 31 runs against 183). Reltol 3e-4 with abstol 1e-13 (0.7 times the time points of 1e-4) stopped the tone at ss_cold and pd at ff_hot with VDDD 1.08 V in that run, so those decks are back at 1e-4 (about 60 wall minutes more); offset_inl and power keep 3e-4. Not met: pending (``ci_budget``); per-bench times in the README.
+     - CI run D (2026-12-23 at 17:33, commit d2c76c9): 110 minutes; the CI run of the commits after it did not finish in the landing's two hours. Since: the model runs in Verilator (the same dump as Icarus, 13 s a sweep against 180 s), and CI run E (2026-12-23 at 23:56, commit fc9beca, clean clone, empty HOME) took 84 minutes in all and 77 for the sign-off of ``signoff/rivane.toml`` (wall minutes summed 556; model 103 over 31 runs against 183). Reltol 3e-4 with abstol 1e-13 (0.7 times the time points of 1e-4) stopped the tone at ss_cold and pd at ff_hot with VDDD 1.08 V in that run, so those decks are back at 1e-4 (about 60 wall minutes more); offset_inl and power keep 3e-4. Not met: pending (``ci_budget``); per-bench times in the README. The landed tree at ff639be passed CI in 5795 s (97 minutes); a driver whose tone at tt ran 1.41 times as long was not kept for that reason (R30).
    * - R29
      - The model is 4.7 to 6.4 dB optimistic from 17 to 39 MHz.
      - ``make tones`` with the model beside each transistor tone; row ``model_agreement_39m`` (``agree_39m``, increment 200 at tt, <= 3 dB).
@@ -142,7 +142,7 @@ first whole circuit, R24 to R33 from the review of the corners, the drawn array 
    * - R30
      - The 40-MHz loss with mismatch is not the crossing spread.
      - The worst ss_cold sample split on the model: its currents with nominal timing, its timing with nominal currents (``tools/model_run.py --combine``).
-     - On the corrected model at ss_cold, sample 9 (53.5 dBc): currents alone 57.9 dBc, timing alone 53.7 dBc, so the drivers' timing mismatch is the loss. The edge bench now gives every cell its own driver (the macro has 39), and its drivers are powered down at the operating point, which had failed at every ss_cold sample. ``model_sfdr_40m`` in CI run E: tt 55.03 to 62.63 dBc (one sample without a figure), ss_cold 48.93 to 58.89 (8 of 10 under 55), ff_hot 54.76 to 63.06 (one under 55). A sensitivity deck puts the delay's sigma at 16.6 ps an edge at ss_cold, 11.6 of it the slave's clock device, held by the clock buffer's budget. Two attempts, neither kept (a 4 um slave entry: 54.7 to 60.3 dBc on four ss_cold samples but a 0.341-LSB tone sample error; a local slave clock: 14.7 ps). Attempt 3, made and not kept: the slave flips into two inverters a side instead of the output stage, its pull-ups pass a pmos gated by the master so the entry no longer fights it, the master has its own header, and the clock buffer gives ckb a faster rise within its 83.3 uA: about 6.6 ps a sigma an edge on the sensitivity deck. The model at ss_cold (signoff sim of 2026-12-24 at 05:08): 54.85 dBc at sample 4, the other nine 57.25 to 62.22; the transistor tone at ss_cold 66.78 dBc (64.27 on the landed driver); the tail charge 2.08 fC (1.28). Its sharper inner edges made each transistor tone run much longer, and CI would have passed two hours (design notes), so the landed driver stays. Pending (``model_sfdr_40m``).
+     - On the corrected model at ss_cold, sample 9 (53.5 dBc): currents alone 57.9 dBc, timing alone 53.7 dBc, so the drivers' timing mismatch is the loss. The edge bench now gives every cell its own driver (the macro has 39), and its drivers are powered down at the operating point, which had failed at every ss_cold sample. ``model_sfdr_40m`` in CI run E: tt 55.03 to 62.63 dBc (one sample without a figure), ss_cold 48.93 to 58.89 (8 of 10 under 55), ff_hot 54.76 to 63.06 (one under 55). A sensitivity deck puts the delay's sigma at 16.6 ps an edge at ss_cold, 11.6 of it the slave's clock device, held by the clock buffer's budget. Two attempts, neither kept (a 4 um slave entry: 54.7 to 60.3 dBc on four ss_cold samples but a 0.341-LSB tone sample error; a local slave clock: 14.7 ps). Attempt 3, made and not kept: the slave flips into two inverters a side instead of the output stage, its pull-ups pass a pmos gated by the master so the entry no longer fights it, the master has its own header, and the clock buffer gives ckb a faster rise within its 83.3 uA: about 6.6 ps a sigma an edge on the sensitivity deck. The model at ss_cold (signoff sim of 2026-12-24 at 05:08): 54.85 dBc at sample 4, the other nine 57.25 to 62.22; the transistor tone at ss_cold 66.78 dBc (64.27 on the landed driver); the tail charge 2.08 fC (1.28). Its sharper inner edges made the transistor tone at tt run 1.41 times as long (36.6 against 26.0 minutes), which would bring CI near the landing's two hours (design notes), so the landed driver stays. Pending (``model_sfdr_40m``).
    * - R31
      - A tracking gate rail would need its own budget: the sign flip moves the crossing about 0.3 ps a mV, 90 pF of decoupling, off in PD.
      - A driver-row bench, one cell against the sign flip, with the rail.

@@ -172,7 +172,8 @@ minutes are to the stop), and the landed tone and pd decks are back at 1e-4, whi
 The whole of CI run E took 84 minutes (546 CPU minutes; sign-off of both configurations 4864 s), the sign-off of
 `signoff/rivane.toml` 77 minutes (faults 182 s), against 108 in CI run D, where
 the model ran in Icarus (183 wall minutes over 31 runs); the CI run of the commits after CI run D did not finish
-in the landing's two hours. Over the 60-minute bound and the 30-minute aim (listed as `ci_budget`).
+in the landing's two hours. The CI run that landed commit ff639be, with the tone and pd decks back at 1e-4, took
+5795 s (97 minutes). Over the 60-minute bound and the 30-minute aim (listed as `ci_budget`).
 
 ![Tone spectrum at typical](doc/tone_spectrum_tt.png)
 

@@ -563,12 +563,14 @@ Figures are from the schematic at the corner named.
   the other nine 57.25 to 62.22, 60.17 without mismatch; a device more in the driver gives every sample other draws,
   so the samples are not those of the run at 04:04. The transistor tones at ss_cold (signoff sim of 05:00, all four
   variants): 66.78 dBc and 0.0923 LSB (64.27 and 0.0909 on the landed driver), 68.52 and 0.0774 with VDDA 1.32 V,
-  66.08 and 0.0853 at 85 C. Why it is not kept: CI run F (.ci/run of 2026-12-24 at 05:50 on a clean clone of f54975d,
-  empty HOME, stopped at 74 minutes) had run only the three corner tones, still running after 36 CPU minutes each,
-  besides dcsweep, offset_inl and the model; with some ten transistor tones in CI at that cost it would have passed
-  the landing's two hours. The driver is back as landed, and the row stays listed after three attempts, with what is
-  left: the same circuit at a cost CI can carry (its sharp inner edges set the time step in every macro bench), or
-  CI's time cut first.
+  66.08 and 0.0853 at 85 C. Why it is not kept: the tone at tt, run side by side on both drivers (signoff sims of
+  2026-12-24 at 07:04, one thread each), took 36.6 minutes on this driver against 26.0 on the landed one, 1.41 times,
+  for 68.36 dBc and 0.0757 LSB against 66.77 and 0.0804. CI run F (.ci/run of 2026-12-24 at 05:50 on a clean clone of
+  f54975d, empty HOME) was stopped at 74 minutes with only dcsweep, offset_inl, the model and the three corner tones
+  under way; the tone variants, agree, pd, wakeup and power had not started. With every macro bench about 1.4 times as
+  long, CI would come near the landing's two hours from the 97 minutes of the landed tree. The driver is back as
+  landed, and the row stays listed after three attempts, with what is left: the same circuit at a cost CI can carry
+  (its sharp inner edges set the time step in every macro bench), or CI's time cut first.
   Next, on the sensitivity deck only (signoff sims of 2026-12-24 at 07:05, ss_cold): the master-gated pull-ups with
   the long keepers on the landed driver, no slave buffer, so the slave still drives the output stage and no inner edge
   is sharper than today's: xsck 8.0 ps, xsw 3.2, the pull-up 0.7, the output pull-up 0.6, about 9.3 ps a sigma an edge
