@@ -115,8 +115,6 @@ tone-delays: deps all
 	wait
 	$(PYTHON) tools/records.py record tone_delays $(RECORDS)/tone_delays.log doc/records.md $(RECORDS)/tone_plain.log
 
-# Each block bench once at each crossing of the architecture, two runs at a time with one thread each; every
-# case, failures too, goes into doc/crossings.md. The runs are in build/work_crossings/runs.
 # GATE-HIGH RAIL: the block that is to supply the drivers' output stages (not in rivane_top yet), on its own bench
 # with the bias, the unit array and 39 cells whose switch gates sit on its output, through a configuration that
 # lists it
@@ -126,6 +124,8 @@ gate-rail: deps all
 	printf '\n[[cell]]\nname = "rivane_gate_rail"\nschematic = "spice/rivane_gate_rail.spice"\n\n[[bench]]\nname = "gate_rail"\ndeck = "benches/gate_rail.sp"\nminutes = 60\n' >> $(BUILD)/cfg/work_gate_rail.toml
 	signoff sim $(BUILD)/cfg/work_gate_rail.toml gate_rail --corner $(CORNER)
 
+# Each block bench once at each crossing of the architecture, two runs at a time with one thread each; every
+# case, failures too, goes into doc/crossings.md. The runs are in build/work_crossings/runs.
 crossings: deps all
 	$(PYTHON) tools/crossings.py --jobs 2
 

@@ -146,7 +146,7 @@ first whole circuit, R24 to R33 from the review of the corners, the drawn array 
    * - R31
      - A tracking gate rail would need its own budget: the sign flip moves the crossing about 0.3 ps a mV, 90 pF of decoupling, off in PD.
      - A driver-row bench, one cell against the sign flip, with the rail.
-     - Built as a block, not yet in the macro: ``spice/rivane_gate_rail.spice`` with its own bench (``make gate-rail``, extracted array, the rest schematic, sims of 2026-12-24), an 8-LSB replica cell whose tail the loop sets midway between output and cascode source. With the array's gates on it: 92 mV switch and 84 mV cascode margin at ff, 85 C, 1.08 V on 286 ohm/sq (23.6 mV with the gates at VDDA); the output stages' share of the sign flip (0.9 to 1.15 pC) drops it 7.7 to 9.4 mV on 113 pF; PD 0.21 uA. Not met yet: wake-up 1.30 to 1.53 us at 1.32 V and at ff, 85 C (1 us), and the cascodes at ss, 85 C, 1.08 V keep 48.4 to 49.7 mV with the pass fully on. The driver-row bench against the sign flip waits for the rail in the macro. Listed under ``rppd_hot_headroom_ff``.
+     - Built as a block, not yet in the macro: ``spice/rivane_gate_rail.spice`` with its own bench (``make gate-rail``, extracted array, the rest schematic, sims of 2026-12-24), an 8-LSB replica cell whose tail the loop sets midway between output and cascode source. With the array's gates on it: 92 mV switch and 84 mV cascode margin at ff, 85 C, 1.08 V on 286 ohm/sq (23.6 mV with the gates at VDDA); the output stages' share of the sign flip (0.9 to 1.15 pC) drops it 7.7 to 9.4 mV on 113 pF; PD 0.21 uA. Not met yet: wake-up 1.04 to 1.53 us at 27 C, 1.2 V, at 1.32 V and at ff, 85 C (0.59 to 0.93 us only at tt and ss, 85 C, 1.08 V), against 1 us, and the cascodes at ss, 85 C, 1.08 V keep 48.4 to 49.7 mV with the pass fully on. The driver-row bench against the sign flip waits for the rail in the macro. Listed under ``rppd_hot_headroom_ff``.
    * - R32
      - Drawn rails and loads eat the two tightest rppd rows.
      - Headroom and rppd rows on the extracted switch row and load.

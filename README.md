@@ -145,8 +145,8 @@ not shown tripping; the offset-DAC INL of 200 seeds from the model's DC, 200 of 
 0.336 LSB; the full offset sweep 0.023 LSB from offset_inl, against 0.02).
 The gate-high rail, not yet in the macro, on its own bench (`make gate-rail`, extracted array, the rest
 schematic, sims of 2026-12-24, design notes): with the array's switch gates on it, 92 mV of switch margin and 84 mV of
-cascode margin at ff, 85 C, 1.08 V on 286 ohm/sq (23.6 mV with the gates at VDDA); its wake-up, 1.30 to 1.53 us
-at 1.32 V and at ff, 85 C, is over 1 us.
+cascode margin at ff, 85 C, 1.08 V on 286 ohm/sq (23.6 mV with the gates at VDDA); its wake-up, 1.04 to 1.53 us at
+27 C, 1.2 V, at 1.32 V and at ff, 85 C, is over 1 us.
 
 ![Unit array](doc/unit_array_layout.png)
 

@@ -290,26 +290,25 @@ Figures are from the schematic at the corner named.
   back meanwhile. The first part is the one to cut: 50 uA into the PMOS diode with the master at x8 would
   nearly halve it for 25 uA more bias current (about 508 uA at ff_hot, row 550). Not made: it moves every DC
   figure, and the recorded runs of this state were made on the present bias. Listed under `crossings`.
-- gate-high rail (`spice/rivane_gate_rail.spice`, bench `gate_rail`, `make gate-rail`, extracted array, the
-  rest schematic, signoff sims of 2026-12-24 between 03:50 and 05:00): a first cut of the rail that R24 and R31
-  ask for, not yet in `rivane_top`. An 8-LSB replica cell (array fingers, the 2-LSB cascode, 0.5-LSB switch
-  fingers with their gates on the rail, drain on 1/128 of the load in rppd) and a divider from its drain to its
-  cascode's source; an integrating amplifier sets the pass current so that the replica's tail sits midway, and
-  where that asks for more than VDDA the pass sits fully on. At ff, 85 C, 1.08 V on 286 ohm/sq the array's
-  least switch margin with its gates on the rail is 92 mV (23.6 with the gates at VDDA) and the cascodes keep
-  84 mV; the equal split lies 68 to 77 mV under VDDA at ff, 85 C, 1.08 V and 55 mV at tt, less than the 0.11 V
-  first estimated, because both margins move about 0.8 mV a mV of gate. Static 63 to 87 uA, PD 0.21 uA at
-  ff_hot, the output stages' share of the sign flip (0.9 to 1.15 pC, from the driver's charge per edge) drops
-  the rail 7.7 to 9.4 mV on 113 pF of MOS gate (9,000 um2). Failures on the way: the amplifier's output could
-  not pull the pass off at ff_hot (now a symmetric stage, rail to rail); a plain mirror left the pass 33 to 40
-  mV short of fully on at ss (a resistor now pulls its gate down when the amplifier saturates); an uncascoded
-  NMOS mirror gave a gain of 15 (cascoded: load regulation 16 to 3 mV); 104 to 215 kohm integrators rang (84
-  kohm); a plain diode mirror lost 5 to 20 times its gain with the pass in triode (a mirror that sees the pass's
-  drop, with a small diode beside it). Not met: wake-up 1.30 to 1.53 us at 1.32 V and at ff, 85 C (VBN comes
-  0.35 to 0.45 us after PD falls and the integrator winds up; it wants anti-windup), against 1 us; the fully-on
-  drop at ss, 85 C, 1.08 V (5 to 6 mV at 100 uA) leaves the cascodes 48.4 to 49.7 mV; whole drivers on the rail
-  would take 2.7 to 3.45 pC at the sign flip (22 to 28 mV), so only the output stages are to move onto it. No
-  mismatch run and no AC bench yet.
+- gate-high rail (`spice/rivane_gate_rail.spice`, bench `gate_rail`, `make gate-rail`, extracted array, the rest
+  schematic, signoff sims of 2026-12-24 between 03:50 and 05:00): a first cut of the rail that R24 and R31 ask for,
+  not yet in `rivane_top`. An 8-LSB replica cell (array fingers, the 2-LSB cascode, 0.5-LSB switch fingers with their
+  gates on the rail, drain on 1/128 of the load in rppd) and a divider from its drain to its cascode's source; an
+  integrating amplifier sets the pass current so that the replica's tail sits midway, and where that asks for more
+  than VDDA the pass sits fully on. At ff, 85 C, 1.08 V on 286 ohm/sq the array's least switch margin with its gates
+  on the rail is 92 mV (23.6 with the gates at VDDA) and the cascodes keep 84 mV; the equal split lies 68 to 77 mV
+  under VDDA at ff, 85 C, 1.08 V and 55 mV at tt, less than the 0.11 V first estimated, because both margins move
+  about 0.8 mV a mV of gate. Static 63 to 87 uA, PD 0.21 uA at ff_hot, the output stages' share of the sign flip (0.9
+  to 1.15 pC, from the driver's charge per edge) drops the rail 7.7 to 9.4 mV on 113 pF of MOS gate (9,000 um2).
+  Failures on the way: the amplifier's output could not pull the pass off at ff_hot (now a symmetric stage, rail to
+  rail); a plain mirror left the pass 33 to 40 mV short of fully on at ss (a resistor now pulls its gate down when the
+  amplifier saturates); an uncascoded NMOS mirror gave a gain of 15 (cascoded: load regulation 16 to 3 mV); 104 to 215
+  kohm integrators rang (84 kohm); a plain diode mirror lost 5 to 20 times its gain with the pass in triode (a mirror
+  that sees the pass's drop, with a small diode beside it). Not met: wake-up 1.04 to 1.53 us at tt, 27 C, at 1.32 V
+  and at ff, 85 C (VBN comes 0.35 to 0.45 us after PD falls and the integrator winds up; it wants anti-windup),
+  against 1 us; the fully-on drop at ss, 85 C, 1.08 V (5 to 6 mV at 100 uA) leaves the cascodes 48.4 to 49.7 mV; whole
+  drivers on the rail would take 2.7 to 3.45 pC at the sign flip (22 to 28 mV), so only the output stages are to move
+  onto it. No mismatch run and no AC bench yet.
 
 ## Drivers and clock buffer
 
