@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/work_%.toml,$(wildcard signoff/*.t
 CONFIG := signoff/rivane.toml
 CORNER ?= tt
 
-.PHONY: deps all table table-update rtl stim gates logic test signoff tone tones sim offset-inl-full plots clean pd-bare-op tone-delays crossings offset-inl-yield model model-ideal datasheet gate-rail
+.PHONY: deps all table table-update rtl stim gates logic test signoff tone tones sim offset-inl-full plots clean pd-bare-op tone-delays crossings offset-inl-yield model model-ideal datasheet gate-rail gate-rail-ac
 
 all: table rtl stim gates layout layout-pex
 
@@ -117,12 +117,23 @@ tone-delays: deps all
 
 # GATE-HIGH RAIL: the block that is to supply the drivers' output stages (not in rivane_top yet), on its own bench
 # with the bias, the unit array and 39 cells whose switch gates sit on its output, through a configuration that
-# lists it
+# lists it; gate-rail-ac: the loop's gain through the rail's sense input (benches/gate_rail_ac.sp), crossing and phase margin at
+# the drivers' load of 0 and 300 uA, from the same configuration; where the gain stays under 0 dB (the pass fully on)
+# the deck prints no crossing. Each bench's figures are checked by tools/gate_rail_post.py.
+GATE_RAIL_CFG := $(BUILD)/cfg/work_gate_rail.toml
+GATE_RAIL_ENTRIES := '\n[[cell]]\nname = "rivane_gate_rail"\nschematic = "spice/rivane_gate_rail.spice"\n\n[[bench]]\nname = "gate_rail"\ndeck = "benches/gate_rail.sp"\npost = "python3 tools/gate_rail_post.py gate_rail"\nminutes = 60\n\n[[bench]]\nname = "gate_rail_ac"\ndeck = "benches/gate_rail_ac.sp"\npost = "python3 tools/gate_rail_post.py gate_rail_ac"\nminutes = 30\n'
+
 gate-rail: deps all
 	mkdir -p $(BUILD)/cfg
-	cp $(CONFIG) $(BUILD)/cfg/work_gate_rail.toml
-	printf '\n[[cell]]\nname = "rivane_gate_rail"\nschematic = "spice/rivane_gate_rail.spice"\n\n[[bench]]\nname = "gate_rail"\ndeck = "benches/gate_rail.sp"\nminutes = 60\n' >> $(BUILD)/cfg/work_gate_rail.toml
-	signoff sim $(BUILD)/cfg/work_gate_rail.toml gate_rail --corner $(CORNER)
+	cp $(CONFIG) $(GATE_RAIL_CFG)
+	printf $(GATE_RAIL_ENTRIES) >> $(GATE_RAIL_CFG)
+	signoff sim $(GATE_RAIL_CFG) gate_rail --corner $(CORNER)
+
+gate-rail-ac: deps all
+	mkdir -p $(BUILD)/cfg
+	cp $(CONFIG) $(GATE_RAIL_CFG)
+	printf $(GATE_RAIL_ENTRIES) >> $(GATE_RAIL_CFG)
+	signoff sim $(GATE_RAIL_CFG) gate_rail_ac --corner $(CORNER)
 
 # Each block bench once at each crossing of the architecture, two runs at a time with one thread each; every
 # case, failures too, goes into doc/crossings.md. The runs are in build/work_crossings/runs.

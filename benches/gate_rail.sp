@@ -73,7 +73,8 @@ xc_anc anc vbc vgh 0 outp outn 0 rivane_cell units=6
 xl vdda outp outn 0 rivane_load
 coutp outp 0 1p
 coutn outn 0 1p
-xr vbn vbc pd vgh vddr 0 rivane_gate_rail
+* the rail's sense input on VGH itself (benches/gate_rail_ac.sp breaks the loop there)
+xr vbn vbc pd vgh vgh vddr 0 rivane_gate_rail
 vrsh rsh_probe 0 {rsh_rppd}
 .control
 set num_threads=1
