@@ -118,15 +118,15 @@ first whole circuit, R24 to R33 from the review of the corners, the drawn array 
    * - R24
      - The switch leaves its 50 mV margin at ff, 85 C, 1.08 V: 23.6 mV on 286 ohm/sq, 39.2 mV on 260; no locked corner pairs ff with the high sheet.
      - Rows ``rppd_hot_headroom_ff`` and ``rppd_hot_headroom_tt`` (headroom at 85 C, 1.08 V on 260 and 286 ohm/sq, >= 50 mV); the tone there as rows ``sfdr_ff_hot_rppd_wcs`` and ``sample_error_ff_hot_rppd_wcs``; the ``rppd_wcs_headroom`` reason corrected.
-     - tt met: 69.1 and 69.2 mV. ff not met: 23.6 mV on 286 and 39.2 mV on 260 ohm/sq, the 0.5-LSB switch (headroom sims of 2026-12-23, extracted array); five sizing attempts in the design notes, none kept. The tone at ff, 85 C, 1.08 V on 286 ohm/sq: 66.07 dBc, 0.103 LSB, 0.433 V (tone sim of 2026-12-23, extracted array), met. Pending (``rppd_hot_headroom_ff``, ``rppd_wcs_headroom``): the remedy is a gate-high level that tracks process (R31), not built.
+     - tt met: 69.1 and 69.2 mV. ff not met: 23.6 mV on 286 and 39.2 mV on 260 ohm/sq, the 0.5-LSB switch (headroom sims of 2026-12-23, extracted array); five sizing attempts in the design notes, none kept. With the drivers' output stages on the gate-high rail (R31) both were met, 67.7 and 68.1 mV, and ``rppd_wcs_headroom`` 74.9 mV (headroom sims of 2026-12-24 at 11:20), but that change is not kept: it took the offset-DAC INL over 0.5 LSB (design notes). The tone at ff, 85 C, 1.08 V on 286 ohm/sq: 66.07 dBc, 0.103 LSB, 0.433 V (tone sim of 2026-12-23, extracted array), met. Pending (``rppd_hot_headroom_ff``, ``rppd_wcs_headroom``).
    * - R25
      - ``tail_charge`` counts the switches' gate-to-bulk charge as tail charge.
      - ``driver_cell`` takes the current from the switch sources into the tail (the cascode's channel and the charge on its drain and the tail wire); ``tests/test_tail_charge.py``: a bulk-only current reads 0, a 1 fC step into the tail reads 1 fC.
-     - Measured on the tail: 1.279 fC at 64 LSB at tt (driver_cell sim of 2026-12-23, schematic; 1.247 fC in CI run D with the drivers' latch wire loads), against 4.00 fC as counted before; 0.86 fC of it is the charge on the cascode's own drain as the tail swings 14 mV. Not met: pending (``tail_charge``).
+     - Measured on the tail: 1.279 fC at 64 LSB at tt (driver_cell sim of 2026-12-23, schematic; 1.247 fC in CI run D with the drivers' latch wire loads), against 4.00 fC as counted before; 0.86 fC of it is the charge on the cascode's own drain as the tail swings 14 mV; 1.903 fC with the output stages on the gate-high rail (not kept). Not met: pending (``tail_charge``).
    * - R26
      - Headroom is judged without mismatch, with about 3 mV spare at ss, 85 C, 1.08 V against 7 to 13 mV of sigma(VT).
      - Row ``headroom_mismatch``: 20 fixed seeds at ss_cold and at ff_hot, 85 C, 1.08 V, 286 ohm/sq, least margin over seeds and devices (>= 50 mV).
-     - Not met: 20.6 mV at ss (a 0.5-LSB cascode) and -5.1 mV at ff (a 0.5-LSB switch), no seed holds 50 mV (headroom sims of 2026-12-23, extracted array). Small cells sized for matching hold all 20 seeds at ss (52.9 mV) but take ff to -34.2 mV; not kept (design notes). Pending (``headroom_mismatch``).
+     - Not met: 20.6 mV at ss (a 0.5-LSB cascode) and -5.1 mV at ff (a 0.5-LSB switch), no seed holds 50 mV (headroom sims of 2026-12-23, extracted array). Small cells sized for matching hold all 20 seeds at ss (52.9 mV) but take ff to -34.2 mV; not kept (design notes). With the output stages on the gate-high rail (not kept): 27.7 mV at ss and 34.8 mV at ff. Pending (``headroom_mismatch``).
    * - R27
      - The VBN master's cascode is in triode at ff, 85 C, 1.08 V against its comment.
      - Headroom's bias figures at that point.
@@ -146,7 +146,7 @@ first whole circuit, R24 to R33 from the review of the corners, the drawn array 
    * - R31
      - A tracking gate rail would need its own budget: the sign flip moves the crossing about 0.3 ps a mV, 90 pF of decoupling, off in PD.
      - A driver-row bench, one cell against the sign flip, with the rail.
-     - Built as a block, not yet in the macro: ``spice/rivane_gate_rail.spice`` with its own bench (``make gate-rail``, extracted array, the rest schematic, sims of 2026-12-24), an 8-LSB replica cell whose tail the loop sets midway between output and cascode source. With the array's gates on it: 92 mV switch and 84 mV cascode margin at ff, 85 C, 1.08 V on 286 ohm/sq (23.6 mV with the gates at VDDA); the output stages' share of the sign flip (0.9 to 1.15 pC) drops it 7.7 to 9.4 mV on 113 pF; PD 0.21 uA. Not met yet: wake-up 1.04 to 1.53 us at 27 C, 1.2 V, at 1.32 V and at ff, 85 C (0.59 to 0.93 us only at tt and ss, 85 C, 1.08 V), against 1 us, and the cascodes at ss, 85 C, 1.08 V keep 48.4 to 49.7 mV with the pass fully on. The driver-row bench against the sign flip waits for the rail in the macro. Listed under ``rppd_hot_headroom_ff``.
+     - Built as a block, not in the macro: ``spice/rivane_gate_rail.spice``, an 8-LSB replica cell whose tail the loop sets midway between output and cascode source, with its own benches (``make gate-rail``, ``make gate-rail-ac``, extracted array, the rest schematic, sims of 2026-12-24). Phase margin 45.9 degrees or more wherever the loop regulates (8 degrees at ff_hot with 300 uA in the first cut); 88.0 mV switch and 87.6 mV cascode margin at ff, 85 C, 1.08 V on 286 ohm/sq with the array's gates on it; the output stages' share of the sign flip (0.9 to 1.15 pC) drops it 7.7 to 9.5 mV on 113 pF; PD 0.21 uA. Not met: wake-up within 5 mV at ff_hot, at ff, 85 C, 1.08 V and at tt, 1.32 V on 286 ohm/sq (1.035 to 1.25 us; the integrator winds up while VBN and VBC come up). Put into the macro with the output stages on it, it met R24's rows and bias_wake, and was not kept: VGH moved 41 mV during the offset sweep, which the loop of about 1 MHz does not hold, and the offset-DAC INL reached 0.503 LSB at one of 20 seeds (CI run G, stopped; design notes). The driver-row bench of one cell against the sign flip is not built. Listed under ``rppd_hot_headroom_ff``.
    * - R32
      - Drawn rails and loads eat the two tightest rppd rows.
      - Headroom and rppd rows on the extracted switch row and load.

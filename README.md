@@ -36,7 +36,7 @@ PHASE[9:0] -> [decode, SystemVerilog: fold, table, thermometer, partial products
 | bias | `spice/rivane_bias.spice` | 50 uA from IREF through self-cascode NMOS and PMOS mirrors into a 0.4 mA VBN master of 205 array fingers, cascoded at the array's VDS, and a VBC replica (31 fingers in triode under a short diode) that holds the sources about 70 mV over their vdsat at every temperature; PD shunts IREF and pulls VBN and VBC low |
 | driver | `spice/rivane_driver.spice` | VDDD-side inverter and NMOS-gate data entry, master-slave on CLK falling, PMOS output stage with a fast pull-up and a weak pull-down (gates cross high, low level near VTP), scaled with its cell; PD header and gate clamps; 27 transistors |
 | clock buffer | `spice/rivane_clkbuf.spice` | level-shifted CLK into non-overlapping ck and ckb for the 39 drivers, PD header and clamps |
-| gate-high rail (not yet in the macro) | `spice/rivane_gate_rail.spice` | the switch gates' high level for the drivers' output stages: an 8-LSB replica cell whose tail an integrating loop holds midway between its output and its cascode's source, so switch and cascode keep equal margins (VDDA at ss, lower at ff); 113 pF of MOS gate on the rail; own bench `make gate-rail` |
+| gate-high rail (not yet in the macro) | `spice/rivane_gate_rail.spice` | the switch gates' high level, VGH, for the drivers' output stages: an 8-LSB replica cell whose tail an integrating loop holds midway between its output and its cascode's source, so switch and cascode keep equal margins (1.5 to 7 mV under VDDA at ss and tt with 1.08 V, 43 to 71 mV at ff with 1.08 V, 41 to 191 mV with 1.2 and 1.32 V; headroom sims of 2026-12-24 with the output stages on it); a sense input (VGHS) tied to VGH; 113 pF of MOS gate on the rail; off and at VSS in PD; own benches `make gate-rail` and `make gate-rail-ac` |
 | load | `spice/rivane_load.spice` | rppd, W = 4 um, L = 1.275 um, 100 ohm per side at typical |
 | levels above | `spice/rivane_offset_dac.spice`, `spice/rivane_vernier.spice`, `spice/rivane_top.spice` | 20 and 19 driver-cell pairs, the macro |
 | decode | `rtl/rivane_decode.sv` | phase register, fold, segment table, thermometer, partial products, sign complement, output register |
@@ -136,17 +136,22 @@ Finger matching (finger_match, sim, 20 samples of 100 fingers): 0.765 % at tt an
 0.8 and 0.9 %. `tools/array_pex.py` sums Magic's capacitors per pair of ports and sorts them, so every build of
 the GDS gives the same netlist.
 
-Runs made outside CI, each with its make target and record: the tone at 4.7 to 39 MHz (`doc/tones.md`, 13 runs,
-all through, SFDR 58.1 to 71.0 dBc, extracted array; FTW 88, 136 and 200 at tt and 200 at ss_cold rerun on 2026-12-23
-with the model beside them, the others from the run of 00:21), each block bench at the crossings of temperature, supply
-and rppd (`doc/crossings.md`, 18 of 27 cases met, misses listed), and the review's R3, R8, R10 and R11 runs
-(`doc/records.md`: per-bit delays +0.05 dB, met; the bare operating point resolves every latch, so R8's guard is
-not shown tripping; the offset-DAC INL of 200 seeds from the model's DC, 200 of 200 at or under 0.5 LSB, worst
-0.336 LSB; the full offset sweep 0.023 LSB from offset_inl, against 0.02).
-The gate-high rail, not yet in the macro, on its own bench (`make gate-rail`, extracted array, the rest
-schematic, sims of 2026-12-24, design notes): with the array's switch gates on it, 92 mV of switch margin and 84 mV of
-cascode margin at ff, 85 C, 1.08 V on 286 ohm/sq (23.6 mV with the gates at VDDA); its wake-up, 1.04 to 1.53 us at
-27 C, 1.2 V, at 1.32 V and at ff, 85 C, is over 1 us.
+Runs made outside CI, each with its make target and record: the tone at 4.7 to 39 MHz (`doc/tones.md`, 13 runs of
+2026-12-24 from 09:33 on the drivers as they were before the gate-high rail, all through, SFDR 58.1 to 70.9 dBc,
+extracted array, the model beside each at its corner and supplies, 5 of 13 within 2 dB), each block bench at the
+crossings of temperature, supply and rppd (`doc/crossings.md`, 18 of 27 cases met, misses listed, before the rail),
+and the review's R3, R8, R10 and R11 runs (`doc/records.md`: per-bit delays +0.05 dB, met; the bare operating point
+resolves every latch, so R8's guard is not shown tripping; the offset-DAC INL of 200 seeds from the model's DC, 200
+of 200 at or under 0.5 LSB, worst 0.336 LSB; the full offset sweep 0.023 LSB from offset_inl, against 0.02).
+The gate-high rail on its own benches (`make gate-rail`, `make gate-rail-ac`, extracted array, the rest schematic,
+sims of 2026-12-24, design notes): phase margin 45.9 degrees or more wherever the loop regulates; 88.0 mV of switch
+and 87.6 mV of cascode margin at ff, 85 C, 1.08 V on 286 ohm/sq with the array's switch gates on it; its wake-up to
+within 5 mV is over 1 us at 5 of 14 points (1.035 to 1.25 us at ff_hot, at ff, 85 C, 1.08 V and at tt, 1.32 V).
+The drivers' output stages on the rail in the macro were made and measured, and are not kept (design notes): the
+headroom rows at ff and on the 286 ohm/sq sheet met (67.7 and 74.9 mV, headroom sims of 2026-12-24, extracted
+array), but VGH rose 41 mV during the offset sweep's 193 ns, which the rail's loop of about 1 MHz does not hold, and
+the offset-DAC INL over 20 seeds reached 0.503 LSB at seed 14 against 0.5 (CI run G, the `.ci/run` of 2026-12-24 at
+11:44 on that tree, stopped at 38 minutes once the row had failed).
 
 ![Unit array](doc/unit_array_layout.png)
 

@@ -291,24 +291,66 @@ Figures are from the schematic at the corner named.
   nearly halve it for 25 uA more bias current (about 508 uA at ff_hot, row 550). Not made: it moves every DC
   figure, and the recorded runs of this state were made on the present bias. Listed under `crossings`.
 - gate-high rail (`spice/rivane_gate_rail.spice`, bench `gate_rail`, `make gate-rail`, extracted array, the rest
-  schematic, signoff sims of 2026-12-24 between 03:50 and 05:00): a first cut of the rail that R24 and R31 ask for,
-  not yet in `rivane_top`. An 8-LSB replica cell (array fingers, the 2-LSB cascode, 0.5-LSB switch fingers with their
-  gates on the rail, drain on 1/128 of the load in rppd) and a divider from its drain to its cascode's source; an
-  integrating amplifier sets the pass current so that the replica's tail sits midway, and where that asks for more
-  than VDDA the pass sits fully on. At ff, 85 C, 1.08 V on 286 ohm/sq the array's least switch margin with its gates
-  on the rail is 92 mV (23.6 with the gates at VDDA) and the cascodes keep 84 mV; the equal split lies 68 to 77 mV
-  under VDDA at ff, 85 C, 1.08 V and 55 mV at tt, less than the 0.11 V first estimated, because both margins move
-  about 0.8 mV a mV of gate. Static 63 to 87 uA, PD 0.21 uA at ff_hot, the output stages' share of the sign flip (0.9
-  to 1.15 pC, from the driver's charge per edge) drops the rail 7.7 to 9.4 mV on 113 pF of MOS gate (9,000 um2).
-  Failures on the way: the amplifier's output could not pull the pass off at ff_hot (now a symmetric stage, rail to
-  rail); a plain mirror left the pass 33 to 40 mV short of fully on at ss (a resistor now pulls its gate down when the
-  amplifier saturates); an uncascoded NMOS mirror gave a gain of 15 (cascoded: load regulation 16 to 3 mV); 104 to 215
-  kohm integrators rang (84 kohm); a plain diode mirror lost 5 to 20 times its gain with the pass in triode (a mirror
-  that sees the pass's drop, with a small diode beside it). Not met: wake-up 1.04 to 1.53 us at tt, 27 C, at 1.32 V
-  and at ff, 85 C (VBN comes 0.35 to 0.45 us after PD falls and the integrator winds up; it wants anti-windup),
-  against 1 us; the fully-on drop at ss, 85 C, 1.08 V (5 to 6 mV at 100 uA) leaves the cascodes 48.4 to 49.7 mV; whole
-  drivers on the rail would take 2.7 to 3.45 pC at the sign flip (22 to 28 mV), so only the output stages are to move
-  onto it. No mismatch run and no AC bench yet.
+  schematic, signoff sims of 2026-12-24 between 03:50 and 05:00): the rail that R24 and R31 ask for. An 8-LSB replica
+  cell (array fingers, the 2-LSB cascode, 0.5-LSB switch fingers with their gates on the rail, drain on 1/128 of the
+  load in rppd) and a divider from its drain to its cascode's source; an integrating amplifier sets the pass current
+  so that the replica's tail sits midway, and where that asks for more than VDDA the pass sits fully on. At ff, 85 C,
+  1.08 V on 286 ohm/sq the array's least switch margin with its gates on the rail was 92 mV (23.6 with the gates at
+  VDDA) and the cascodes kept 84 mV; the equal split lies 68 to 77 mV under VDDA at ff, 85 C, 1.08 V and 55 mV at
+  tt, less than the 0.11 V first estimated, because both margins move about 0.8 mV a mV of gate. PD 0.21 uA at
+  ff_hot; the output stages' share of the sign flip (0.9 to 1.15 pC, from the driver's charge per edge) drops the rail
+  7.7 to 9.5 mV on 113 pF of MOS gate (9,000 um2). Failures on the way: the amplifier's output could not pull the
+  pass off at ff_hot (now a symmetric stage, rail to rail); a plain mirror left the pass 33 to 40 mV short of fully on
+  at ss (a resistor now pulls its gate down when the amplifier saturates); an uncascoded NMOS mirror gave a gain of 15
+  (cascoded: load regulation 16 to 3 mV); 104 to 215 kohm integrators rang (84 kohm); a plain diode mirror lost 5 to
+  20 times its gain with the pass in triode (a mirror that sees the pass's drop, with a small diode beside it); whole
+  drivers on the rail would take 2.7 to 3.45 pC at the sign flip (22 to 28 mV), so only the output stages are to
+  move onto it.
+- gate-high rail, its loop (`benches/gate_rail_ac.sp`, `make gate-rail-ac`: the loop broken at the replica switch's
+  gate, VGHS, a sense wire tied to VGH at every instance; AC sims of 2026-12-24 between 09:45 and 11:15): the first
+  cut had 8 degrees of phase margin at ff_hot with 300 uA of load and 30 with none. Causes and fixes: the output
+  mirrors at L = 6 um put poles near 4 to 5 MHz under the crossing (now 2 um, and twice the amplifier's current,
+  7.8 uA a side, from four array fingers); the 20 kohm pull-down resistor drove the pass gate in proportion to the
+  pass's gm, so the loop's gain grew about 20 dB from tt with no load to ff_hot with 300 uA (now about 10 kohm,
+  crossing 5.5 MHz at 51 degrees); 2.4 pF on the integrator left 43 to 45 degrees at ff, 85 C, 1.08 V with no load
+  (now 2.7 pF; 3.0 pF gave 48 degrees but 0.3 us more wake-up). Now: 57.0 degrees at 1.11 MHz at tt with no load,
+  48.9 at ff_hot, 45.9 at ff, 85 C, 1.08 V on 286 ohm/sq, 50.9 to 119 with 300 uA; at ss_cold the pass is fully on and
+  the loop's gain stays under 0 dB. The shorter mirrors added an offset that moved VGH about 10 mV up at ff, 85 C,
+  1.08 V (switch margin 76.8 mV): the divider's lower half is now 7 % shorter, 88.0 and 87.6 mV switch and cascode
+  there. Cutting the mirror's source resistors to 10 kohm let the output sit at the NMOS cascode's floor (15 mV of
+  input error), so they stay at 15 kohm. Costs: static 92 to 114 uA (63 to 87 before), load regulation 5 to 7 mV from
+  0 to 300 uA where the pass is saturated (1.6 to 2.6 before) and 13 to 18 mV where it is in triode or fully on; the
+  fully-on drop at ss, 85 C, 1.08 V is 7.7 mV at 100 uA. Its wake-up on its own bench (PD released, VGH within 5 mV
+  of its final level) still misses 1 us at 5 of 14 points: 1.035 and 1.071 us at ff_hot, 1.25 and 1.16 us at ff,
+  85 C, 1.08 V, 1.047 us at tt, 1.32 V on 286 ohm/sq (0.49 to 0.97 elsewhere). Cause, from its waveforms: for 0.3 to
+  0.4 us after PD falls VBN is not up, so the amplifier is dead and VGH sits at VSS; then VBC overshoots to 1.05 to
+  1.33 V for about 0.2 us, the midpoint rises and the loop drives the pass fully on, VGH to VDDA; the integrator winds
+  up meanwhile (0.53 V on its capacitor against 0.32 V final at ff, 85 C, 1.08 V) and unwinds at the compensation
+  zero's rate. An anti-windup clamp while the pass is fully on, or an integrator held until VBC settles, is the next
+  step. Mismatch on that bench (20 seeds, 85 C, 1.08 V, 286 ohm/sq, at 2.4 pF): the rail's own offset from the equal
+  split has a sigma of 9.3 mV at ff; at ss the pass is fully on (VDDA - VGH 7.3 to 8.1 mV) and the least margin,
+  21.3 mV on a 2-LSB cascode, is the array's own mismatch against VDDA.
+- output stages on the gate-high rail, in the macro: made, measured and not kept. `rivane_top` held the rail;
+  `rivane_driver` had a VGH port for its pull-ups, pull-downs and their n-well, its latches stayed on the header's
+  VDDA; every bench that holds drivers or switch gates took VGH from a rail instance (signoff sims of 2026-12-24
+  between 10:20 and 11:35, extracted array, the rest schematic). Met with it: rppd_hot_headroom_ff 67.7 mV on 286
+  and 68.1 mV on 260 ohm/sq at ff, 85 C, 1.08 V (23.6 and 39.2 with the gates at VDDA), rppd_wcs_headroom 74.9 mV
+  (42.4), headroom_margin least 51.6 mV at ss, 85 C, 1.08 V, where the pass sits fully on 2.0 mV under VDDA;
+  bias_wake 0.81 to 0.97 us over the corners (1.05 to 1.10 us with the rail's first cut, whose loop settled
+  slower). headroom_mismatch 27.7 mV at ss and 34.8 mV at ff (20.6 and -5.1 before), both the 0.5-LSB cell v3_0 at
+  seed 2. At tt: the tone 66.90 dBc with a sample error of 0.1155 LSB (66.77 and 0.0804 on VDDA; on the rail's first
+  cut), wake-up 0.896 us, the model without mismatch 60.06 dBc to 40 MHz (59.27), driver_cell tail charge 1.903 fC
+  (1.279), crossing spread 7.4 ps, driver 9.48 uA from both supplies; PD at ff_hot 2.17 uA. Why not kept: CI run G
+  (`.ci/run` of 2026-12-24 at 11:44 on a clean clone of that tree, empty HOME, stopped at 38 minutes) gave the
+  offset-DAC INL over its 20 seeds as 0.142 to 0.503 LSB, seed 14 over the 0.5 LSB row (0.111 to 0.288 on VDDA). At
+  tt without mismatch the same deck gives 0.295 LSB at code 188 against 0.079 at code 898 on VDDA (sims of
+  2026-12-24 at 12:25), and VGH, saved in that run, rises from 1.146 to 1.187 V over the sweep's 193 ns as the
+  offset codes switch, where the rail's loop (about 1 MHz) cannot follow: every state of the sweep sees another
+  gate level. How that level enters the settled currents, and why the loop moves it up rather than down under the
+  output stages' charge, has not been split out; the tone's larger sample error at tt is likely the same. The rail
+  needs a level that holds within a few mV under the drivers' switching from the first clock (a faster loop, or a
+  reservoir and loop sized for the switching current, not only for one sign flip), before the output stages move
+  onto it.
 
 ## Drivers and clock buffer
 
