@@ -138,7 +138,7 @@ first whole circuit, R24 to R33 from the review of the corners, the drawn array 
    * - R29
      - The model is 4.7 to 6.4 dB optimistic from 17 to 39 MHz.
      - ``make tones`` with the model beside each transistor tone; row ``model_agreement_39m`` (``agree_39m``, increment 200 at tt, <= 3 dB).
-     - Mechanism from the transistors (FTW 200, tt): the settled samples agree, the error is in the transitions, a timing shift of 20.6 ps per unit of the level after a step times its sign: a switch that takes its current into the lower output does so later. The model now carries each cell's switching charge with its slope against the outputs' difference, and each cell's capacitance on and off with its voltage slope (AC runs). ``agree_39m`` at tt: 1.9 dB (sim of 2026-12-23: transistors 60.54, model 62.44 dBc) and 1.6 dB in CI run D, met; ``agree`` at 10.94 MHz 0.99 dB (CI run D). ``doc/tones.md``: within 2 dB at 56 and 200 at tt, not at 24, 88, 136 at tt nor at ss_cold. Pending (``model_tones_agreement``).
+     - Mechanism from the transistors (FTW 200, tt): the settled samples agree, the error is in the transitions, a timing shift of 20.6 ps per unit of the level after a step times its sign: a switch that takes its current into the lower output does so later. The model now carries each cell's switching charge with its slope against the outputs' difference, and each cell's capacitance on and off with its voltage slope (AC runs). ``agree_39m`` at tt: 1.9 dB (sim of 2026-12-23: transistors 60.54, model 62.44 dBc) and 1.6 dB in CI run D, met; ``agree`` at 10.94 MHz 0.99 dB (CI run D). ``doc/tones.md`` (all 13 tones rerun on 2026-12-24 from 09:33, the model beside each at its corner and supplies): 5 of 13 within 2 dB, at 56 and 200 at tt and at 56, 88 and 200 with VDDA 1.32 V; not at 24, 88, 136 at tt (-2.3, +3.2, +4.0 dB), 24 and 136 with VDDA 1.32 V, nor at ss_cold (+4.0 to +4.7 dB). Pending (``model_tones_agreement``).
    * - R30
      - The 40-MHz loss with mismatch is not the crossing spread.
      - The worst ss_cold sample split on the model: its currents with nominal timing, its timing with nominal currents (``tools/model_run.py --combine``).
