@@ -155,6 +155,12 @@ the offset-DAC INL over 20 seeds reached 0.503 LSB at seed 14 against 0.5 (CI ru
 
 ![Unit array](doc/unit_array_layout.png)
 
+CI run H, the `.ci/run` of 2026-12-24 at 12:32 on a clean clone of commit 002d61e with an empty HOME, the tree as
+it stands in every file that CI reads except the pending list's text: SIGNOFF OPEN for `signoff/rivane.toml` (its open rows are
+those of `signoff/pending`) and SIGNOFF PASS for `signoff/rivane_unit_array.toml`, sign-off 4777 s; wall minutes summed
+offset_inl 141, tone 123, model 98, dcsweep 69, wakeup 35, pd 31, agree 21, agree_39m 21. The datasheet was not remade
+from it (listed).
+
 Bench times in CI run E (.ci/run of 2026-12-23 at 23:56 on a clean clone of commit fc9beca, empty HOME; wall
 minutes summed over each bench's runs, from each run's folder times, one thread a run; dcsweep runs four ngspice at
 once and agree two, so a run's wall time is up to about twice its CPU). In that run the tone, pd, offset_inl and

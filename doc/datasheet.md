@@ -223,8 +223,9 @@ output voltages) and the project's own decode inside it. It reads a parameter fi
 `model` bench writes from block simulations at one corner and mismatch sample: each of the 39 cells' current and
 output conductance at DC on the drawn array, each weight's delay after CLK falls, current ramp and switching
 charge on either output (gate feedthrough included), the loads' resistance and the outputs' RC, and the bias's
-wake-up time. Icarus runs it (`iverilog -g2012 -I rtl model/rivane_dac.sv rtl/rivane_decode.sv`); its outputs
-change only at its events, and are linear between them. `make model-ideal` gives the table's own spectrum
+wake-up time. Verilator runs it in the model bench and Icarus in the tests (`iverilog -g2012 -I rtl
+model/rivane_dac.sv rtl/rivane_decode.sv`), with the same dump; its outputs change only at its events, and are
+linear between them. `make model-ideal` gives the table's own spectrum
 (64.5 dBc worst, increment 64); `make model` characterises and sweeps one corner.
 
 ## Regenerating
