@@ -3,7 +3,8 @@ Design review
 
 Every finding of the design reviews, with the test or run that covers it and its result now. R1 to R13
 are from the review of the plan, S1 and S2 from its second reading, R14 to R23 from the review of the
-first whole circuit, R24 to R33 from the review of the corners, the drawn array and the model. Figures are from the schematic unless marked otherwise; a run is named as
+first whole circuit, R24 to R33 from the review of the corners, the drawn array and the model, R34 to R38 from the review of the model's
+correction and the 40-MHz row, R39 to R43 from the review of the third phase. Figures are from the schematic unless marked otherwise; a run is named as
 ``BENCH @ CORNER`` for ``signoff sim signoff/rivane.toml BENCH --corner CORNER``, or as the CI run of
 ``signoff run``. What is open stands in ``signoff/pending``.
 
@@ -18,11 +19,11 @@ first whole circuit, R24 to R33 from the review of the corners, the drawn array 
    * - R1
      - NMOS switches both off at a low crossing
      - ``driver_cell`` with the real cell, bias and load, every weight 0.5 to 64 LSB: rows ``tail_dip`` (<= 50 mV) and ``tail_charge`` (<= 1 fC)
-     - tail dip met: 18.0 mV at tt, 20.4 mV at ss_cold, 14.4 mV at ff_hot (CI run of 2026-12-22). Extra charge per transition not met: 4.77 fC at tt on the 64-LSB cell; 3.9 of the 4.29 fC measured on the earlier cell is the switches' gate-to-bulk charge, and what passes the tail is 0.016 to 0.022 fC per LSB, so no driver reaches 1 fC at 64 LSB (three attempts in the design notes). Pending (``tail_charge``).
+     - tail dip met: 18.0 mV at tt, 20.4 mV at ss_cold, 14.4 mV at ff_hot (CI run of 2026-12-22). Extra charge per transition not met: 1.279 fC at tt on the 64-LSB cell, measured on the tail (R25; CI run E). Pending (``tail_charge``).
    * - R2
      - one driver for switch loads 128:1 apart
      - ``driver_cell``: row ``crossing_spread`` (<= 10 ps at tt)
-     - met at tt: 8.52 ps on the array's 1.5 um fingers (sim of 2026-12-23; 8.06 ps on the earlier 1.1 um fingers, CI run of 2026-12-22), 17.2 ps at ss_cold and 6.19 ps at ff_hot (the row is judged at tt). At the crossings it is 12.95 ps at tt, 85 C, 1.08 V and 16.83 ps at ss, 85 C (``doc/crossings.md``, listed under ``crossings``). The delays, ramps and charges per weight as seen at the outputs now feed the real-number model (``model`` bench): worst model SFDR to 40 MHz over 10 mismatch samples a corner 61.5 to 64.6 dBc at tt, 57.0 to 64.3 at ss_cold, 61.3 to 64.2 at ff_hot, 63.9 dBc at tt without mismatch (row ``model_sfdr_40m``, >= 55, met; CI run of 2026-12-23, 08:06). The planted driver fault (the driver's scale without its switch width) puts the 64-LSB cells about 400 ps behind and gives 46.5 dBc; the row ``model_sfdr_nominal`` (>= 55 dBc at tt) catches it.
+     - met at tt: 8.52 ps on the array's 1.5 um fingers (sim of 2026-12-23; 8.06 ps on the earlier 1.1 um fingers, CI run of 2026-12-22), 17.2 ps at ss_cold and 6.19 ps at ff_hot (the row is judged at tt). At the crossings it is 12.95 ps at tt, 85 C, 1.08 V and 16.83 ps at ss, 85 C (``doc/crossings.md``, listed under ``crossings``). The delays, ramps and charges per weight as seen at the outputs now feed the real-number model (``model`` bench): on the model with each cell's own driver, row ``model_sfdr_40m`` (>= 55 dBc, 10 mismatch samples a corner) is not met: 48.93 dBc worst at ss_cold with 8 of 10 samples under 55, one sample under 55 at ff_hot (54.76), 59.27 dBc at tt without mismatch (CI run E, 2026-12-23 at 23:56, commit fc9beca; the same in the CI run of 2026-12-25 at 21:26 on a clean clone of acf0ad1). Pending (R30, R36). The planted driver fault (the driver's scale without its switch width) puts the 64-LSB cells about 400 ps behind and gives 46.5 dBc; the row ``model_sfdr_nominal`` (>= 55 dBc at tt) catches it.
    * - R3
      - hand-off from the decode not retimed
      - ``driver_arrival``: data from -300 ps to +2 ns around CLK rising, row ``arrival_shift`` (<= 2 ps)
@@ -155,3 +156,43 @@ first whole circuit, R24 to R33 from the review of the corners, the drawn array 
      - The 200-seed yield was planned on transistors (19 CPU-hours).
      - ``make offset-inl-yield``: each seed's cell currents from the DC of the array with mismatch (``offset_yield`` bench), the INL over the decode's states.
      - 200 of 200 seeds at or under 0.5 LSB, worst 0.336 LSB (seed 51), mean 0.183 LSB, sigma 0.056 (``doc/records.md``, 2026-12-23, extracted array, model DC). With the mismatch draws aligned to the offset_inl deck, six seeds agree with the transistors within 0.04 LSB.
+   * - R34
+     - The drivers' and clock buffer's inner nodes carry no wire load.
+     - The driver benches, the sensitivity deck and each macro deck's time points rerun with an estimated wire load on every inner node.
+     - Not built: in ``spice/rivane_driver.spice`` only gp and gn carry a wire load, in ``spice/rivane_clkbuf.spice`` only ck and ckb; m, mb, s, sb, cm, cs, db and vint switch on device capacitance alone. Pending (``inner_wire_loads``).
+   * - R35
+     - CI cannot land on a 2-core machine.
+     - The per-bench CPU table of the landing's CI run; ``ci_budget`` while over budget.
+     - Not met: CI run E took 546 CPU minutes, 84 minutes on 8 cores; the CI run of 2026-12-25 at 21:26 on a clean clone of acf0ad1 took 107 minutes, its sign-off 6289 s (its CPU minutes were not counted). Against 300 CPU minutes and no run over 25 minutes, none of the plan's levers is built. Pending (``ci_budget``).
+   * - R36
+     - The plan has no delay-mismatch budget.
+     - A project row on the sensitivity deck at ss_cold; the 40-MHz row at every corner.
+     - Not built: no row on the sensitivity deck, and no budget per edge. ``model_sfdr_40m``: 48.93 dBc worst at ss_cold with 8 of 10 samples under 55 (CI run E). Pending (``delay_mismatch_budget``, ``model_sfdr_40m``).
+   * - R37
+     - The clock edge slows with the number of drivers that switch, and the model misses it.
+     - The ckb and crossing probe on the tone at ss_cold, increment 200; the model within 2 dB of every tone of ``make tones``.
+     - Not built: ckb's load still depends on how many slaves flip, and the model's edge bench flips one slave at a time. The model is within 2 dB at 5 of 13 tones (``doc/tones.md``, runs of 2026-12-24 from 09:33). Pending (``ckb_step_delay``, ``model_tones_agreement``).
+   * - R38
+     - The model's own worst tone (increment 192, an even number of periods) was never run on transistors.
+     - Increment 192 at tt and ss_cold on transistors against the model, in the tones record.
+     - Not built: ``tools/stimulus.py`` refuses an even number of periods in 128 samples, so ``doc/tones.md`` has no run at increment 192. Pending (``tones_even_periods``).
+   * - R39
+     - The first CI budget did not add up.
+     - A budget of 300 CPU minutes from each bench's measured cost and named levers, with the 2-core case as a risk.
+     - Not built: no budget per bench is set against measured cost; the wall minutes per bench of CI runs E and H stand in ``ci_budget``. Pending (``ci_budget``).
+   * - R40
+     - offset_inl cannot run as operating points: each master-slave driver has two stable states at DC.
+     - offset_inl stays a transient, budgeted at 65 CPU minutes.
+     - It is a transient (``benches/offset_inl.sp``): 20 seeds, 0.111 to 0.288 LSB (CI run E; worst 0.2884 in the CI run of 2026-12-25 at 21:26 on a clean clone of acf0ad1). Its CPU minutes against the 65 are not measured on this tree (157 wall minutes summed on a loaded machine in CI run E). Pending (``ci_budget``).
+   * - R41
+     - The clock buffer has no room for its wire loads.
+     - Row ``clkbuf_current`` (<= 83.3 uA at tt) with a wire load on every inner node of the clock buffer.
+     - Not built: the clock buffer's inner nodes carry no wire load; ``clkbuf_current`` is 82.61 uA at tt (the CI run of 2026-12-25 at 21:26 on a clean clone of acf0ad1, schematic). Pending (``inner_wire_loads``).
+   * - R42
+     - The 5 ps budget came from the shared-driver model.
+     - The budget per edge set on the model with each cell's own driver, by scaling each sample's delay offsets.
+     - Not built. Pending (``delay_mismatch_budget``).
+   * - R43
+     - A stiffer switch gate does not cure the step delay.
+     - None of its own: the cure is at the clock (R37).
+     - No stiffer gate is in the design; the cure at the clock is not built. Pending (``ckb_step_delay``).
